@@ -1,0 +1,32 @@
+PYTHON3 ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := prims
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: core test signoff check clean
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+core: $(VENV)/.done
+	$(PYTHON) -m rusca.build build
+
+test: $(VENV)/.done
+	$(VENV)/bin/pytest -q
+
+# Each run prints its CPU time, user plus system of signoff and every tool under it.
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  TIMEFORMAT="core-minutes $$config: %U user + %S system seconds"; \
+	  time signoff run signoff/$$config.toml || status=1; \
+	done; \
+	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
+	exit $$status
+
+check: test core signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+"""laygo2 designs to GDS through klayout.db, with instance transforms and template cells merged."""
+
+from pathlib import Path
+
+import klayout.db as kdb
+import laygo2.object.physical as physical
+import numpy as np
+
+from . import tech
+from .tech import kit
+
+# laygo2 transform name to klayout (rotation in quarter turns, mirror about x first)
+TRANSFORMS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
+              "MX": (0, True), "MY": (2, True), "MXY": (1, True)}
+
+
+class ExportError(RuntimeError):
+    pass
+
+
+def _layer(layout, kit_name, name, purpose):
+    number, datatype = kit.layer(kit_name, f"{name}.{purpose}")
+    return layout.layer(number, datatype)
+
+
+def _trans(transform, xy):
+    if transform not in TRANSFORMS:
+        raise ExportError(f"transform {transform} has no GDS equivalent")
+    rotation, mirror = TRANSFORMS[transform]
+    return kdb.Trans(rotation, mirror, int(xy[0]), int(xy[1]))
+
+
+def _box(xy, hextension=0, vextension=0):
+    xy = np.sort(np.asarray(xy), axis=0)
+    return kdb.Box(int(xy[0][0] - hextension), int(xy[0][1] - vextension),
+                   int(xy[1][0] + hextension), int(xy[1][1] + vextension))
+
+
+class GdsWriter:
+    """Collects designs into one klayout layout; template cells are read once each."""
+
+    def __init__(self, templates, kit_name="sg13g2"):
+        self.templates = Path(templates)
+        self.kit_name = kit_name
+        self.layout = kdb.Layout()
+        self.layout.dbu = tech.DBU_UM
+        self.cells = {}
+
+    def _template_cell(self, cellname):
+        if cellname in self.cells:
+            return self.cells[cellname]
+        for lower, upper in tech.VIAS:
+            if cellname == tech.via_cell_name(lower, upper):
+                cell = self.layout.create_cell(cellname)
+                for label, box in tech.via_shapes(self.kit_name, lower, upper):
+                    name, purpose = label.split(".")
+                    cell.shapes(_layer(self.layout, self.kit_name, name, purpose)).insert(kdb.Box(*box))
+                self.cells[cellname] = cell
+                return cell
+
+        path = self.templates / f"{cellname}.gds"
+        if not path.is_file():
+            raise ExportError(f"no template GDS for cell {cellname} in {self.templates}")
+        source = kdb.Layout()
+        source.read(str(path))
+        top = source.cell(cellname)
+        if top is None:
+            raise ExportError(f"{path} has no cell {cellname}")
+        cell = self.layout.create_cell(cellname)
+        cell.copy_tree(top)
+        self.cells[cellname] = cell
+        return cell
+
+    def _shape(self, cell, obj, master=None):
+        if isinstance(obj, physical.Pin):
+            name, _ = obj.layer
+            box = _box(obj.xy)
+            cell.shapes(_layer(self.layout, self.kit_name, name, "pin")).insert(box)
+            text = kdb.Text(obj.netname, kdb.Trans(box.center().x, box.center().y))
+            cell.shapes(_layer(self.layout, self.kit_name, name, "text")).insert(text)
+        elif isinstance(obj, physical.Rect):
+            name, purpose = obj.layer
+            box = _box(obj.xy, obj.hextension, obj.vextension)
+            cell.shapes(_layer(self.layout, self.kit_name, name, purpose)).insert(box)
+        elif isinstance(obj, physical.Text):
+            name, purpose = obj.layer
+            cell.shapes(_layer(self.layout, self.kit_name, name, purpose)).insert(
+                kdb.Text(obj.text, kdb.Trans(int(obj.xy[0]), int(obj.xy[1]))))
+        elif isinstance(obj, physical.Instance):
+            template = self._template_cell(obj.cellname)
+            if obj.shape is None:
+                cell.insert(kdb.CellInstArray(template.cell_index(), _trans(obj.transform, obj.xy)))
+            else:
+                for index in np.ndindex(tuple(obj.shape.tolist())):
+                    element = obj[index]
+                    cell.insert(kdb.CellInstArray(template.cell_index(), _trans(element.transform, element.xy)))
+        elif isinstance(obj, physical.VirtualInstance):
+            raise ExportError(f"virtual instance {obj.name} is not flattened by this writer")
+        else:
+            raise ExportError(f"cannot write {type(obj).__name__} {getattr(obj, 'name', '')}")
+
+    def add(self, design, extra=None):
+        """Write a laygo2 design as a cell; `extra` adds (layer label, klayout region or shape) pairs."""
+        if self.layout.has_cell(design.cellname):
+            raise ExportError(f"cell {design.cellname} is written twice")
+        cell = self.layout.create_cell(design.cellname)
+        for _, obj in design.items():
+            self._shape(cell, obj)
+        for label, shape in extra or []:
+            name, purpose = label.split(".")
+            cell.shapes(_layer(self.layout, self.kit_name, name, purpose)).insert(shape)
+        self.cells[design.cellname] = cell
+        return cell
+
+    def write(self, path, cellname):
+        cell = self.layout.cell(cellname)
+        if cell is None:
+            raise ExportError(f"no cell {cellname} to write")
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        options = kdb.SaveLayoutOptions()
+        options.add_cell(cell.cell_index())
+        self.layout.write(str(path), options)
+
+
+def write_gds(design, path, templates, kit_name="sg13g2", extra=None):
+    writer = GdsWriter(templates, kit_name)
+    writer.add(design, extra)
+    writer.write(path, design.cellname)
+    return path

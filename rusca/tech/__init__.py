@@ -1,0 +1,162 @@
+"""SG13G2 grids and templates for laygo2, with every number read from the kit."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Pin
+from laygo2.object.template import NativeInstanceTemplate
+
+from . import kit, pcell
+from .kit import KitError
+
+# laygo2 integers are nanometres
+DBU_UM = 0.001
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1"}
+LIBRARY = "rusca_sg13g2"
+
+
+def nm(value_um):
+    return int(round(value_um / DBU_UM))
+
+
+def snap(value_um, kit_name="sg13g2"):
+    """Round up to the kit's manufacturing grid, in nm."""
+    step = nm(kit.rule(kit_name, "grid"))
+    value = nm(value_um)
+    return -(-value // step) * step
+
+
+def metal_rules(name, metal):
+    """Minimum width and space of a metal, in nm."""
+    if metal == "Metal1":
+        width, space = kit.rule(name, "M1_a"), kit.rule(name, "M1_b")
+    elif metal in METALS[1:5]:
+        width, space = kit.rule(name, "Mn_a"), kit.rule(name, "Mn_b")
+    elif metal == "TopMetal1":
+        width, space = kit.rule(name, "TM1_a"), kit.rule(name, "TM1_b")
+    else:
+        raise KitError(f"no rules for metal {metal}")
+    return nm(width), nm(space)
+
+
+def via_rules(name, lower, upper):
+    """Cut size and the end-cap enclosure by each metal, in nm."""
+    cut = VIAS[(lower, upper)]
+    if cut == "TopVia1":
+        size = nm(kit.rule(name, "TV1_a"))
+        return size, nm(kit.rule(name, "TV1_c")), nm(kit.rule(name, "TV1_d"))
+    size = nm(kit.rule(name, "V1_a" if cut == "Via1" else "Vn_a"))
+    enclosure = nm(kit.rule(name, "Mn_c1"))
+    lower_enclosure = nm(kit.rule(name, "M1_c1")) if lower == "Metal1" else enclosure
+    return size, lower_enclosure, enclosure
+
+
+def via_cell_name(lower, upper):
+    return f"via_{VIAS[(lower, upper)]}"
+
+
+def via_shapes(name, lower, upper):
+    """Shapes of our via cell, centred on the origin: (layer name, box in nm)."""
+    size, lower_enclosure, upper_enclosure = via_rules(name, lower, upper)
+    half = size // 2
+    low = max(half + lower_enclosure, metal_rules(name, lower)[0] // 2)
+    up = max(half + upper_enclosure, metal_rules(name, upper)[0] // 2)
+    return [(f"{VIAS[(lower, upper)]}.drawing", (-half, -half, half, half)),
+            (f"{lower}.drawing", (-low, -low, low, low)),
+            (f"{upper}.drawing", (-up, -up, up, up))]
+
+
+def via_template(name, lower, upper):
+    return NativeInstanceTemplate(libname=LIBRARY, cellname=via_cell_name(lower, upper),
+                                  bbox=np.array([[0, 0], [0, 0]]))
+
+
+def _uniform(name, pitch, offset=0):
+    return OneDimGrid(name=name, scope=[0, pitch], elements=[offset])
+
+
+def routing_grid(name, kit_name, vlayer, hlayer, vgrid, hgrid, vwidth=None, hwidth=None):
+    """A laygo2 routing grid between two adjacent metals, vias at every crossing."""
+    lower, upper = (vlayer, hlayer) if METALS.index(vlayer) < METALS.index(hlayer) else (hlayer, vlayer)
+    vmin, _ = metal_rules(kit_name, vlayer)
+    hmin, _ = metal_rules(kit_name, hlayer)
+    vwidth = [max(vmin, w) for w in (vwidth or [vmin] * len(vgrid.elements))]
+    hwidth = [max(hmin, w) for w in (hwidth or [hmin] * len(hgrid.elements))]
+    nv, nh = len(vgrid.elements), len(hgrid.elements)
+    via = via_template(kit_name, lower, upper)
+    viamap = CircularMappingArray(elements=np.array([[via] * nh] * nv), dtype=object)
+    return RoutingGrid(
+        name=name, vgrid=vgrid, hgrid=hgrid,
+        vwidth=CircularMapping(np.array(vwidth)), hwidth=CircularMapping(np.array(hwidth)),
+        vextension=CircularMapping(np.array([w // 2 for w in hwidth][:1] * nv)),
+        hextension=CircularMapping(np.array([w // 2 for w in vwidth][:1] * nh)),
+        vlayer=CircularMapping(np.array([[vlayer, "drawing"]] * nv), dtype=object),
+        hlayer=CircularMapping(np.array([[hlayer, "drawing"]] * nh), dtype=object),
+        pin_vlayer=CircularMapping(np.array([[vlayer, "pin"]] * nv), dtype=object),
+        pin_hlayer=CircularMapping(np.array([[hlayer, "pin"]] * nh), dtype=object),
+        viamap=viamap, primary_grid="vertical",
+        vextension0=CircularMapping(np.array([w // 2 for w in vwidth])),
+        hextension0=CircularMapping(np.array([w // 2 for w in hwidth])))
+
+
+def grids(name="sg13g2"):
+    """Placement grid on the manufacturing grid and routing grids from Metal1 to TopMetal1.
+
+    Metal2, Metal4 and TopMetal1 run vertically, Metal1, Metal3 and Metal5 horizontally.
+    """
+    kit.kit_name(name)
+    step = nm(kit.rule(name, "grid"))
+    result = {"placement": PlacementGrid(name="placement", vgrid=_uniform("x", step), hgrid=_uniform("y", step))}
+    for lower, upper in zip(METALS[:-1], METALS[1:]):
+        vertical, horizontal = (upper, lower) if METALS.index(upper) % 2 == 1 else (lower, upper)
+        vwidth, vspace = metal_rules(name, vertical)
+        hwidth, hspace = metal_rules(name, horizontal)
+        vpitch = max(vwidth + vspace, 2 * max(via_shapes(name, lower, upper)[1][1][2],
+                                             via_shapes(name, lower, upper)[2][1][2]) + vspace)
+        hpitch = max(hwidth + hspace, 2 * max(via_shapes(name, lower, upper)[1][1][2],
+                                             via_shapes(name, lower, upper)[2][1][2]) + hspace)
+        key = f"routing_{METALS.index(lower) + 1}{METALS.index(upper) + 1}"
+        result[key] = routing_grid(key, name, vertical, horizontal,
+                                   _uniform(f"{key}_x", snap(vpitch * DBU_UM, name)),
+                                   _uniform(f"{key}_y", snap(hpitch * DBU_UM, name)))
+    return result
+
+
+def pcell_template(record, pins):
+    """A native template from a PCell record of the runner; `pins` maps a pin to its drawn layer."""
+    numbers = kit.layers("sg13g2")
+    found = {}
+    for pin, label in pins.items():
+        boxes = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == numbers[label]]
+        if len(boxes) != 1:
+            raise KitError(f"{record['cell']} has {len(boxes)} shapes on {label} for pin {pin}, not one")
+        x1, y1, x2, y2 = boxes[0]
+        found[pin] = Pin(xy=np.array([[x1, y1], [x2, y2]]), layer=[label.split(".")[0], "pin"], netname=pin)
+    width, height = record["size"]
+    return NativeInstanceTemplate(libname=kit.rule("sg13g2", "libName"), cellname=record["cell"],
+                                  bbox=np.array([[0, 0], [width, height]]), pins=found)
+
+
+def cmim_template(side_um, folder, name="sg13g2"):
+    """The kit's cmim as a square template; the PCell must have been made in `folder`."""
+    params = {"w": f"{side_um:g}u", "l": f"{side_um:g}u"}
+    cell = pcell.variant_name("cmim", params)
+    path = Path(folder) / f"{cell}.json"
+    if not path.is_file():
+        raise pcell.PCellError(f"the cmim variant {cell} was not made in {folder}")
+    record = json.loads(path.read_text())
+    return pcell_template(record, {"PLUS": "TopMetal1.drawing", "MINUS": "Metal5.drawing"}), record
+
+
+def cmim_request(side_um):
+    return ("cmim", (("l", f"{side_um:g}u"), ("w", f"{side_um:g}u")))
+
+
+def unit_grid(pitch):
+    """Placement grid of an array of units at `pitch` nm both ways."""
+    return PlacementGrid(name=f"units_{pitch}", vgrid=_uniform("x", pitch), hgrid=_uniform("y", pitch))

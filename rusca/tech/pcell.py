@@ -1,0 +1,78 @@
+"""Kit PCell variants, made in one `klayout -zz` call and cached as GDS plus JSON."""
+
+import json
+import os
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+SCRIPT = Path(__file__).with_name("pcell_klayout.py")
+TIMEOUT = 600
+
+
+class PCellError(RuntimeError):
+    pass
+
+
+def variant_name(pcell, params):
+    parts = [pcell]
+    for key in sorted(params):
+        value = str(params[key]).replace(".", "p").replace("-", "m")
+        parts.append(f"{key}{value}")
+    return "_".join(parts)
+
+
+def _cached(folder, name, request):
+    meta = folder / f"{name}.json"
+    if not (folder / f"{name}.gds").is_file() or not meta.is_file():
+        return None
+    try:
+        data = json.loads(meta.read_text())
+    except ValueError:
+        return None
+    if data.get("request") != request:
+        return None
+    return data
+
+
+def make(requests, folder, kit_name="sg13g2"):
+    """Make every (pcell, params) variant not yet cached; return their JSON records by name.
+
+    Each variant is written as a cell of our own whose origin is the lower left of the
+    PCell's bounding box, because laygo2 places a native template by its lower left.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    records = {}
+    missing = []
+    for pcell, params in requests:
+        params = dict(params)
+        name = variant_name(pcell, params)
+        request = {"library": kit.rule(kit_name, "libName"), "pcell": pcell, "params": params}
+        record = _cached(folder, name, request)
+        if record is None:
+            missing.append({"name": name, **request})
+        else:
+            records[name] = record
+
+    if missing:
+        order = folder / "request.json"
+        order.write_text(json.dumps({"folder": str(folder.resolve()), "variants": missing}, indent=1))
+        env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path(kit_name)), RUSCA_PCELL_REQUEST=str(order.resolve()))
+        try:
+            run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=env, cwd=folder,
+                                 stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
+        except FileNotFoundError as error:
+            raise PCellError("klayout is not on PATH") from error
+        except subprocess.TimeoutExpired as error:
+            raise PCellError(f"klayout did not finish the PCells within {TIMEOUT} s") from error
+        (folder / "klayout.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise PCellError(f"klayout failed on the PCells, see {folder / 'klayout.log'}:\n{run.stderr[-2000:]}")
+        for variant in missing:
+            record = _cached(folder, variant["name"], {k: variant[k] for k in ("library", "pcell", "params")})
+            if record is None:
+                raise PCellError(f"klayout wrote no usable {variant['name']} in {folder}")
+            records[variant["name"]] = record
+    return records

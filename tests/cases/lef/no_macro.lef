@@ -1,0 +1,4 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+END LIBRARY
