@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON3 ?= python3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -19,9 +20,11 @@ test: $(VENV)/.done
 
 # Each run prints its CPU time, user plus system of signoff and every tool under it.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	  TIMEFORMAT="core-minutes $$config: %U user + %S system seconds"; \
-	  time signoff run signoff/$$config.toml || status=1; \
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+	  TIMEFORMAT="%U %S"; \
+	  { time signoff run signoff/$$config.toml 2>&4 || status=1; } 4>&2 2> build/cpu-$$config.txt; \
+	  awk -v name=$$config '{ printf "core-minutes %s: %.1f\n", name, ($$1 + $$2) / 60 }' build/cpu-$$config.txt; \
 	done; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	exit $$status

@@ -12,7 +12,7 @@ from .tech import pcell
 
 
 def cells():
-    """Every cell of the sign-off configurations, as (name, design maker, circuit maker)."""
+    """Every cell of the sign-off configurations, as (name, unit side in um, plan)."""
     side = unit_capacitor().side_um
     result = []
     for bits in (4, 10):

@@ -51,6 +51,8 @@ class GdsWriter:
             return self.cells[cellname]
         for lower, upper in tech.VIAS:
             if cellname == tech.via_cell_name(lower, upper):
+                if self.layout.has_cell(cellname):
+                    raise ExportError(f"{cellname} is both a design being written and a via cell it places")
                 cell = self.layout.create_cell(cellname)
                 for label, box in tech.via_shapes(self.kit_name, lower, upper):
                     name, purpose = label.split(".")
@@ -58,11 +60,16 @@ class GdsWriter:
                 self.cells[cellname] = cell
                 return cell
 
+        if self.layout.has_cell(cellname):
+            raise ExportError(f"{cellname} is both a design being written and a template it places")
         path = self.templates / f"{cellname}.gds"
         if not path.is_file():
             raise ExportError(f"no template GDS for cell {cellname} in {self.templates}")
         source = kdb.Layout()
-        source.read(str(path))
+        try:
+            source.read(str(path))
+        except RuntimeError as error:
+            raise ExportError(f"cannot read template GDS {path}: {error}") from error
         top = source.cell(cellname)
         if top is None:
             raise ExportError(f"{path} has no cell {cellname}")

@@ -123,7 +123,7 @@ def write_lef(gds, cell, lef, workdir, ports=None, kit="sg13g2"):
         raise LefError(f"{written} has pins without metal: {empty}")
 
     lef.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(written, lef)
+    lef.write_text(f"# {cell}, written by rusca.lef through Magic from {gds.name}\n" + written.read_text())
     return lef
 
 

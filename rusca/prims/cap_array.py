@@ -194,9 +194,8 @@ def _segments(table):
 
 
 class _Drawing:
-    def __init__(self, design, kit_name):
+    def __init__(self, design):
         self.design = design
-        self.kit_name = kit_name
         self.count = 0
 
     def rect(self, layer, box, net=None):
@@ -242,7 +241,7 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
     pitch, unit, gap = geo.pitch, geo.unit, geo.ring_gap
     columns, rows = table.columns, table.rows
     design = database.Design(name=name, libname=tech.LIBRARY)
-    draw = _Drawing(design, kit_name)
+    draw = _Drawing(design)
     plus = unit_template.pins()["PLUS"].xy
     sheet_width = tech.metal_rules(kit_name, "TopMetal1")[0]
 
@@ -303,9 +302,8 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
 
     # Metal4 tracks from each run to its bus or to the ring
     groups = table.groups()
-    bottom_edge = low
     top_edge = high_y + unit
-    bus_bottom = {net: bottom_edge - geo.margin - index * geo.bus_pitch for index, net in enumerate(groups)}
+    bus_bottom = {net: low - geo.margin - index * geo.bus_pitch for index, net in enumerate(groups)}
     up_nets = sorted({net for column, first, last, net in runs
                       if net != RING_NET and first + last > rows - 1}, key=groups.index)
     bus_top = {net: top_edge + geo.margin + index * geo.bus_pitch for index, net in enumerate(up_nets)}
@@ -326,7 +324,7 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
                 y = (last if going_up else first) * pitch + unit // 2
                 draw.via("Metal4", "Metal5", (x, y))
                 if net == RING_NET:
-                    end = (top_band[0] + top_band[1]) // 2 if going_up else (bottom_band[0] + bottom_band[1]) // 2
+                    end = (high_y if going_up else low) + unit // 2
                     draw.via("Metal4", "Metal5", (x, end))
                 elif going_up:
                     end = bus_top[net]
@@ -349,7 +347,6 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
         draw.wire("Metal3", (x, bus_top[net]), (max(reach_top[net]), bus_top[net]), geo.wire, net)
 
     # bottom buses and ports
-    via_half = tech.via_shapes(kit_name, "Metal3", "Metal4")[1][1][2]
     for net in groups:
         ends = reach[net] + ([link_x[net]] if net in link_x else [])
         if not ends:

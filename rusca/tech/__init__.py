@@ -50,10 +50,10 @@ def via_rules(name, lower, upper):
     if cut == "TopVia1":
         size = nm(kit.rule(name, "TV1_a"))
         return size, nm(kit.rule(name, "TV1_c")), nm(kit.rule(name, "TV1_d"))
-    size = nm(kit.rule(name, "V1_a" if cut == "Via1" else "Vn_a"))
-    enclosure = nm(kit.rule(name, "Mn_c1"))
-    lower_enclosure = nm(kit.rule(name, "M1_c1")) if lower == "Metal1" else enclosure
-    return size, lower_enclosure, enclosure
+    first = cut == "Via1"
+    size = nm(kit.rule(name, "V1_a" if first else "Vn_a"))
+    lower_enclosure = nm(kit.rule(name, "V1_c1" if first else "Vn_c1"))
+    return size, lower_enclosure, nm(kit.rule(name, "Mn_c1"))
 
 
 def via_cell_name(lower, upper):
@@ -149,7 +149,10 @@ def cmim_template(side_um, folder, name="sg13g2"):
     path = Path(folder) / f"{cell}.json"
     if not path.is_file():
         raise pcell.PCellError(f"the cmim variant {cell} was not made in {folder}")
-    record = json.loads(path.read_text())
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as error:
+        raise pcell.PCellError(f"{path} is not a readable PCell record: {error}") from error
     return pcell_template(record, {"PLUS": "TopMetal1.drawing", "MINUS": "Metal5.drawing"}), record
 
 

@@ -25,13 +25,18 @@ def variant_name(pcell, params):
 
 def _cached(folder, name, request):
     meta = folder / f"{name}.json"
-    if not (folder / f"{name}.gds").is_file() or not meta.is_file():
+    gds = folder / f"{name}.gds"
+    if not gds.is_file() or not meta.is_file():
         return None
+    # a GDS stream starts with its HEADER record
+    with open(gds, "rb") as handle:
+        if handle.read(4) != b"\x00\x06\x00\x02":
+            return None
     try:
         data = json.loads(meta.read_text())
     except ValueError:
         return None
-    if data.get("request") != request:
+    if not isinstance(data, dict) or data.get("request") != request:
         return None
     return data
 

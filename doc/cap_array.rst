@@ -1,0 +1,71 @@
+Capacitor array
+===============
+
+``rusca.prims.cap_array`` draws one side of the CDAC: a binary-weighted array of cap_cmim units with a ring of dummy units around it. The schematic and the layout are both written from one plan, a table of sites and the group that each site holds.
+
+Unit
+----
+
+``rusca.sizing.unit_capacitor()`` takes the largest of three lower bounds on the unit's area and names the one that binds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bound
+     - Rule
+     - Area at 10 bits, 1.2 V
+   * - noise
+     - 2kT/C + LSB^2/12 < LSB^2/4 with differential sampling ("10-Bit, 1 GS/s Time-Interleaved SAR ADC", section 3.2), so each array needs 12 kT / LSB^2, 12 fF at 125 C
+     - 0.0025 um^2 a unit
+   * - matching
+     - four sigma of the differential DNL at the MSB transition inside 0.8 LSB, with the sigma of the kit's mismatch card (1 % over the square root of the area in um^2)
+     - 1.28 um^2
+   * - layout
+     - MIM.a and MIM.f
+     - 1.3 um^2
+
+The layout bound binds. The side is rounded up in 10 nm steps, because the cmim PCell centres its TopVia1 on the unit and an odd number of 5 nm steps would put it off the grid. That gives a 1.15 um square, about 2.17 fF with the kit's area and perimeter capacitance, and a DNL sigma of 0.2 LSB at the MSB transition.
+
+Plan
+----
+
+``plan(bits)`` places 2^bits units on a rectangle of sites: 32 x 32 at 10 bits, 4 x 4 at 4 bits. Bits that fill at least two columns take whole columns, in pairs mirrored about the centre line. The pair at distance d from the centre goes to the largest bit less the number of times 2 divides d, so at 10 bits B9 takes every odd distance, B8 the distances 2, 6, 10 and 14, B7 the distances 4 and 12 and B6 the distance 8. Every group is then centred on the centre line and spread along the array.
+
+The two centre columns hold the rest. In the left one each group is split evenly above and below the centre row, with B1 and B0 on the two centre rows, and the right one is the left one turned about the array's centre, with BD where B0 was. For 10 bits the left centre column reads, from the bottom, B5 x 8, B4 x 4, B3 x 2, B2, B1, B0, B2, B3 x 2, B4 x 4 and B5 x 8. Every group's centroid is the array's centre.
+
+``plan(bits, counts={"B9": 511})`` keeps the sites and leaves the last planned site of a group without a unit. Such a site is drawn as a dummy in both views: its bottom plate goes to VSS and its top plate stays under the live sheet, so the schematic shows one cap_cmim from TOP to VSS. A separate TopMetal1 island for one site would need TM1.a plus TM1.b on both sides, 4.9 um, and the pitch is 2.6 um.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feature
+     - Value
+     - Reason
+   * - unit pitch
+     - 2.6 um both ways
+     - the unit's Metal5 encloses its MIM by MIM.c, and two Metal5 nets need the wide-metal space Mn.e between them
+   * - bottom plates
+     - one Metal5 strip a run of a group down a column
+     - neighbours of one group share their plate
+   * - ring
+     - one unit a site around the array, 1.75 um beyond the pitch
+     - its TopMetal1 keeps TM1.b from the live sheet and encloses its TopVia1 by TV1.d
+   * - ring plates
+     - a closed Metal5 frame and a TopMetal1 frame 1.64 um wide, tied by a TopVia1 in every gap between ring units
+     - both plates of every ring unit are on VSS
+   * - top plate
+     - one TopMetal1 sheet over the live units
+     - the slit rule leaves out TopMetal1 over MIM, and the sheet between units is 1.45 um wide, so it needs no slit
+   * - bottom-plate routing
+     - a Metal4 track under each run, from a Via4 at its end to a Metal3 bus below or above the ring
+     - runs in the lower half go down and runs in the upper half go up, so a centre column needs five tracks each way, which fit under a 2.35 um plate at 0.5 um
+   * - upper buses
+     - joined to the lower ones by Metal4 links left of the ring
+     - the ports B9 to BD are on the lower buses' left ends
+
+A dummy site's run takes a Metal4 track to the ring's Metal5 frame instead of a bus.
+
+Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml``. That run gave 97.15 x 101.44 um for ``cap_array_10b`` and 1203 fF of wiring capacitance over all its nets.

@@ -1,0 +1,87 @@
+Design review
+=============
+
+Two design reviews of the plan of the SAR core found the faults below. Each finding below gives its failing case, how bad it is, the fix (or why there is none), and what covers it now. Where the part does not exist yet, the row says so and names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DRC of the cap array with 1.15 um units at 1.8 um: two Metal5 nets cannot both enclose their MIM by MIM.c and keep their spacing, and the ring's TopMetal1 cannot keep TM1.b from the live sheet.
+     - blocks sign-off
+     - 2.6 um pitch both ways, ring 1.75 um beyond the pitch with its own TopMetal1 1.64 um wide. ``cap_array.geometry`` refuses a pitch or ring gap below what the rules need.
+     - DRC of ``cap_array_4b`` and ``cap_array_10b`` in ``signoff run signoff/prims.toml``, no violation in either. The core's DRC is pending (``sar_core:drc:*``).
+   * - R2
+     - ss_cold, full-scale step, input gates at a tenth of their width: the error only rose from 0.01 to 0.25 LSB, so the narrowed switch went unseen.
+     - blocks sign-off
+     - The settle bench also steps from code 0 to mid-scale and prints the worse. Input gates are sized at mid-rail, top-plate gates on the common-mode recovery at 0.6 V.
+     - Not built yet: ``sar_core:spec:settling`` and ``unbuilt:fault:sampling_switch_narrowed``.
+   * - R3
+     - A command bench that reads only the GDS is voided, and a guard-ring fault that deletes the labels ends in an error.
+     - blocks sign-off
+     - The enclosure command reads the GDS and ``$SIGNOFF_NETLIST`` and compares transistor counts. The fault keeps the ring's metal and labels.
+     - Not built yet: ``prims:spec:enclosure`` and ``unbuilt:fault:guard_ring_deleted``.
+   * - R4
+     - A 16 um / 0.26 um pair at 50 uA has 0.6 to 0.9 mS, so the noise sits on its 0.35 mV limit at ff_hot.
+     - wrong figure
+     - Noise set by a drawn load capacitance or more pair current, budgeted at 0.28 mV at ff_hot.
+     - Not built yet: ``sar_core:spec:noise`` and ``sar_core:spec:decision_time``.
+   * - R5
+     - Pending rows for parts that did not exist turned into failures, and ``noise*`` hid ``noise_check``.
+     - blocks sign-off
+     - The project's list holds only rows under which something fails, and spec rows are named exactly.
+     - Every ``signoff run``. With the cap arrays in place, the prims rows for drc, lvs, pex, lef, faults and ``enclosure/*`` were removed, because nothing fails under them.
+   * - R6
+     - The planned benches and faults need about 340 core-minutes, 170 minutes on two cores.
+     - blocks sign-off
+     - A budget of 120 core-minutes and 15 minutes for any one simulation.
+     - ``make signoff`` prints the CPU minutes of each run. The core's benches are not built yet.
+   * - R7
+     - A plan with 511 MSB units fits no set of whole columns, and a placer that refuses it makes the fault's build fail.
+     - blocks sign-off
+     - The CDAC plan is a table of sites. ``cap_array.thin`` leaves a site without a unit, and the layout and the schematic both draw it as a dummy with its bottom plate on VSS. Its top plate stays on the live sheet, because an own TopMetal1 island for one site needs 4.9 um (TM1.a plus TM1.b on both sides) and the pitch is 2.6 um.
+     - ``tests/test_cap_array.py`` builds the 511-unit plan and finds the one dummy in both views. Its DRC and LVS come with the fault, ``unbuilt:fault:msb_unit_missing``.
+   * - R8
+     - ff_hot, full-scale input: the off VCM gates and the equaliser leak about 1 LSB in a bit cycle, and no row saw it.
+     - wrong figure
+     - Those gates are the smallest that settle, with a longer channel where needed, and the row ``hold_drift`` measures the drift.
+     - Not built yet: ``sar_core:spec:hold_drift``.
+   * - R9
+     - The kit's 3.9 mV um for sg13_lv_nmos gives the planned pair about 2.7 mV of offset sigma, against the 1 mV stretch row.
+     - wrong figure (stretch)
+     - The budget says about 3 mV, and a larger pair is a later study.
+     - Not built yet: the stretch row ``offset`` (stretch rows gate nothing, so it has no pending row).
+   * - R10
+     - Conventional switching of two 2.2 pF arrays costs about 45 uW at 10 MS/s, not 85 uW.
+     - waste
+     - The power budget reads about 200 uW.
+     - Not built yet: the stretch row ``power`` of the convert bench.
+
+The unit is 1.15 um, not the 1.145 um that the 5 nm grid alone would allow. ``rusca.sizing.unit_capacitor`` steps the side by 10 nm, because the cmim PCell centres its TopVia1 on the unit and an odd number of grid steps puts the via half a step off the grid.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ramp bench needs more time than the budget. The case counted 14 runs (seven corners, two samples). A row with samples runs them at the typical corner only: signoff 1.6c ran a three-corner configuration with ``samples = 2`` as two runs, ``tt_sample_1`` and ``tt_sample_2``, so ramp makes two runs. The other half holds: at the plan's 42 s a conversion, 36 conversions in one run take 25 minutes, over the 15 minutes that one simulation may take.
+     - blocks sign-off
+     - The ramp bench is sized from its count: two runs, times the edges it measures, times the conversions each edge needs, times the conversion time measured on the first build of the core. If one run would pass 15 minutes, the search is cut into separate simulations, one carry each, before the bench lands.
+     - Not built yet: ``sar_core:spec:loop_check``, whose reason names this case.
