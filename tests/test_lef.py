@@ -179,8 +179,11 @@ def test_missing_gds_raises(tmp_path):
 
 
 def test_garbled_gds_raises(tmp_path):
+    # .gitignore hides *.gds, so the case is kept as text and copied into place
+    garbled = tmp_path / "garbled.gds"
+    shutil.copy(CASES / "garbled_gds.txt", garbled)
     with pytest.raises(LefError, match="no cell block"):
-        write_lef(CASES / "garbled.gds", "block", tmp_path / "block.lef", tmp_path / "work")
+        write_lef(garbled, "block", tmp_path / "block.lef", tmp_path / "work")
     assert not (tmp_path / "block.lef").exists()
 
 
@@ -246,7 +249,7 @@ def test_read_pins_needs_a_macro_name_when_there_are_two():
         ("no_size.lef", "has no SIZE"),
         ("short_rect.lef", "expected 4 numbers"),
         ("polygon_pin.lef", "only LAYER and RECT"),
-        ("garbled.gds", "has no MACRO"),
+        ("garbled_gds.txt", "has no MACRO"),
         ("none.lef", "cannot read LEF"),
     ],
 )
