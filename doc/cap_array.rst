@@ -68,4 +68,6 @@ Layout
 
 A dummy site's run takes a Metal4 track to the ring's Metal5 frame instead of a bus.
 
-Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml``. That run gave 97.15 x 101.44 um for ``cap_array_10b`` and 1203 fF of wiring capacitance over all its nets.
+``cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)`` returns the array as a primitive with its laygo2 design, its circuit and its plan. With ``dummy_ring=False`` the ring and its frames are left out, and a dummy site's run goes to a VSS bus of its own.
+
+Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml``, which gave 97.15 x 101.44 um for ``cap_array_10b`` and 1203 fF of wiring capacitance over all its nets. The 511-unit plan, with and without the ring, also passed DRC and LVS in a ``signoff run --only drc,lvs`` of a scratch configuration that is not committed.

@@ -49,7 +49,7 @@ First review
      - A plan with 511 MSB units fits no set of whole columns, and a placer that refuses it makes the fault's build fail.
      - blocks sign-off
      - The CDAC plan is a table of sites. ``cap_array.thin`` leaves a site without a unit, and the layout and the schematic both draw it as a dummy with its bottom plate on VSS. Its top plate stays on the live sheet, because an own TopMetal1 island for one site needs 4.9 um (TM1.a plus TM1.b on both sides) and the pitch is 2.6 um.
-     - ``tests/test_cap_array.py`` builds the 511-unit plan and finds the one dummy in both views. Its DRC and LVS come with the fault, ``unbuilt:fault:msb_unit_missing``.
+     - ``tests/test_cap_array.py`` builds the 511-unit plan and finds the one dummy in both views. A scratch ``signoff run --only drc,lvs`` of that plan passed both. The gate on it comes with the fault, ``unbuilt:fault:msb_unit_missing``.
    * - R8
      - ff_hot, full-scale input: the off VCM gates and the equaliser leak about 1 LSB in a bit cycle, and no row saw it.
      - wrong figure

@@ -6,44 +6,32 @@ from pathlib import Path
 
 from . import export, netlist, tech
 from .lef import write_lef
-from .prims import cap_array
+from .prims.cap_array import cap_array
 from .sizing import unit_capacitor
 from .tech import pcell
-
-
-def cells():
-    """Every cell of the sign-off configurations, as (name, unit side in um, plan)."""
-    side = unit_capacitor().side_um
-    result = []
-    for bits in (4, 10):
-        name = f"cap_array_{bits}b"
-        table = cap_array.plan(bits)
-        result.append((name, side, table))
-    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rusca.build")
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--no-lef", action="store_true", help="skip Magic")
     args = parser.parse_args(argv)
     folder = args.folder
     templates = folder / "templates"
 
-    wanted = cells()
-    pcell.make(sorted({tech.cmim_request(side) for _, side, _ in wanted}, key=str), templates)
+    # every PCell variant in one klayout call
+    pcell.make([tech.cmim_request(unit_capacitor().side_um)], templates)
 
-    for name, side, table in wanted:
-        unit, _ = tech.cmim_template(side, templates)
-        design = cap_array.layout(table, name, unit)
-        gds = export.write_gds(design, folder / "gds" / f"{name}.gds", templates)
-        circuit = cap_array.circuit(table, name, side)
-        netlist.write_spice(circuit, folder / "spice" / f"{name}.spice")
+    g = tech.grids("sg13g2")
+    cells = [cap_array(g, bits=4, templates=templates), cap_array(g, bits=10, templates=templates)]
+
+    for cell in cells:
+        gds = export.write_gds(cell.design, folder / "gds" / f"{cell.name}.gds", templates)
+        netlist.write_spice(cell.circuit, folder / "spice" / f"{cell.name}.spice")
         (folder / "plans").mkdir(parents=True, exist_ok=True)
-        (folder / "plans" / f"{name}.csv").write_text(table.table())
-        if not args.no_lef:
-            write_lef(gds, name, folder / "lef" / f"{name}.lef", folder / "magic" / name, ports=circuit.ports)
-        print(f"{name}: {gds}")
+        (folder / "plans" / f"{cell.name}.csv").write_text(cell.extra["plan"].table())
+        write_lef(gds, cell.name, folder / "lef" / f"{cell.name}.lef", folder / "magic" / cell.name,
+                  ports=cell.circuit.ports)
+        print(f"{cell.name}: {gds}")
     return 0
 
 

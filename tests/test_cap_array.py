@@ -3,10 +3,11 @@ from collections import Counter
 import klayout.db as kdb
 import pytest
 
-from rusca import export
+from rusca import export, tech
 from rusca.prims import cap_array
 from rusca.prims.cap_array import DUMMY, Plan, PlanError
 from rusca.tech import kit
+from rusca.tech.pcell import PCellError
 
 KIT = "sg13g2"
 UNIT_UM = 1.15
@@ -329,3 +330,46 @@ def test_least_ring_gap_is_accepted(cmim_unit):
 def test_ring_gap_below_top_metal_space_is_refused(cmim_unit):
     with pytest.raises(ValueError, match="ring gap 0.295 um"):
         cap_array.geometry(cmim_unit[0], 2.6, 0.295)
+
+
+# Primitive
+
+def test_primitive_of_four_bits(cmim_folder):
+    primitive = cap_array.cap_array(tech.grids(KIT), bits=4, templates=cmim_folder)
+    assert primitive.name == "cap_array_4b"
+    assert primitive.design.cellname == "cap_array_4b"
+    assert primitive.circuit.ports == ["TOP", "B3", "B2", "B1", "B0", "BD", "VSS"]
+    assert primitive.extra["unit_um"] == pytest.approx(UNIT_UM)
+
+
+def test_unknown_placement_fails(cmim_folder):
+    with pytest.raises(PlanError, match="unknown placement 'interdigitated'"):
+        cap_array.cap_array(tech.grids(KIT), bits=4, placement="interdigitated", templates=cmim_folder)
+
+
+def test_template_not_made_fails(tmp_path):
+    with pytest.raises(PCellError, match="was not made"):
+        cap_array.cap_array(tech.grids(KIT), bits=4, templates=tmp_path)
+
+
+def test_without_ring_has_no_ring_units_and_no_vss(cmim_folder, tmp_path):
+    primitive = cap_array.cap_array(tech.grids(KIT), bits=4, dummy_ring=False, templates=cmim_folder)
+    names = [device.name for device in primitive.circuit.devices]
+    assert "CRING" not in names
+    assert "VSS" not in primitive.circuit.ports
+
+    gds = export.write_gds(primitive.design, tmp_path / "noring.gds", cmim_folder)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    mims = sum(1 for _ in top.begin_shapes_rec(layer(layout, "MIM.drawing")))
+    assert mims == 16
+
+
+def test_without_ring_keeps_vss_for_a_dummy(cmim_folder):
+    primitive = cap_array.cap_array(tech.grids(KIT), bits=10, dummy_ring=False, counts={"B9": 511},
+                                    templates=cmim_folder)
+    devices = {device.name: device for device in primitive.circuit.devices}
+    assert primitive.circuit.ports[-1] == "VSS"
+    assert devices["CDUMMY"].nets == ["TOP", "VSS"]
+    assert "CRING" not in devices

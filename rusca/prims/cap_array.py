@@ -8,6 +8,7 @@ from laygo2.object.physical import Instance, Pin, Rect
 
 from .. import tech
 from ..netlist import Circuit
+from . import Primitive
 from ..sizing import unit_capacitor
 from ..tech import kit
 
@@ -122,11 +123,11 @@ def check(table):
     return table
 
 
-def circuit(table, name, unit_um):
+def circuit(table, name, unit_um, ring=True):
     """Schematic from the plan: one multiplied cap_cmim a group, dummies and the ring on VSS."""
     check(table)
     size = f"{unit_um:g}u"
-    ports = [TOP_NET] + table.groups() + [RING_NET]
+    ports = [TOP_NET] + table.groups() + ([RING_NET] if ring or table.count(DUMMY) else [])
     result = Circuit(name, ports)
     for group in table.groups():
         if table.count(group):
@@ -134,8 +135,9 @@ def circuit(table, name, unit_um):
     dummies = table.count(DUMMY)
     if dummies:
         result.add("CDUMMY", "cap_cmim", [TOP_NET, RING_NET], w=size, l=size, m=dummies)
-    ring = 2 * (table.columns + table.rows) + 4
-    result.add("CRING", "cap_cmim", [RING_NET, RING_NET], w=size, l=size, m=ring)
+    if ring:
+        units = 2 * (table.columns + table.rows) + 4
+        result.add("CRING", "cap_cmim", [RING_NET, RING_NET], w=size, l=size, m=units)
     return result
 
 
@@ -151,10 +153,9 @@ class Geometry:
     margin: int
 
 
-def geometry(unit_template, pitch_um, ring_gap_um, kit_name="sg13g2"):
+def geometry(unit_template, pitch_um, ring_gap_um, grids=None, kit_name="sg13g2"):
     """Pitches and offsets in nm; a pitch or ring gap below what the rules need is refused."""
-    g = tech.grids(kit_name)
-    r34 = g["routing_34"]
+    r34 = (grids or tech.grids(kit_name))["routing_34"]
     unit = int(unit_template.size()[0])
     pitch = tech.nm(pitch_um)
     ring_gap = tech.nm(ring_gap_um)
@@ -234,10 +235,10 @@ def ring_sites(columns, rows, pitch, gap):
     return sites + [(low, low), (low, high_y), (high_x, low), (high_x, high_y)]
 
 
-def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name="sg13g2"):
+def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, ring=True, grids=None, kit_name="sg13g2"):
     """laygo2 design of the array: live units, ring, bottom-plate routing and ports."""
     check(table)
-    geo = geometry(unit_template, pitch_um, ring_gap_um, kit_name)
+    geo = geometry(unit_template, pitch_um, ring_gap_um, grids, kit_name)
     pitch, unit, gap = geo.pitch, geo.unit, geo.ring_gap
     columns, rows = table.columns, table.rows
     design = database.Design(name=name, libname=tech.LIBRARY)
@@ -251,45 +252,17 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
         unit_instance = unit_template.generate(name=f"U{column}_{row}")
         design.place(inst=unit_instance, grid=grid, mn=[column, row])
 
-    # ring units
     low = -pitch - gap
     high_x = columns * pitch + gap
     high_y = rows * pitch + gap
-    for index, xy in enumerate(ring_sites(columns, rows, pitch, gap)):
-        ring_instance = unit_template.generate(name=f"D{index}")
-        ring_instance.xy = np.array(xy)
-        design.append(ring_instance)
-
-    # ring plates
-    outer = (low, low, high_x + unit, high_y + unit)
-    inner = (low + unit, low + unit, high_x, high_y)
-    for box in ((outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3]),
-                (inner[0], outer[1], inner[2], inner[1]), (inner[0], inner[3], inner[2], outer[3])):
-        draw.rect("Metal5", box, RING_NET)
     near = int(plus[1][0])
     far = int(plus[0][0])
     left_band = (low + near - sheet_width, low + near)
     right_band = (high_x + far, high_x + far + sheet_width)
     bottom_band = (low + near - sheet_width, low + near)
     top_band = (high_y + far, high_y + far + sheet_width)
-    span_x = (left_band[0], right_band[1])
-    span_y = (bottom_band[0], top_band[1])
-    draw.rect("TopMetal1", (left_band[0], span_y[0], left_band[1], span_y[1]), RING_NET)
-    draw.rect("TopMetal1", (right_band[0], span_y[0], right_band[1], span_y[1]), RING_NET)
-    draw.rect("TopMetal1", (span_x[0], bottom_band[0], span_x[1], bottom_band[1]), RING_NET)
-    draw.rect("TopMetal1", (span_x[0], top_band[0], span_x[1], top_band[1]), RING_NET)
-
-    # ring plates tied in every gap between ring units
-    along_y = [low] + [row * pitch for row in range(rows)] + [high_y]
-    along_x = [low] + [column * pitch for column in range(columns)] + [high_x]
-    for first, second in zip(along_y, along_y[1:]):
-        y = (first + unit + second) // 2
-        draw.via("Metal5", "TopMetal1", ((left_band[0] + left_band[1]) // 2, y))
-        draw.via("Metal5", "TopMetal1", ((right_band[0] + right_band[1]) // 2, y))
-    for first, second in zip(along_x, along_x[1:]):
-        x = (first + unit + second) // 2
-        draw.via("Metal5", "TopMetal1", (x, (bottom_band[0] + bottom_band[1]) // 2))
-        draw.via("Metal5", "TopMetal1", (x, (top_band[0] + top_band[1]) // 2))
+    if ring:
+        _ring(draw, design, unit_template, columns, rows, pitch, gap, unit, (left_band, right_band, bottom_band, top_band))
 
     # top-plate sheet
     sheet = (far, far, (columns - 1) * pitch + near, (rows - 1) * pitch + near)
@@ -301,11 +274,12 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
         draw.rect("Metal5", (column * pitch, first * pitch, column * pitch + unit, last * pitch + unit), net)
 
     # Metal4 tracks from each run to its bus or to the ring
-    groups = table.groups()
-    top_edge = high_y + unit
-    bus_bottom = {net: low - geo.margin - index * geo.bus_pitch for index, net in enumerate(groups)}
+    groups = table.groups() + ([RING_NET] if not ring and table.count(DUMMY) else [])
+    bottom_edge = low if ring else 0
+    top_edge = high_y + unit if ring else (rows - 1) * pitch + unit
+    bus_bottom = {net: bottom_edge - geo.margin - index * geo.bus_pitch for index, net in enumerate(groups)}
     up_nets = sorted({net for column, first, last, net in runs
-                      if net != RING_NET and first + last > rows - 1}, key=groups.index)
+                      if (net != RING_NET or not ring) and first + last > rows - 1}, key=groups.index)
     bus_top = {net: top_edge + geo.margin + index * geo.bus_pitch for index, net in enumerate(up_nets)}
     reach = {net: [] for net in groups}
     reach_top = {net: [] for net in up_nets}
@@ -323,7 +297,7 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
                 x = column * pitch + offset
                 y = (last if going_up else first) * pitch + unit // 2
                 draw.via("Metal4", "Metal5", (x, y))
-                if net == RING_NET:
+                if net == RING_NET and ring:
                     end = (high_y if going_up else low) + unit // 2
                     draw.via("Metal4", "Metal5", (x, end))
                 elif going_up:
@@ -336,9 +310,9 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
                     reach[net].append(x)
                 draw.wire("Metal4", (x, y), (x, end), geo.wire, net)
 
-    # links from the top buses to the bottom ones, left of the ring
-    link_x = {net: low - geo.margin - index * geo.track_pitch for index, net in enumerate(up_nets)}
-    left = min(link_x.values(), default=low - geo.margin) - geo.margin - 2 * geo.track_pitch
+    # links from the top buses to the bottom ones, left of the array
+    link_x = {net: bottom_edge - geo.margin - index * geo.track_pitch for index, net in enumerate(up_nets)}
+    left = min(link_x.values(), default=bottom_edge - geo.margin) - geo.margin - 2 * geo.track_pitch
     for net in up_nets:
         x = link_x[net]
         draw.via("Metal3", "Metal4", (x, bus_bottom[net]))
@@ -355,5 +329,58 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, kit_name=
         draw.wire("Metal3", (left, y), (max(ends), y), geo.wire, net)
         draw.pin("Metal3", (left, y - geo.wire // 2, left + 2 * geo.track_pitch, y + geo.wire // 2), net)
     draw.pin("TopMetal1", (far, far, near, near), TOP_NET)
-    draw.pin("TopMetal1", (left_band[0], bottom_band[0], left_band[1], bottom_band[1]), RING_NET)
+    if ring:
+        draw.pin("TopMetal1", (left_band[0], bottom_band[0], left_band[1], bottom_band[1]), RING_NET)
     return design
+
+
+def _ring(draw, design, unit_template, columns, rows, pitch, gap, unit, bands):
+    """Ring units, their Metal5 and TopMetal1 frames, and the TopVia1 ties between them."""
+    left_band, right_band, bottom_band, top_band = bands
+    low = -pitch - gap
+    high_x = columns * pitch + gap
+    high_y = rows * pitch + gap
+    for index, xy in enumerate(ring_sites(columns, rows, pitch, gap)):
+        ring_instance = unit_template.generate(name=f"D{index}")
+        ring_instance.xy = np.array(xy)
+        design.append(ring_instance)
+
+    # plates
+    outer = (low, low, high_x + unit, high_y + unit)
+    inner = (low + unit, low + unit, high_x, high_y)
+    for box in ((outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3]),
+                (inner[0], outer[1], inner[2], inner[1]), (inner[0], inner[3], inner[2], outer[3])):
+        draw.rect("Metal5", box, RING_NET)
+    span_x = (left_band[0], right_band[1])
+    span_y = (bottom_band[0], top_band[1])
+    draw.rect("TopMetal1", (left_band[0], span_y[0], left_band[1], span_y[1]), RING_NET)
+    draw.rect("TopMetal1", (right_band[0], span_y[0], right_band[1], span_y[1]), RING_NET)
+    draw.rect("TopMetal1", (span_x[0], bottom_band[0], span_x[1], bottom_band[1]), RING_NET)
+    draw.rect("TopMetal1", (span_x[0], top_band[0], span_x[1], top_band[1]), RING_NET)
+
+    # plates tied in every gap between ring units
+    along_y = [low] + [row * pitch for row in range(rows)] + [high_y]
+    along_x = [low] + [column * pitch for column in range(columns)] + [high_x]
+    for first, second in zip(along_y, along_y[1:]):
+        y = (first + unit + second) // 2
+        draw.via("Metal5", "TopMetal1", ((left_band[0] + left_band[1]) // 2, y))
+        draw.via("Metal5", "TopMetal1", ((right_band[0] + right_band[1]) // 2, y))
+    for first, second in zip(along_x, along_x[1:]):
+        x = (first + unit + second) // 2
+        draw.via("Metal5", "TopMetal1", (x, (bottom_band[0] + bottom_band[1]) // 2))
+        draw.via("Metal5", "TopMetal1", (x, (top_band[0] + top_band[1]) // 2))
+
+
+def cap_array(g, bits=10, placement="common_centroid", dummy_ring=True, counts=None,
+              templates="build/templates", name=None, pitch_um=2.6, ring_gap_um=1.75):
+    """The CDAC array as a primitive; the unit's PCell must have been made in `templates`."""
+    if placement != "common_centroid":
+        raise PlanError(f"unknown placement {placement!r}; the array knows common_centroid")
+    if "routing_34" not in g:
+        raise ValueError("the grids have no routing_34")
+    name = name or f"cap_array_{bits}b"
+    side = unit_capacitor().side_um
+    table = plan(bits, counts)
+    unit, _ = tech.cmim_template(side, templates)
+    design = layout(table, name, unit, pitch_um, ring_gap_um, ring=dummy_ring, grids=g)
+    return Primitive(name, design, circuit(table, name, side, ring=dummy_ring), {"plan": table, "unit_um": side})
