@@ -71,3 +71,9 @@ A dummy site's run takes a Metal4 track to the ring's Metal5 frame instead of a 
 ``cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)`` returns the array as a primitive with its laygo2 design, its circuit and its plan. With ``dummy_ring=False`` the ring and its frames are left out, and a dummy site's run goes to a VSS bus of its own.
 
 Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml``, which gave 97.15 x 101.44 um for ``cap_array_10b`` and 1203 fF of wiring capacitance over all its nets. The 511-unit plan, with and without the ring, also passed DRC and LVS in a ``signoff run --only drc,lvs`` of a scratch configuration that is not committed.
+
+Planted fault
+-------------
+
+The fault ``cap_spacing_cut`` (``tests/faults/cap_spacing_cut.patch``) places the bottom row of the ring at 1.7 um instead of the pitch, so neighbouring ring MIMs are 0.55 um apart, below MIM.b. We cut the spacing in the ring because every ring unit sits on the one VSS frame. A cut between live units of two groups would also short their Metal5, Magic would then merge their ports, and ``rusca.lef`` refuses such a LEF, so the fault's build would end in an error, which is no catch. ``signoff run signoff/prims.toml`` reports the fault caught by MIM.b in both arrays.
+

@@ -116,10 +116,11 @@ def grids(name="sg13g2"):
         vertical, horizontal = (upper, lower) if METALS.index(upper) % 2 == 1 else (lower, upper)
         vwidth, vspace = metal_rules(name, vertical)
         hwidth, hspace = metal_rules(name, horizontal)
-        vpitch = max(vwidth + vspace, 2 * max(via_shapes(name, lower, upper)[1][1][2],
-                                             via_shapes(name, lower, upper)[2][1][2]) + vspace)
-        hpitch = max(hwidth + hspace, 2 * max(via_shapes(name, lower, upper)[1][1][2],
-                                             via_shapes(name, lower, upper)[2][1][2]) + hspace)
+
+        # tracks far enough apart for via pads side by side
+        pad = 2 * max(box[2] for _, box in via_shapes(name, lower, upper)[1:])
+        vpitch = max(vwidth, pad) + vspace
+        hpitch = max(hwidth, pad) + hspace
         key = f"routing_{METALS.index(lower) + 1}{METALS.index(upper) + 1}"
         result[key] = routing_grid(key, name, vertical, horizontal,
                                    _uniform(f"{key}_x", snap(vpitch * DBU_UM, name)),
