@@ -1,10 +1,15 @@
 import dataclasses
 import math
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from rusca import sizing
+from rusca.tech import kit
 from rusca.tech.kit import KitError
 
 CASES = Path(__file__).parent / "cases" / "sizing"
@@ -192,3 +197,30 @@ def test_si_strings():
     assert sizing.si_value("1Meg") == pytest.approx(1e6)
     with pytest.raises(sizing.SizingError):
         sizing.si_value("40 pF")
+
+
+# Second simulation
+
+def test_unit_cap_against_ngspice(tmp_path):
+    # ngspice AC of one unit at the kit's typical capacitor corner; current into the plate is -i(V1)
+    result = sizing.unit_capacitor()
+    shutil.copy(kit.kit_path("sg13g2", "libs.tech", "ngspice", ".spiceinit"), tmp_path)
+    (tmp_path / "unit.sp").write_text(
+        "unit cap_cmim\n"
+        ".lib cornerCAP.lib cap_typ\n"
+        f"X1 top 0 cap_cmim w={result.side_um:g}u l={result.side_um:g}u\n"
+        "V1 top 0 dc 0 ac 1\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "ac lin 1 1meg 1meg\n"
+        "let farads = -imag(i(V1)) / (2 * pi * 1e6)\n"
+        "print farads\n"
+        ".endc\n"
+        ".end\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", "unit.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = re.search(r"^farads = ([-+0-9.eE]+)$", run.stdout, re.MULTILINE)
+    assert found, run.stdout
+    assert float(found.group(1)) * 1e15 == pytest.approx(result.cap_fF, rel=0.01)
