@@ -197,33 +197,22 @@ def test_check_accepts_a_plan():
     assert cap_array.check(table) is table
 
 
-def test_check_refuses_an_unknown_group():
-    table = cap_array.plan(4)
-    sites = {**table.sites, (0, 0): "B7"}
-    with pytest.raises(PlanError, match=r"site \(0, 0\) names unknown group 'B7'"):
-        cap_array.check(Plan(table.bits, table.columns, table.rows, sites))
-
-
-def test_check_refuses_the_dummy_word():
-    table = cap_array.plan(4)
-    sites = {**table.sites, (0, 0): "dummy"}
-    with pytest.raises(PlanError, match="unknown group 'dummy'"):
-        cap_array.check(Plan(table.bits, table.columns, table.rows, sites))
-
-
-def test_check_refuses_a_missing_site():
-    table = cap_array.plan(4)
-    sites = dict(table.sites)
+def _without_corner(sites):
+    sites = dict(sites)
     del sites[(3, 3)]
-    with pytest.raises(PlanError, match="does not fill"):
-        cap_array.check(Plan(table.bits, table.columns, table.rows, sites))
+    return sites
 
 
-def test_check_refuses_a_site_outside():
+@pytest.mark.parametrize("change, message", [
+    (lambda sites: {**sites, (0, 0): "B7"}, r"site \(0, 0\) names unknown group 'B7'"),
+    (lambda sites: {**sites, (0, 0): "dummy"}, "unknown group 'dummy'"),
+    (_without_corner, "does not fill"),
+    (lambda sites: {**sites, (4, 0): "B3"}, "does not fill"),
+], ids=["unknown group", "dummy word", "missing site", "site outside"])
+def test_check_refuses_a_garbled_plan(change, message):
     table = cap_array.plan(4)
-    sites = {**table.sites, (4, 0): "B3"}
-    with pytest.raises(PlanError, match="does not fill"):
-        cap_array.check(Plan(table.bits, table.columns, table.rows, sites))
+    with pytest.raises(PlanError, match=message):
+        cap_array.check(Plan(table.bits, table.columns, table.rows, change(table.sites)))
 
 
 def test_schematic_and_layout_refuse_a_garbled_plan(cmim_unit):
