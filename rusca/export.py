@@ -1,12 +1,16 @@
 """laygo2 designs to GDS through klayout.db, with instance transforms and template cells merged."""
 
+import os
+import shutil
+import tempfile
 from pathlib import Path
 
 import klayout.db as kdb
 import laygo2.object.physical as physical
 import numpy as np
 
-from . import tech
+from . import netlist, tech
+from .lef import write_lef
 from .tech import kit
 
 # laygo2 transform name to klayout (rotation in quarter turns, mirror about x first)
@@ -134,3 +138,41 @@ def write_gds(design, path, templates, kit_name="sg13g2", extra=None):
     writer.add(design, extra)
     writer.write(path, design.cellname)
     return path
+
+
+def write_views(cell, folder):
+    """Views of a primitive or block under `folder`: gds/, spice/, lef/ and, with a plan, plans/.
+
+    Every view is written into a staging folder beside them and moved into place only once all
+    of them are written, so a failed write leaves the views of an earlier write as they were.
+    """
+    folder = Path(folder)
+    names = {"gds": f"{cell.name}.gds", "spice": f"{cell.name}.spice", "lef": f"{cell.name}.lef"}
+    if cell.plan is not None:
+        names["plans"] = f"{cell.name}.csv"
+    try:
+        for kind in names:
+            (folder / kind).mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=f".{cell.name}-", dir=folder))
+    except OSError as error:
+        raise ExportError(f"cannot write the views of {cell.name} under {folder}: {error}") from error
+
+    try:
+        staged = {kind: staging / name for kind, name in names.items()}
+        write_gds(cell.design, staged["gds"], cell.templates, cell.kit)
+        netlist.write_spice(cell.circuit, staged["spice"])
+        if cell.plan is not None:
+            staged["plans"].write_text(cell.plan.table())
+        write_lef(staged["gds"], cell.name, staged["lef"], folder / "magic" / cell.name, ports=cell.circuit.ports,
+                  kit=cell.kit)
+        placed = {kind: folder / kind / path.name for kind, path in staged.items()}
+        blocked = [str(path) for path in placed.values() if path.is_dir()]
+        if blocked:
+            raise ExportError(f"a folder stands where a view goes: {', '.join(blocked)}")
+        for kind, path in staged.items():
+            os.replace(path, placed[kind])
+    except (OSError, RuntimeError) as error:
+        raise ExportError(f"cannot write the views of {cell.name} under {folder}: {error}") from error
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return placed

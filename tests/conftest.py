@@ -1,9 +1,14 @@
+import os
+import shutil
+from pathlib import Path
+
 import pytest
 
 from rusca import tech
 from rusca.tech import pcell
 
 CMIM_SIDE_UM = 1.15
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="session")
@@ -17,3 +22,15 @@ def cmim_folder(tmp_path_factory):
 def cmim_unit(cmim_folder):
     template, record = tech.cmim_template(CMIM_SIDE_UM, cmim_folder)
     return template, record
+
+
+@pytest.fixture
+def stand_in_klayout(tmp_path, monkeypatch):
+    """Puts a script of tests/cases/tech first on PATH as klayout."""
+    def install(case):
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        shutil.copy(CASES / "tech" / case, folder / "klayout")
+        os.chmod(folder / "klayout", 0o755)
+        monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return install

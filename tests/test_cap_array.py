@@ -1,13 +1,15 @@
+import importlib
 from collections import Counter
 
 import klayout.db as kdb
 import pytest
 
-from rusca import export, tech
-from rusca.prims import cap_array
+from rusca import export, prims, tech
 from rusca.prims.cap_array import DUMMY, Plan, PlanError
 from rusca.tech import kit
-from rusca.tech.pcell import PCellError
+
+# the module itself, whose name prims.cap_array gives to the primitive
+cdac = importlib.import_module("rusca.prims.cap_array")
 
 KIT = "sg13g2"
 UNIT_UM = 1.15
@@ -86,16 +88,16 @@ def schematic_units(circuit):
 
 @pytest.fixture(scope="module")
 def array_4b(tmp_path_factory, cmim_unit, cmim_folder):
-    table = cap_array.plan(4)
-    design = cap_array.layout(table, "cap_array_4b", cmim_unit[0])
+    table = cdac.plan(4)
+    design = cdac.layout(table, "cap_array_4b", cmim_unit[0])
     path = export.write_gds(design, tmp_path_factory.mktemp("array_4b") / "cap_array_4b.gds", cmim_folder)
     return table, path
 
 
 @pytest.fixture(scope="module")
 def array_10b_thinned(tmp_path_factory, cmim_unit, cmim_folder):
-    table = cap_array.plan(10, counts={"B9": 511})
-    design = cap_array.layout(table, "cap_array_10b", cmim_unit[0])
+    table = cdac.plan(10, counts={"B9": 511})
+    design = cdac.layout(table, "cap_array_10b", cmim_unit[0])
     path = export.write_gds(design, tmp_path_factory.mktemp("array_10b") / "cap_array_10b.gds", cmim_folder)
     return table, path
 
@@ -104,7 +106,7 @@ def array_10b_thinned(tmp_path_factory, cmim_unit, cmim_folder):
 
 @pytest.mark.parametrize("bits", [2, 3, 4, 5, 10])
 def test_plan_fills_every_site_with_binary_weights(bits):
-    table = cap_array.plan(bits)
+    table = cdac.plan(bits)
     assert table.columns * table.rows == 2**bits
     assert set(table.sites) == {(c, r) for c in range(table.columns) for r in range(table.rows)}
     assert table.count(DUMMY) == 0
@@ -114,19 +116,19 @@ def test_plan_fills_every_site_with_binary_weights(bits):
 
 
 def test_plan_sizes():
-    assert (cap_array.plan(4).columns, cap_array.plan(4).rows) == (4, 4)
-    assert (cap_array.plan(5).columns, cap_array.plan(5).rows) == (4, 8)
-    assert (cap_array.plan(10).columns, cap_array.plan(10).rows) == (32, 32)
+    assert (cdac.plan(4).columns, cdac.plan(4).rows) == (4, 4)
+    assert (cdac.plan(5).columns, cdac.plan(5).rows) == (4, 8)
+    assert (cdac.plan(10).columns, cdac.plan(10).rows) == (32, 32)
 
 
 def test_plan_needs_two_bits():
     with pytest.raises(PlanError, match="at least 2 bits"):
-        cap_array.plan(1)
+        cdac.plan(1)
 
 
 @pytest.mark.parametrize("bits", [4, 5, 10])
 def test_whole_columns_mirror_about_the_centre_line(bits):
-    table = cap_array.plan(bits)
+    table = cdac.plan(bits)
     for (column, row), group in table.sites.items():
         if column not in centre_columns(table):
             assert table.sites[(table.columns - 1 - column, row)] == group, (column, row)
@@ -134,7 +136,7 @@ def test_whole_columns_mirror_about_the_centre_line(bits):
 
 @pytest.mark.parametrize("bits", [4, 5, 10])
 def test_centre_columns_turn_about_the_centre(bits):
-    table = cap_array.plan(bits)
+    table = cdac.plan(bits)
     swap = {"B0": "BD", "BD": "B0"}
     left, right = centre_columns(table)
     for row in range(table.rows):
@@ -144,7 +146,7 @@ def test_centre_columns_turn_about_the_centre(bits):
 
 @pytest.mark.parametrize("bits", [4, 5, 10])
 def test_every_group_is_centred(bits):
-    table = cap_array.plan(bits)
+    table = cdac.plan(bits)
     centre = ((table.columns - 1) / 2, (table.rows - 1) / 2)
     for group in table.groups():
         sites = [site for site, name in table.sites.items() if name == group]
@@ -156,11 +158,11 @@ def test_every_group_is_centred(bits):
 # thinning
 
 def test_one_unit_fewer_leaves_one_dummy():
-    table = cap_array.plan(10, counts={"B9": 511})
+    table = cdac.plan(10, counts={"B9": 511})
     assert table.count("B9") == 511
     assert table.count(DUMMY) == 1
     assert [site for site, group in table.sites.items() if group == DUMMY] == [(31, 31)]
-    full = cap_array.plan(10)
+    full = cdac.plan(10)
     for group in full.groups():
         if group != "B9":
             assert table.count(group) == full.count(group), group
@@ -168,7 +170,7 @@ def test_one_unit_fewer_leaves_one_dummy():
 
 @pytest.mark.parametrize("group, count, dummies", [("B9", 512, 0), ("B9", 0, 512), ("BD", 0, 1), ("BD", 1, 0)])
 def test_thinning_at_the_limits(group, count, dummies):
-    table = cap_array.plan(10, counts={group: count})
+    table = cdac.plan(10, counts={group: count})
     assert table.count(group) == count
     assert table.count(DUMMY) == dummies
 
@@ -180,12 +182,12 @@ def test_thinning_at_the_limits(group, count, dummies):
                                              ({"B10": 1}, "unknown group 'B10'")])
 def test_thinning_past_the_limits(counts, message):
     with pytest.raises(PlanError, match=message):
-        cap_array.plan(10, counts=counts)
+        cdac.plan(10, counts=counts)
 
 
 def test_thinning_order_does_not_matter():
-    one = cap_array.plan(10, counts={"B9": 500, "B8": 250})
-    other = cap_array.plan(10, counts={"B8": 250, "B9": 500})
+    one = cdac.plan(10, counts={"B9": 500, "B8": 250})
+    other = cdac.plan(10, counts={"B8": 250, "B9": 500})
     assert one.sites == other.sites
     assert one.count(DUMMY) == 18
 
@@ -193,8 +195,8 @@ def test_thinning_order_does_not_matter():
 # check
 
 def test_check_accepts_a_plan():
-    table = cap_array.plan(4, counts={"B3": 7})
-    assert cap_array.check(table) is table
+    table = cdac.plan(4, counts={"B3": 7})
+    assert cdac.check(table) is table
 
 
 def _without_corner(sites):
@@ -210,28 +212,28 @@ def _without_corner(sites):
     (lambda sites: {**sites, (4, 0): "B3"}, "does not fill"),
 ], ids=["unknown group", "dummy word", "missing site", "site outside"])
 def test_check_refuses_a_garbled_plan(change, message):
-    table = cap_array.plan(4)
+    table = cdac.plan(4)
     with pytest.raises(PlanError, match=message):
-        cap_array.check(Plan(table.bits, table.columns, table.rows, change(table.sites)))
+        cdac.check(Plan(table.bits, table.columns, table.rows, change(table.sites)))
 
 
 def test_schematic_and_layout_refuse_a_garbled_plan(cmim_unit):
-    table = cap_array.plan(4)
+    table = cdac.plan(4)
     sites = dict(table.sites)
     del sites[(0, 0)]
     garbled = Plan(table.bits, table.columns, table.rows, sites)
     with pytest.raises(PlanError):
-        cap_array.circuit(garbled, "cap_array_4b", UNIT_UM)
+        cdac.circuit(garbled, "cap_array_4b", UNIT_UM)
     with pytest.raises(PlanError):
-        cap_array.layout(garbled, "cap_array_4b", cmim_unit[0])
+        cdac.layout(garbled, "cap_array_4b", cmim_unit[0])
 
 
 # schematic
 
 @pytest.mark.parametrize("bits", [4, 10])
 def test_schematic_counts_equal_the_plan(bits):
-    table = cap_array.plan(bits)
-    circuit = cap_array.circuit(table, f"cap_array_{bits}b", UNIT_UM)
+    table = cdac.plan(bits)
+    circuit = cdac.circuit(table, f"cap_array_{bits}b", UNIT_UM)
     devices = {device.name: device for device in circuit.devices}
     assert circuit.ports == ["TOP"] + table.groups() + ["VSS"]
     assert "CDUMMY" not in devices
@@ -243,8 +245,8 @@ def test_schematic_counts_equal_the_plan(bits):
 
 
 def test_schematic_shows_the_dummy():
-    table = cap_array.plan(10, counts={"B9": 511})
-    devices = {device.name: device for device in cap_array.circuit(table, "cap_array_10b", UNIT_UM).devices}
+    table = cdac.plan(10, counts={"B9": 511})
+    devices = {device.name: device for device in cdac.circuit(table, "cap_array_10b", UNIT_UM).devices}
     assert devices["CB9"].params["m"] == 511
     assert devices["CDUMMY"].nets == ["TOP", "VSS"]
     assert devices["CDUMMY"].params["m"] == 1
@@ -285,7 +287,7 @@ def test_layout_nets_follow_the_plan_10b(array_10b_thinned, cmim_unit):
 @pytest.mark.parametrize("fixture, cellname", [("array_4b", "cap_array_4b"), ("array_10b_thinned", "cap_array_10b")])
 def test_layout_units_equal_the_schematic(request, fixture, cellname):
     table, path = request.getfixturevalue(fixture)
-    circuit = cap_array.circuit(table, cellname, UNIT_UM)
+    circuit = cdac.circuit(table, cellname, UNIT_UM)
     assert Extraction(path, cellname).capacitors() == schematic_units(circuit)
 
 
@@ -304,45 +306,64 @@ def test_ring_units_in_gds(request, cmim_unit, fixture, cellname):
 
 @pytest.mark.parametrize("pitch_um", [2.59, 2.6])
 def test_least_pitch_is_accepted(cmim_unit, pitch_um):
-    assert cap_array.geometry(cmim_unit[0], pitch_um, 1.75).pitch == round(pitch_um * 1000)
+    assert cdac.geometry(cmim_unit[0], pitch_um, 1.75).pitch == round(pitch_um * 1000)
 
 
 def test_pitch_below_metal5_space_is_refused(cmim_unit):
     with pytest.raises(ValueError, match="Metal5 spacing"):
-        cap_array.geometry(cmim_unit[0], 2.585, 1.75)
+        cdac.geometry(cmim_unit[0], 2.585, 1.75)
 
 
 def test_least_ring_gap_is_accepted(cmim_unit):
-    assert cap_array.geometry(cmim_unit[0], 2.6, 0.3).ring_gap == 300
+    assert cdac.geometry(cmim_unit[0], 2.6, 0.3).ring_gap == 300
 
 
 def test_ring_gap_below_top_metal_space_is_refused(cmim_unit):
     with pytest.raises(ValueError, match="ring gap 0.295 um"):
-        cap_array.geometry(cmim_unit[0], 2.6, 0.295)
+        cdac.geometry(cmim_unit[0], 2.6, 0.295)
 
 
 # Primitive
 
 def test_primitive_of_four_bits(cmim_folder):
-    primitive = cap_array.cap_array(tech.grids(KIT), bits=4, templates=cmim_folder)
+    primitive = prims.cap_array(tech.grids(KIT), bits=4, templates=cmim_folder)
     assert primitive.name == "cap_array_4b"
     assert primitive.design.cellname == "cap_array_4b"
     assert primitive.circuit.ports == ["TOP", "B3", "B2", "B1", "B0", "BD", "VSS"]
     assert primitive.extra["unit_um"] == pytest.approx(UNIT_UM)
+    assert primitive.plan.count("B3") == 8
+    assert primitive.templates == cmim_folder.resolve()
 
 
 def test_unknown_placement_fails(cmim_folder):
     with pytest.raises(PlanError, match="unknown placement 'interdigitated'"):
-        cap_array.cap_array(tech.grids(KIT), bits=4, placement="interdigitated", templates=cmim_folder)
+        prims.cap_array(tech.grids(KIT), bits=4, placement="interdigitated", templates=cmim_folder)
 
 
-def test_template_not_made_fails(tmp_path):
-    with pytest.raises(PCellError, match="was not made"):
-        cap_array.cap_array(tech.grids(KIT), bits=4, templates=tmp_path)
+@pytest.mark.parametrize("bits", [1, 11])
+def test_bits_just_past_the_plan_fail(cmim_folder, bits):
+    with pytest.raises(PlanError, match=f"takes 2 to 10 bits, not {bits}"):
+        prims.cap_array(tech.grids(KIT), bits=bits, templates=cmim_folder)
+
+
+@pytest.mark.parametrize("bits", ["10", 10.0, True, None])
+def test_bits_that_are_no_count_fail(cmim_folder, bits):
+    with pytest.raises(PlanError, match="takes 2 to 10 bits"):
+        prims.cap_array(tech.grids(KIT), bits=bits, templates=cmim_folder)
+
+
+def test_two_bits_are_accepted(cmim_folder):
+    primitive = prims.cap_array(tech.grids(KIT), bits=2, templates=cmim_folder)
+    assert primitive.circuit.ports == ["TOP", "B1", "B0", "BD", "VSS"]
+
+
+def test_eleven_bits_do_not_fit_the_metal4_tracks(cmim_unit):
+    with pytest.raises(ValueError, match="Metal4 slots"):
+        cdac.layout(cdac.plan(11), "cap_array_11b", cmim_unit[0])
 
 
 def test_without_ring_has_no_ring_units_and_no_vss(cmim_folder, tmp_path):
-    primitive = cap_array.cap_array(tech.grids(KIT), bits=4, dummy_ring=False, templates=cmim_folder)
+    primitive = prims.cap_array(tech.grids(KIT), bits=4, dummy_ring=False, templates=cmim_folder)
     names = [device.name for device in primitive.circuit.devices]
     assert "CRING" not in names
     assert "VSS" not in primitive.circuit.ports
@@ -356,8 +377,8 @@ def test_without_ring_has_no_ring_units_and_no_vss(cmim_folder, tmp_path):
 
 
 def test_without_ring_keeps_vss_for_a_dummy(cmim_folder):
-    primitive = cap_array.cap_array(tech.grids(KIT), bits=10, dummy_ring=False, counts={"B9": 511},
-                                    templates=cmim_folder)
+    primitive = prims.cap_array(tech.grids(KIT), bits=10, dummy_ring=False, counts={"B9": 511},
+                                templates=cmim_folder)
     devices = {device.name: device for device in primitive.circuit.devices}
     assert primitive.circuit.ports[-1] == "VSS"
     assert devices["CDUMMY"].nets == ["TOP", "VSS"]

@@ -1,5 +1,4 @@
 import json
-import os
 import shutil
 from pathlib import Path
 
@@ -183,6 +182,46 @@ def test_unreadable_layer_table(tmp_path, monkeypatch, fresh_kit_cache, case, me
         kit.layer(KIT, "Metal1.drawing")
 
 
+def pcell_sources(root):
+    klayout = root / "ihp-sg13g2" / "libs.tech" / "klayout"
+    for name in ("python/sg13g2_pycell_lib/cmim_code.py", "tech/pymacros/sg13g2.lym", "tech/sg13g2.lyt"):
+        (klayout / name).parent.mkdir(parents=True, exist_ok=True)
+        (klayout / name).write_text(f"{name}\n")
+    return klayout
+
+
+def test_pcell_digest_follows_the_kit_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    klayout = pcell_sources(tmp_path)
+    first = kit.pcell_digest(KIT)
+    assert kit.pcell_digest("ihp-sg13g2") == first
+
+    other = tmp_path / "other"
+    pcell_sources(other)
+    (other / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyt").write_text("changed\n")
+    monkeypatch.setenv("PDK_ROOT", str(other))
+    assert kit.pcell_digest(KIT) != first
+
+    (klayout / "python" / "sg13g2_pycell_lib" / "__pycache__").mkdir()
+    (klayout / "python" / "sg13g2_pycell_lib" / "__pycache__" / "cmim_code.pyc").write_bytes(b"\0")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "copy"))
+    shutil.copytree(tmp_path / "ihp-sg13g2", tmp_path / "copy" / "ihp-sg13g2")
+    assert kit.pcell_digest(KIT) == first
+
+
+def test_pcell_digest_without_the_pcell_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    klayout = pcell_sources(tmp_path)
+    shutil.rmtree(klayout / "tech" / "pymacros")
+    with pytest.raises(KitError, match="the kit has no .*pymacros"):
+        kit.pcell_digest(KIT)
+
+
+def test_pcell_digest_of_an_unknown_kit():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        kit.pcell_digest("nokit")
+
+
 def test_missing_layer_table(tmp_path, monkeypatch, fresh_kit_cache):
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path)))
     with pytest.raises(KitError, match="cannot read layer table"):
@@ -264,7 +303,8 @@ def test_cmim_is_made(cmim_folder):
     record = json.loads((cmim_folder / f"{CMIM_CELL}.json").read_text())
     assert gds.is_file()
     assert record["cell"] == CMIM_CELL
-    assert record["request"] == {"library": kit.rule(KIT, "libName"), "pcell": "cmim",
+    assert record["request"] == {"kit": "ihp-sg13g2", "digest": kit.pcell_digest(KIT),
+                                 "library": kit.rule(KIT, "libName"), "pcell": "cmim",
                                  "params": {"l": "1.15u", "w": "1.15u"}}
 
     layout = kdb.Layout()
@@ -331,6 +371,18 @@ def test_cached_record_of_another_request_is_remade(tmp_path, cmim_folder):
     assert records[CMIM_CELL]["request"]["params"]["w"] == "1.15u"
 
 
+@pytest.mark.parametrize("key, value", [("kit", "nokit"), ("digest", "0000000000000000")])
+def test_cached_record_of_another_kit_is_remade(tmp_path, cmim_folder, key, value):
+    folder = copy_cache(cmim_folder, tmp_path / "cache")
+    meta = folder / f"{CMIM_CELL}.json"
+    record = json.loads(meta.read_text())
+    record["request"][key] = value
+    meta.write_text(json.dumps(record))
+    records = pcell.make([tech.cmim_request(1.15)], folder)
+    assert (folder / "klayout.log").is_file()
+    assert records[CMIM_CELL]["request"] == pcell.request_of("cmim", {"l": "1.15u", "w": "1.15u"})
+
+
 def test_cached_record_without_gds_is_remade(tmp_path, cmim_folder):
     folder = copy_cache(cmim_folder, tmp_path / "cache")
     (folder / f"{CMIM_CELL}.gds").unlink()
@@ -347,13 +399,9 @@ def test_klayout_not_on_path(tmp_path, monkeypatch):
         pcell.make([tech.cmim_request(1.15)], tmp_path / "out")
 
 
-def test_klayout_that_writes_nothing(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    shutil.copy(CASES / "klayout_writes_nothing", bin_folder / "klayout")
-    os.chmod(bin_folder / "klayout", 0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(pcell.PCellError, match=f"wrote no usable {CMIM_CELL}"):
+def test_klayout_that_writes_nothing(tmp_path, stand_in_klayout):
+    stand_in_klayout("klayout_writes_nothing")
+    with pytest.raises(pcell.PCellError, match=f"wrote no usable variant .*\n{CMIM_CELL}: no GDS and record"):
         pcell.make([tech.cmim_request(1.15)], tmp_path / "out")
 
 
@@ -361,6 +409,21 @@ def test_klayout_time_out(tmp_path, monkeypatch):
     monkeypatch.setattr(pcell, "TIMEOUT", 0.01)
     with pytest.raises(pcell.PCellError, match="did not finish"):
         pcell.make([tech.cmim_request(1.15)], tmp_path / "out")
+
+
+def test_garbled_record_from_klayout_fails_and_is_removed(tmp_path, stand_in_klayout):
+    stand_in_klayout("klayout_garbled_record")
+    folder = tmp_path / "out"
+    with pytest.raises(pcell.PCellError, match=f"{CMIM_CELL}: {CMIM_CELL}.json is not JSON"):
+        pcell.make([tech.cmim_request(1.15)], folder)
+    assert not (folder / f"{CMIM_CELL}.gds").exists()
+    assert not (folder / f"{CMIM_CELL}.json").exists()
+
+
+def test_template_folder_that_cannot_be_made(tmp_path):
+    (tmp_path / "file").write_text("")
+    with pytest.raises(pcell.PCellError, match="cannot make the template folder"):
+        pcell.make([tech.cmim_request(1.15)], tmp_path / "file" / "templates")
 
 
 def test_variant_names():

@@ -1,11 +1,6 @@
-"""Layout primitives: each gives a laygo2 design and its circuit."""
+"""Layout primitives, each a laygo2 design with its circuit: prims.cap_array(g, bits=10, ...)."""
 
-from dataclasses import dataclass, field
+from .cap_array import cap_array
+from .primitive import Primitive
 
-
-@dataclass
-class Primitive:
-    name: str
-    design: object
-    circuit: object
-    extra: dict = field(default_factory=dict)
+__all__ = ["Primitive", "cap_array"]

@@ -1,6 +1,7 @@
 """Binary-weighted cap_cmim array with a dummy ring, the CDAC of one side."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import laygo2.object.database as database
 import numpy as np
@@ -8,13 +9,17 @@ from laygo2.object.physical import Instance, Pin, Rect
 
 from .. import tech
 from ..netlist import Circuit
-from . import Primitive
 from ..sizing import unit_capacitor
-from ..tech import kit
+from ..tech import kit, pcell
+from .primitive import Primitive
 
 DUMMY = ""
 RING_NET = "VSS"
 TOP_NET = "TOP"
+PLACEMENTS = ["common_centroid"]
+
+# At 11 bits the centre columns hold more bottom-plate runs than Metal4 tracks fit under a unit.
+BITS = range(2, 11)
 
 
 class PlanError(ValueError):
@@ -371,16 +376,22 @@ def _ring(draw, design, unit_template, columns, rows, pitch, gap, unit, bands):
         draw.via("Metal5", "TopMetal1", (x, (top_band[0] + top_band[1]) // 2))
 
 
-def cap_array(g, bits=10, placement="common_centroid", dummy_ring=True, counts=None,
-              templates="build/templates", name=None, pitch_um=2.6, ring_gap_um=1.75):
-    """The CDAC array as a primitive; the unit's PCell must have been made in `templates`."""
-    if placement != "common_centroid":
-        raise PlanError(f"unknown placement {placement!r}; the array knows common_centroid")
+def cap_array(g, bits=10, placement="common_centroid", dummy_ring=True, counts=None, templates=None,
+              name=None, pitch_um=2.6, ring_gap_um=1.75, kit_name="sg13g2"):
+    """The CDAC array of one side as a primitive; its cmim template is made in `templates` if missing."""
+    if placement not in PLACEMENTS:
+        raise PlanError(f"unknown placement {placement!r}; the array knows {', '.join(PLACEMENTS)}")
+    if not isinstance(bits, int) or isinstance(bits, bool) or bits not in BITS:
+        raise PlanError(f"the array takes {BITS.start} to {BITS.stop - 1} bits, not {bits!r}")
     if "routing_34" not in g:
         raise ValueError("the grids have no routing_34")
     name = name or f"cap_array_{bits}b"
-    side = unit_capacitor().side_um
+    templates = Path(templates or tech.TEMPLATES).resolve()
+    side = unit_capacitor(kit_name, bits=bits).side_um
+
+    pcell.make([tech.cmim_request(side)], templates, kit_name)
+    unit, _ = tech.cmim_template(side, templates, kit_name)
     table = plan(bits, counts)
-    unit, _ = tech.cmim_template(side, templates)
-    design = layout(table, name, unit, pitch_um, ring_gap_um, ring=dummy_ring, grids=g)
-    return Primitive(name, design, circuit(table, name, side, ring=dummy_ring), {"plan": table, "unit_um": side})
+    design = layout(table, name, unit, pitch_um, ring_gap_um, ring=dummy_ring, grids=g, kit_name=kit_name)
+    return Primitive(name, design, circuit(table, name, side, ring=dummy_ring), templates, plan=table,
+                     kit=kit_name, extra={"unit_um": side})

@@ -19,6 +19,9 @@ VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "
         ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1"}
 LIBRARY = "rusca_sg13g2"
 
+# PCell templates, relative to the folder a build runs in
+TEMPLATES = Path("build/templates")
+
 
 def nm(value_um):
     return int(round(value_um / DBU_UM))

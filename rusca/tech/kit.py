@@ -1,5 +1,6 @@
 """Rule values, layer numbers and file locations read from the installed kit."""
 
+import hashlib
 import json
 import os
 import re
@@ -38,6 +39,30 @@ def kit_path(name, *parts):
 
 def klayout_path(name="sg13g2"):
     return kit_path(name, "libs.tech", "klayout")
+
+
+# what the kit's PCells are made from: their code and the technology that registers them
+PCELL_SOURCES = ["python", "tech/pymacros", "tech/sg13g2.lyt"]
+
+
+def pcell_digest(name="sg13g2"):
+    """Digest of the kit's PCell code and technology, so that a changed kit never reuses a cached variant."""
+    return _digest(kit_name(name), klayout_path(name))
+
+
+@lru_cache(maxsize=None)
+def _digest(kit, root):
+    digest = hashlib.sha256(kit.encode())
+    for source in PCELL_SOURCES:
+        path = root / source
+        if not path.exists():
+            raise KitError(f"the kit has no {path}")
+        files = [path] if path.is_file() else sorted(item for item in path.rglob("*")
+                                                       if item.is_file() and "__pycache__" not in item.parts)
+        for item in files:
+            digest.update(str(item.relative_to(root)).encode() + b"\0")
+            digest.update(item.read_bytes())
+    return digest.hexdigest()[:16]
 
 
 @lru_cache(maxsize=None)

@@ -24,21 +24,33 @@ def variant_name(pcell, params):
 
 
 def _cached(folder, name, request):
+    """The cached record of a variant, or None and the reason it can't be used."""
     meta = folder / f"{name}.json"
     gds = folder / f"{name}.gds"
     if not gds.is_file() or not meta.is_file():
-        return None
+        return None, "no GDS and record"
     # a GDS stream starts with its HEADER record
     with open(gds, "rb") as handle:
         if handle.read(4) != b"\x00\x06\x00\x02":
-            return None
+            return None, f"{gds.name} is not a GDS stream"
     try:
         data = json.loads(meta.read_text())
-    except ValueError:
-        return None
-    if not isinstance(data, dict) or data.get("request") != request:
-        return None
-    return data
+    except ValueError as error:
+        return None, f"{meta.name} is not JSON ({error})"
+    if not isinstance(data, dict):
+        return None, f"{meta.name} is not a record"
+    if data.get("request") != request:
+        return None, f"{meta.name} was made for another request or kit"
+    for key in ("cell", "size", "shapes"):
+        if key not in data:
+            return None, f"{meta.name} has no {key}"
+    return data, None
+
+
+def request_of(pcell, params, kit_name="sg13g2"):
+    """The cache key of a variant: the kit, its PCell digest, the library, the PCell and its parameters."""
+    return {"kit": kit.kit_name(kit_name), "digest": kit.pcell_digest(kit_name),
+            "library": kit.rule(kit_name, "libName"), "pcell": pcell, "params": dict(params)}
 
 
 def make(requests, folder, kit_name="sg13g2"):
@@ -48,16 +60,18 @@ def make(requests, folder, kit_name="sg13g2"):
     PCell's bounding box, because laygo2 places a native template by its lower left.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise PCellError(f"cannot make the template folder {folder}: {error}") from error
     records = {}
     missing = []
     for pcell, params in requests:
-        params = dict(params)
-        name = variant_name(pcell, params)
-        request = {"library": kit.rule(kit_name, "libName"), "pcell": pcell, "params": params}
-        record = _cached(folder, name, request)
+        name = variant_name(pcell, dict(params))
+        request = request_of(pcell, params, kit_name)
+        record, _ = _cached(folder, name, request)
         if record is None:
-            missing.append({"name": name, **request})
+            missing.append({"name": name, "request": request})
         else:
             records[name] = record
 
@@ -75,9 +89,17 @@ def make(requests, folder, kit_name="sg13g2"):
         (folder / "klayout.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             raise PCellError(f"klayout failed on the PCells, see {folder / 'klayout.log'}:\n{run.stderr[-2000:]}")
+
+        # An unusable variant is removed, so that no later build takes it for a template.
+        unusable = []
         for variant in missing:
-            record = _cached(folder, variant["name"], {k: variant[k] for k in ("library", "pcell", "params")})
+            record, reason = _cached(folder, variant["name"], variant["request"])
             if record is None:
-                raise PCellError(f"klayout wrote no usable {variant['name']} in {folder}")
-            records[variant["name"]] = record
+                unusable.append(f"{variant['name']}: {reason}")
+                for suffix in (".gds", ".json"):
+                    (folder / f"{variant['name']}{suffix}").unlink(missing_ok=True)
+            else:
+                records[variant["name"]] = record
+        if unusable:
+            raise PCellError(f"klayout wrote no usable variant in {folder}:\n" + "\n".join(unusable))
     return records

@@ -9,16 +9,17 @@ order = json.loads(open(os.environ["RUSCA_PCELL_REQUEST"]).read())
 failed = []
 
 for variant in order["variants"]:
+    request = variant["request"]
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
-    library = pya.Library.library_by_name(variant["library"])
+    library = pya.Library.library_by_name(request["library"])
     if library is None:
-        failed.append(f"{variant['name']}: no library {variant['library']}")
+        failed.append(f"{variant['name']}: no library {request['library']}")
         continue
-    if library.layout().pcell_declaration(variant["pcell"]) is None:
-        failed.append(f"{variant['name']}: {variant['library']} has no PCell {variant['pcell']}")
+    if library.layout().pcell_declaration(request["pcell"]) is None:
+        failed.append(f"{variant['name']}: {request['library']} has no PCell {request['pcell']}")
         continue
-    device = layout.create_cell(variant["pcell"], variant["library"], variant["params"])
+    device = layout.create_cell(request["pcell"], request["library"], request["params"])
     box = device.bbox()
     if device is None or box.empty():
         failed.append(f"{variant['name']}: the PCell drew nothing")
@@ -44,14 +45,17 @@ for variant in order["variants"]:
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index():
             layout.delete_cell(cell.cell_index())
-    layout.write(os.path.join(order["folder"], variant["name"] + ".gds"))
 
-    record = {"request": {"library": variant["library"], "pcell": variant["pcell"], "params": variant["params"]},
-              "cell": variant["name"], "dbu_um": layout.dbu,
+    # written under a temporary name and moved, so a cut-off run leaves no half-written variant
+    stem = os.path.join(order["folder"], variant["name"])
+    layout.write(stem + ".part.gds")
+    os.replace(stem + ".part.gds", stem + ".gds")
+    record = {"request": request, "cell": variant["name"], "dbu_um": layout.dbu,
               "size": [box.width(), box.height()], "origin": [-box.left, -box.bottom],
               "shapes": shapes}
-    with open(os.path.join(order["folder"], variant["name"] + ".json"), "w") as handle:
+    with open(stem + ".part.json", "w") as handle:
         json.dump(record, handle, indent=1)
+    os.replace(stem + ".part.json", stem + ".json")
 
 if failed:
     sys.stderr.write("\n".join(failed) + "\n")

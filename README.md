@@ -9,11 +9,34 @@ make core     # creates .venv on first use, then writes GDS, SPICE and LEF of ev
 make check    # unit tests, make core and make signoff; this is the test command of CI
 ```
 
-`make signoff` runs `signoff run` on each configuration in `signoff/`, whole, prints the CPU minutes of each run and then `signoff/pending`. `make test` runs the unit tests alone.
+`make core` makes every cell through the same `write()` that a user calls (below). `make signoff` runs `signoff run` on each configuration in `signoff/`, whole, prints the CPU minutes of each run and then `signoff/pending`. `make test` runs the unit tests alone.
 
 The project needs these tools of the machine: `signoff` (the sign-off command, which runs the kit's KLayout DRC deck, Magic and netgen for LVS and extraction, and ngspice for the benches), `klayout` (the PCell runner), `magic` (LEF), `netgen`, `ngspice` 45, Python 3.11 and the kit `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages it uses and stops with a message when one of the tools is missing.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, and no release is cut while that list holds a row.
+
+## Using rusca from Python
+
+Each primitive is a function of `rusca.prims` that takes the kit's grids. The primitive's `write(folder)` puts its GDS, SPICE netlist, LEF and, where it has one, its plan under `folder`, in `gds/`, `spice/`, `lef/` and `plans/`. This runs as written in any folder, with `PDK_ROOT` set to the folder that holds the kit:
+
+```python
+from rusca import tech, prims, blocks
+g = tech.grids("sg13g2")
+cdac = prims.cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)
+cdac.write("build")
+```
+
+The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call, and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view.
+
+The rest of the flow is not built yet. Each part has its row in `signoff/pending`:
+
+| Not built yet | Pending row |
+|---|---|
+| `prims.diff_pair(g, fingers=4, dummies=2, pattern="ABBA")` | `unbuilt:prims:diff_pair` |
+| `prims.guard_ring(pair, kind="ptap")` | `unbuilt:prims:guard_rings` |
+| `blocks.sar_core(g, cdac=cdac, comp="preamp_latch").write("build/sar_core")` | `unbuilt:block:sar_core` |
+| `make mc N=200` | `unbuilt:feature:make_mc` |
+| `rusca-sheet build/sar_core` | `unbuilt:feature:datasheet` |
 
 ## Packages
 
@@ -43,7 +66,7 @@ No bench exists yet. The rows of the specification that need one stand in `signo
 
 | Path | Holds |
 |---|---|
-| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `export`, `lef`, `netlist`, `sizing`, `build` |
+| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (none yet), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `lef/` | committed LEF views, which `signoff` compares with the ones just built |
 | `tests/` | unit tests, `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
