@@ -33,7 +33,7 @@ Plan
 
 The two centre columns hold the rest. In the left one each group is split evenly above and below the centre row, with B1 and B0 on the two centre rows, and the right one is the left one turned about the array's centre, with BD where B0 was. For 10 bits the left centre column reads, from the bottom, B5 x 8, B4 x 4, B3 x 2, B2, B1, B0, B2, B3 x 2, B4 x 4 and B5 x 8. Every group's centroid is the array's centre.
 
-``plan(bits, counts={"B9": 511})`` keeps the sites and leaves the last planned site of a group without a unit. Such a site is drawn as a dummy in both views: its bottom plate goes to VSS and its top plate stays under the live sheet, so the schematic shows one cap_cmim from TOP to VSS. A separate TopMetal1 island for one site would need TM1.a plus TM1.b on both sides, 4.9 um, and the pitch is 2.6 um.
+``plan(bits, counts={"B9": 511})`` keeps the sites and leaves the last planned sites of a group without a unit, so a thinned group is no longer centred. Thinning serves the fault of a missing MSB unit, not a design. The primitive refuses a group thinned to no unit, because its port would have no plate to reach. Such a site is drawn as a dummy in both views: its bottom plate goes to VSS and its top plate stays under the live sheet, so the schematic shows one cap_cmim from TOP to VSS. A separate TopMetal1 island for one site would need TM1.a plus TM1.b on both sides, 4.9 um, and the pitch is 2.6 um.
 
 Layout
 ------
@@ -68,7 +68,9 @@ Layout
 
 A dummy site's run takes a Metal4 track to the ring's Metal5 frame instead of a bus.
 
-``cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)`` returns the array as a primitive with its laygo2 design, its circuit and its plan. With ``dummy_ring=False`` the ring and its frames are left out, and a dummy site's run goes to a VSS bus of its own.
+``prims.cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)`` returns the array as a primitive with its laygo2 design, its circuit and its plan, and makes the cmim template first if the template folder lacks it. With ``dummy_ring=False`` the ring and its frames are left out, and a dummy site's run goes to a VSS bus of its own. ``write(folder)`` gives the GDS, SPICE, LEF and the plan as a CSV of sites.
+
+The array takes 2 to 10 bits. At 11 bits a centre column holds six runs in each half, and only five Metal4 tracks fit under a unit, so ``layout()`` refuses it. The unit is sized for the array's own resolution, which at 10 bits and below gives the same 1.15 um, because the layout bound binds.
 
 Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml``, which gave 97.15 x 101.44 um for ``cap_array_10b`` and 1203 fF of wiring capacitance over all its nets. The 511-unit plan, with and without the ring, also passed DRC and LVS in a ``signoff run --only drc,lvs`` of a scratch configuration that is not committed.
 

@@ -130,6 +130,8 @@ class GdsWriter:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         options = kdb.SaveLayoutOptions()
         options.add_cell(cell.cell_index())
+        # no time stamps, so that an unchanged design gives the same bytes
+        options.gds2_write_timestamps = False
         self.layout.write(str(path), options)
 
 
@@ -145,27 +147,39 @@ def write_views(cell, folder):
 
     Every view is written into a staging folder beside them and moved into place only once all
     of them are written, so a failed write leaves the views of an earlier write as they were.
+    Magic's run folder is kept in magic/ only when the LEF fails.
     """
     folder = Path(folder)
     names = {"gds": f"{cell.name}.gds", "spice": f"{cell.name}.spice", "lef": f"{cell.name}.lef"}
     if cell.plan is not None:
         names["plans"] = f"{cell.name}.csv"
     try:
-        for kind in names:
-            (folder / kind).mkdir(parents=True, exist_ok=True)
+        folder.mkdir(parents=True, exist_ok=True)
         staging = Path(tempfile.mkdtemp(prefix=f".{cell.name}-", dir=folder))
     except OSError as error:
         raise ExportError(f"cannot write the views of {cell.name} under {folder}: {error}") from error
 
+    staged = {kind: staging / name for kind, name in names.items()}
+    placed = {kind: folder / kind / name for kind, name in names.items()}
     try:
-        staged = {kind: staging / name for kind, name in names.items()}
         write_gds(cell.design, staged["gds"], cell.templates, cell.kit)
         netlist.write_spice(cell.circuit, staged["spice"])
         if cell.plan is not None:
             staged["plans"].write_text(cell.plan.table())
-        write_lef(staged["gds"], cell.name, staged["lef"], folder / "magic" / cell.name, ports=cell.circuit.ports,
-                  kit=cell.kit)
-        placed = {kind: folder / kind / path.name for kind, path in staged.items()}
+        try:
+            write_lef(staged["gds"], cell.name, staged["lef"], staging / "magic", ports=cell.circuit.ports,
+                      kit=cell.kit)
+        except RuntimeError as error:
+            if not (staging / "magic").is_dir():
+                raise
+            kept = folder / "magic" / cell.name
+            shutil.rmtree(kept, ignore_errors=True)
+            kept.parent.mkdir(exist_ok=True)
+            shutil.move(staging / "magic", kept)
+            raise ExportError(f"{error}\nMagic's run folder is kept in {kept}") from error
+
+        for path in placed.values():
+            path.parent.mkdir(exist_ok=True)
         blocked = [str(path) for path in placed.values() if path.is_dir()]
         if blocked:
             raise ExportError(f"a folder stands where a view goes: {', '.join(blocked)}")

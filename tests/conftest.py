@@ -34,3 +34,12 @@ def stand_in_klayout(tmp_path, monkeypatch):
         os.chmod(folder / "klayout", 0o755)
         monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     return install
+
+
+@pytest.fixture
+def klayout_forbidden(monkeypatch):
+    """Fails the test if the PCell runner starts klayout."""
+    def no_klayout(*args, **kwargs):
+        raise AssertionError("klayout ran")
+
+    monkeypatch.setattr(pcell.subprocess, "run", no_klayout)

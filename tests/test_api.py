@@ -11,7 +11,6 @@ import pytest
 from rusca import export, prims, tech
 from rusca.export import ExportError
 from rusca.lef import read_macro
-from rusca.tech import pcell
 from rusca.tech.pcell import PCellError
 
 README = Path(__file__).parent.parent / "README.md"
@@ -74,15 +73,12 @@ def test_prims_offers_the_primitives_by_name():
 
 # templates on demand
 
-def test_primitive_makes_its_template_once(tmp_path, monkeypatch):
+def test_primitive_makes_its_template_once(tmp_path, request):
     templates = tmp_path / "templates"
     prims.cap_array(tech.grids(KIT), bits=2, templates=templates)
     assert (templates / "klayout.log").is_file()
 
-    def no_klayout(*args, **kwargs):
-        raise AssertionError("klayout ran for a cached variant")
-
-    monkeypatch.setattr(pcell.subprocess, "run", no_klayout)
+    request.getfixturevalue("klayout_forbidden")
     prims.cap_array(tech.grids(KIT), bits=4, templates=templates)
 
 
@@ -106,6 +102,21 @@ def test_write_gives_every_view(primitive, tmp_path):
                      "plans": tmp_path / "out" / "plans" / "cap_array_4b.csv"}
     assert all(path.is_file() for path in views.values())
     assert not list((tmp_path / "out").glob(".cap_array_4b-*"))
+
+
+def test_write_twice_gives_the_same_bytes(primitive, tmp_path):
+    first = {kind: path.read_bytes() for kind, path in primitive.write(tmp_path / "out").items()}
+    second = {kind: path.read_bytes() for kind, path in primitive.write(tmp_path / "out").items()}
+    assert first == second
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["gds", "lef", "plans", "spice"]
+
+
+def test_write_keeps_the_magic_run_when_the_lef_fails(primitive, tmp_path):
+    primitive.circuit.ports.append("EXTRA")
+    with pytest.raises(ExportError, match="port EXTRA is not a label(.|\n)*run folder is kept in"):
+        primitive.write(tmp_path / "out")
+    assert list((tmp_path / "out" / "magic" / "cap_array_4b").glob("lef_*/magic.log"))
+    assert view_files(tmp_path / "out") == []
 
 
 def test_write_into_a_folder_that_cannot_be_made(primitive, tmp_path):
@@ -146,7 +157,7 @@ def test_write_without_its_template(primitive, tmp_path):
         path.unlink()
     with pytest.raises(ExportError, match="no template GDS"):
         primitive.write(tmp_path / "out")
-    assert view_files(tmp_path / "out") == []
+    assert list((tmp_path / "out").iterdir()) == []
 
 
 def test_views_are_the_ones_export_writes(primitive, tmp_path):

@@ -185,6 +185,12 @@ def test_thinning_past_the_limits(counts, message):
         cdac.plan(10, counts=counts)
 
 
+@pytest.mark.parametrize("count", [511.5, True, "511", None])
+def test_thinning_to_no_whole_number_fails(count):
+    with pytest.raises(PlanError, match="B9 takes a whole number of units"):
+        cdac.plan(10, counts={"B9": count})
+
+
 def test_thinning_order_does_not_matter():
     one = cdac.plan(10, counts={"B9": 500, "B8": 250})
     other = cdac.plan(10, counts={"B8": 250, "B9": 500})
@@ -350,6 +356,24 @@ def test_bits_just_past_the_plan_fail(cmim_folder, bits):
 def test_bits_that_are_no_count_fail(cmim_folder, bits):
     with pytest.raises(PlanError, match="takes 2 to 10 bits"):
         prims.cap_array(tech.grids(KIT), bits=bits, templates=cmim_folder)
+
+
+@pytest.mark.parametrize("counts, empty", [({"B0": 0}, "B0"), ({"BD": 0, "B9": 0}, "B9, BD")])
+def test_group_thinned_to_nothing_fails_before_klayout(tmp_path, klayout_forbidden, counts, empty):
+    with pytest.raises(PlanError, match=f"{empty} would keep no unit"):
+        prims.cap_array(tech.grids(KIT), bits=10, counts=counts, templates=tmp_path)
+
+
+def test_group_thinned_to_one_unit_is_drawn(cmim_folder):
+    primitive = prims.cap_array(tech.grids(KIT), bits=4, counts={"B3": 1}, templates=cmim_folder)
+    assert primitive.plan.count("B3") == 1
+    assert primitive.plan.count(DUMMY) == 7
+
+
+@pytest.mark.parametrize("name", ["", "9lives", "sub/x", "cap array"])
+def test_cell_name_that_no_view_can_carry_fails(tmp_path, klayout_forbidden, name):
+    with pytest.raises(ValueError, match=f"cell name {name!r} must start with a letter"):
+        prims.cap_array(tech.grids(KIT), bits=4, name=name, templates=tmp_path)
 
 
 def test_two_bits_are_accepted(cmim_folder):

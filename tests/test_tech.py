@@ -317,14 +317,9 @@ def test_cmim_is_made(cmim_folder):
     assert (x2 - x1, y2 - y1) == (1150, 1150)
 
 
-def test_cache_is_reused(cmim_folder, monkeypatch):
+def test_cache_is_reused(cmim_folder, klayout_forbidden):
     paths = [cmim_folder / f"{CMIM_CELL}{suffix}" for suffix in (".gds", ".json")]
     before = [path.stat().st_mtime_ns for path in paths]
-
-    def no_klayout(*args, **kwargs):
-        raise AssertionError("klayout ran for a cached variant")
-
-    monkeypatch.setattr(pcell.subprocess, "run", no_klayout)
     records = pcell.make([tech.cmim_request(1.15)], cmim_folder)
     assert list(records) == [CMIM_CELL]
     assert [path.stat().st_mtime_ns for path in paths] == before
@@ -381,6 +376,46 @@ def test_cached_record_of_another_kit_is_remade(tmp_path, cmim_folder, key, valu
     records = pcell.make([tech.cmim_request(1.15)], folder)
     assert (folder / "klayout.log").is_file()
     assert records[CMIM_CELL]["request"] == pcell.request_of("cmim", {"l": "1.15u", "w": "1.15u"})
+
+
+@pytest.mark.parametrize("key", ["cell", "size", "shapes"])
+def test_cached_record_without_a_key_is_remade(tmp_path, cmim_folder, key):
+    folder = copy_cache(cmim_folder, tmp_path / "cache")
+    meta = folder / f"{CMIM_CELL}.json"
+    record = json.loads(meta.read_text())
+    del record[key]
+    meta.write_text(json.dumps(record))
+    records = pcell.make([tech.cmim_request(1.15)], folder)
+    assert (folder / "klayout.log").is_file()
+    assert key in records[CMIM_CELL]
+
+
+def cut_gds(path):
+    path.write_bytes(path.read_bytes()[:200])
+
+
+def other_cell_gds(path):
+    layout = kdb.Layout()
+    layout.create_cell("other").shapes(layout.layer(1, 0)).insert(kdb.Box(0, 0, 100, 100))
+    layout.write(str(path))
+
+
+def grown_size(path):
+    meta = path.with_suffix(".json")
+    record = json.loads(meta.read_text())
+    record["size"][1] += 350
+    meta.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("damage, reason", [(cut_gds, "cannot be read"), (other_cell_gds, f"has no cell {CMIM_CELL}"),
+                                            (grown_size, "does not span the size")])
+def test_damaged_cached_variant_is_remade(tmp_path, cmim_folder, damage, reason):
+    folder = copy_cache(cmim_folder, tmp_path / "cache")
+    damage(folder / f"{CMIM_CELL}.gds")
+    assert reason in pcell._cached(folder, CMIM_CELL, pcell.request_of("cmim", {"l": "1.15u", "w": "1.15u"}))[1]
+    records = pcell.make([tech.cmim_request(1.15)], folder)
+    assert (folder / "klayout.log").is_file()
+    assert records[CMIM_CELL] == json.loads((cmim_folder / f"{CMIM_CELL}.json").read_text())
 
 
 def test_cached_record_without_gds_is_remade(tmp_path, cmim_folder):

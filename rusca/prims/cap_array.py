@@ -11,7 +11,7 @@ from .. import tech
 from ..netlist import Circuit
 from ..sizing import unit_capacitor
 from ..tech import kit, pcell
-from .primitive import Primitive
+from .primitive import Primitive, check_name
 
 DUMMY = ""
 RING_NET = "VSS"
@@ -109,6 +109,8 @@ def thin(base, counts):
         if group not in base.groups():
             raise PlanError(f"unknown group {group!r}; the plan has {', '.join(base.groups())}")
         planned = sorted(site for site, name in sites.items() if name == group)
+        if not isinstance(count, int) or isinstance(count, bool):
+            raise PlanError(f"{group} takes a whole number of units, not {count!r}")
         if not 0 <= count <= len(planned):
             raise PlanError(f"{group} has {len(planned)} planned sites, cannot hold {count} units")
         for site in planned[count:]:
@@ -385,13 +387,16 @@ def cap_array(g, bits=10, placement="common_centroid", dummy_ring=True, counts=N
         raise PlanError(f"the array takes {BITS.start} to {BITS.stop - 1} bits, not {bits!r}")
     if "routing_34" not in g:
         raise ValueError("the grids have no routing_34")
-    name = name or f"cap_array_{bits}b"
+    name = check_name(f"cap_array_{bits}b" if name is None else name)
+    table = plan(bits, counts)
+    empty = [group for group in table.groups() if not table.count(group)]
+    if empty:
+        raise PlanError(f"{', '.join(empty)} would keep no unit, and a port needs at least one unit's plate")
+
     templates = Path(templates or tech.TEMPLATES).resolve()
     side = unit_capacitor(kit_name, bits=bits).side_um
-
     pcell.make([tech.cmim_request(side)], templates, kit_name)
     unit, _ = tech.cmim_template(side, templates, kit_name)
-    table = plan(bits, counts)
     design = layout(table, name, unit, pitch_um, ring_gap_um, ring=dummy_ring, grids=g, kit_name=kit_name)
     return Primitive(name, design, circuit(table, name, side, ring=dummy_ring), templates, plan=table,
                      kit=kit_name, extra={"unit_um": side})

@@ -1,9 +1,19 @@
 """A primitive: its laygo2 design, its circuit and the templates that the design places."""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..export import write_views
+
+# one name for the GDS cell, the subcircuit, the LEF macro and the file names
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+def check_name(name):
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise ValueError(f"cell name {name!r} must start with a letter and hold only letters, digits and '_'")
+    return name
 
 
 @dataclass

@@ -26,7 +26,7 @@ def kit_name(name):
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2")
     return Path(root)
 
 

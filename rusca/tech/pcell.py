@@ -5,6 +5,8 @@ import os
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
+
 from . import kit
 
 SCRIPT = Path(__file__).with_name("pcell_klayout.py")
@@ -44,6 +46,19 @@ def _cached(folder, name, request):
     for key in ("cell", "size", "shapes"):
         if key not in data:
             return None, f"{meta.name} has no {key}"
+
+    # the GDS must hold the record's cell at the record's size
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        return None, f"{gds.name} cannot be read ({error})"
+    cell = layout.cell(name)
+    if cell is None:
+        return None, f"{gds.name} has no cell {name}"
+    box = cell.bbox()
+    if [box.left, box.bottom, box.width(), box.height()] != [0, 0, *data["size"]]:
+        return None, f"{gds.name} does not span the size of {meta.name}"
     return data, None
 
 

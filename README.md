@@ -26,7 +26,7 @@ cdac = prims.cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)
 cdac.write("build")
 ```
 
-The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call, and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view.
+The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call, and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view. When Magic fails on the LEF, its run folder is kept in `magic/` for reading.
 
 The rest of the flow is not built yet. Each part has its row in `signoff/pending`:
 
