@@ -8,7 +8,12 @@ from . import prims, tech
 
 
 def cells(g, templates):
-    return [prims.cap_array(g, bits=4, templates=templates), prims.cap_array(g, bits=10, templates=templates)]
+    pair = prims.diff_pair(g, fingers=4, dummies=2, pattern="ABBA", templates=templates)
+    tail = prims.current_mirror(g, ratio=10, kind="nmos", templates=templates)
+    source = prims.current_mirror(g, ratio=2, kind="pmos", templates=templates)
+    return [prims.cap_array(g, bits=4, templates=templates), prims.cap_array(g, bits=10, templates=templates),
+            prims.guard_ring(pair, kind="ptap"), prims.guard_ring(tail, kind="ptap"),
+            prims.guard_ring(source, kind="ntap")]
 
 
 def main(argv=None):

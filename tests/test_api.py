@@ -65,10 +65,21 @@ def test_readme_example_runs_as_written(tmp_path):
     assert plan[0] == "column,row,group"
     assert len(plan) == 1 + 1024
 
+    # the pair in its ring
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "build" / "gds" / "diff_pair_4f_ptap.gds"))
+    assert layout.top_cell().name == "diff_pair_4f_ptap"
+    spice = (tmp_path / "build" / "spice" / "diff_pair_4f_ptap.spice").read_text()
+    assert ".subckt diff_pair_4f_ptap INP INN DP DN TAIL VSS\n" in spice
+    assert spice.count("sg13_lv_nmos") == 12
+    macro = read_macro(tmp_path / "build" / "lef" / "diff_pair_4f_ptap.lef", "diff_pair_4f_ptap")
+    assert sorted(macro.pins) == sorted(["INP", "INN", "DP", "DN", "TAIL", "VSS"])
 
-def test_prims_offers_the_primitives_by_name():
-    assert prims.cap_array.__module__ == "rusca.prims.cap_array"
-    assert callable(prims.cap_array)
+
+@pytest.mark.parametrize("name", ["cap_array", "diff_pair", "current_mirror", "guard_ring"])
+def test_prims_offers_the_primitives_by_name(name):
+    assert getattr(prims, name).__module__ == f"rusca.prims.{name}"
+    assert callable(getattr(prims, name))
 
 
 # templates on demand

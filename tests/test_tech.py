@@ -304,7 +304,7 @@ def test_cmim_is_made(cmim_folder):
     assert gds.is_file()
     assert record["cell"] == CMIM_CELL
     assert record["request"] == {"kit": "ihp-sg13g2", "digest": kit.pcell_digest(KIT),
-                                 "library": kit.rule(KIT, "libName"), "pcell": "cmim",
+                                 "runner": pcell.runner_digest(), "library": kit.rule(KIT, "libName"), "pcell": "cmim",
                                  "params": {"l": "1.15u", "w": "1.15u"}}
 
     layout = kdb.Layout()
@@ -366,7 +366,8 @@ def test_cached_record_of_another_request_is_remade(tmp_path, cmim_folder):
     assert records[CMIM_CELL]["request"]["params"]["w"] == "1.15u"
 
 
-@pytest.mark.parametrize("key, value", [("kit", "nokit"), ("digest", "0000000000000000")])
+@pytest.mark.parametrize("key, value", [("kit", "nokit"), ("digest", "0000000000000000"),
+                                        ("runner", "0000000000000000")])
 def test_cached_record_of_another_kit_is_remade(tmp_path, cmim_folder, key, value):
     folder = copy_cache(cmim_folder, tmp_path / "cache")
     meta = folder / f"{CMIM_CELL}.json"

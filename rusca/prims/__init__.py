@@ -1,6 +1,9 @@
 """Layout primitives, each a laygo2 design with its circuit: prims.cap_array(g, bits=10, ...)."""
 
 from .cap_array import cap_array
+from .current_mirror import current_mirror
+from .diff_pair import diff_pair
+from .guard_ring import guard_ring
 from .primitive import Primitive
 
-__all__ = ["Primitive", "cap_array"]
+__all__ = ["Primitive", "cap_array", "current_mirror", "diff_pair", "guard_ring"]

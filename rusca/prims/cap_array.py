@@ -5,12 +5,12 @@ from pathlib import Path
 
 import laygo2.object.database as database
 import numpy as np
-from laygo2.object.physical import Instance, Pin, Rect
 
 from .. import tech
 from ..netlist import Circuit
 from ..sizing import unit_capacitor
 from ..tech import kit, pcell
+from .drawing import Drawing
 from .primitive import Primitive, check_name
 
 DUMMY = ""
@@ -201,36 +201,6 @@ def _segments(table):
     return runs
 
 
-class _Drawing:
-    def __init__(self, design):
-        self.design = design
-        self.count = 0
-
-    def rect(self, layer, box, net=None):
-        x1, y1, x2, y2 = box
-        self.count += 1
-        self.design.append(Rect(xy=np.array([[x1, y1], [x2, y2]]), layer=[layer, "drawing"],
-                                name=f"R{self.count}", netname=net))
-
-    def wire(self, layer, start, end, width, net=None):
-        (x1, y1), (x2, y2) = start, end
-        half = width // 2
-        if x1 == x2:
-            self.rect(layer, (x1 - half, min(y1, y2), x1 + half, max(y1, y2)), net)
-        else:
-            self.rect(layer, (min(x1, x2), y1 - half, max(x1, x2), y1 + half), net)
-
-    def via(self, lower, upper, xy):
-        self.count += 1
-        self.design.append(Instance(xy=np.array(xy), libname=tech.LIBRARY,
-                                    cellname=tech.via_cell_name(lower, upper), name=f"V{self.count}"))
-
-    def pin(self, layer, box, net):
-        x1, y1, x2, y2 = box
-        self.design.append(Pin(xy=np.array([[x1, y1], [x2, y2]]), layer=[layer, "pin"], netname=net,
-                               name=f"P{net}"))
-
-
 def ring_sites(columns, rows, pitch, gap):
     """Lower left corners of the ring units, in nm, corners included."""
     low = -pitch - gap
@@ -249,7 +219,7 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, ring=True
     pitch, unit, gap = geo.pitch, geo.unit, geo.ring_gap
     columns, rows = table.columns, table.rows
     design = database.Design(name=name, libname=tech.LIBRARY)
-    draw = _Drawing(design)
+    draw = Drawing(design)
     plus = unit_template.pins()["PLUS"].xy
     sheet_width = tech.metal_rules(kit_name, "TopMetal1")[0]
 

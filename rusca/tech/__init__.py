@@ -167,3 +167,106 @@ def cmim_request(side_um):
 def unit_grid(pitch):
     """Placement grid of an array of units at `pitch` nm both ways."""
     return PlacementGrid(name=f"units_{pitch}", vgrid=_uniform("x", pitch), hgrid=_uniform("y", pitch))
+
+
+# kit PCells of the transistor primitives, and the models that their netlists name
+MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+TAPS = ["ptap1", "ntap1"]
+
+
+def _um(text):
+    """A PCell default such as '0.13u', in um."""
+    if not isinstance(text, str) or not text.endswith("u"):
+        raise KitError(f"the kit's rule table gives {text!r} where a length in um belongs")
+    return float(text[:-1])
+
+
+def _length(value_um, what, least_um, most_um):
+    """A drawn length in um, on 10 nm and within the PCell's range; the PCells draw broken devices otherwise."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise ValueError(f"{what} must be a number of um, not {value_um!r}")
+    value = nm(value_um)
+    if not nm(least_um) <= value <= nm(most_um) or value % 10 or abs(value - value_um * 1000) > 1e-6:
+        raise ValueError(f"{what} {value_um} um must be a multiple of 10 nm from {least_um:g} to {most_um:g} um")
+    return value
+
+
+def gate_contact(name="sg13g2"):
+    """What the runner draws above each gate: contact size, poly enclosure, Metal1 pad and space, in nm."""
+    numbers = kit.layers(name)
+    half_x = max(via_shapes(name, "Metal1", "Metal2")[1][1][2], nm(kit.rule(name, "Cnt_a")) // 2 + nm(kit.rule(name, "M1_c1")))
+    half_y = max(half_x, -(-area_side(name, "Metal1", 2 * half_x) // 10) * 5)
+    return {"cont": nm(kit.rule(name, "Cnt_a")), "poly_enclosure": nm(kit.rule(name, "Cnt_d")),
+            "metal_half": [half_x, half_y], "metal_space": nm(kit.rule(name, "M1_b")),
+            "layers": {label: list(numbers[f"{label}.drawing"]) for label in ("Activ", "GatPoly", "Cont", "Metal1")}}
+
+
+def area_side(name, metal, width):
+    """Length in nm, on the 5 nm grid, that a `width` nm wide island of `metal` needs for the minimum area."""
+    area = kit.rule(name, "M1_d" if metal == "Metal1" else "Mn_d")
+    return -(-int(round(area * 1e6)) // width // 5) * 5 if width else 0
+
+
+def mos_request(kind, w_um, l_um, name="sg13g2"):
+    """One finger of sg13_lv_nmos or sg13_lv_pmos with our gate contact."""
+    if kind not in MOS_MODELS:
+        raise ValueError(f"unknown transistor kind {kind!r}; rusca knows {', '.join(MOS_MODELS)}")
+    _length(w_um, "finger width", 0.3, _um(kit.rule(name, f"{kind}_maxW")))
+    _length(l_um, "gate length", _um(kit.rule(name, f"{kind}_minL")), _um(kit.rule(name, f"{kind}_maxL")))
+    return (kind, (("l", f"{l_um:g}u"), ("ng", "1"), ("w", f"{w_um:g}u")), gate_contact(name))
+
+
+def tap_request(kind, w_um, l_um):
+    if kind not in TAPS:
+        raise ValueError(f"unknown tap {kind!r}; rusca knows {', '.join(TAPS)}")
+    return (kind, (("l", f"{l_um:g}u"), ("w", f"{w_um:g}u")))
+
+
+def _record(folder, request):
+    pcell_name, params = request[0], dict(request[1])
+    cell = pcell.variant_name(pcell_name, params) + ("_gc" if len(request) > 2 else "")
+    path = Path(folder) / f"{cell}.json"
+    if not path.is_file():
+        raise pcell.PCellError(f"the variant {cell} was not made in {folder}")
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as error:
+        raise pcell.PCellError(f"{path} is not a readable PCell record: {error}") from error
+    return record
+
+
+def mos_template(request, folder, name="sg13g2"):
+    """A finger as a template with pins S (left strip), D (right strip) and G (gate pad), all Metal1."""
+    record = _record(folder, request)
+    metal = kit.layer(name, "Metal1.drawing")
+    activ = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == kit.layer(name, "Activ.drawing")]
+    low = min(box[1] for box in activ)
+    high = max(box[3] for box in activ)
+    strips = sorted({tuple(shape["box"]) for shape in record["shapes"]
+                     if tuple(shape["layer"]) == metal and shape["box"][1] <= low and shape["box"][3] >= high})
+    gates = record.get("gates") or []
+    if len(strips) != 2 or len(gates) != 1:
+        raise KitError(f"{record['cell']} has {len(strips)} source and drain strips and {len(gates)} gate pads, "
+                       "not 2 and 1")
+    found = {}
+    for pin, box in zip(("S", "D", "G"), [*strips, gates[0]]):
+        x1, y1, x2, y2 = box
+        found[pin] = Pin(xy=np.array([[x1, y1], [x2, y2]]), layer=["Metal1", "pin"], netname=pin)
+    width, height = record["size"]
+    template = NativeInstanceTemplate(libname=kit.rule(name, "libName"), cellname=record["cell"],
+                                      bbox=np.array([[0, 0], [width, height]]), pins=found)
+    return template, record
+
+
+def tap_template(request, folder, name="sg13g2"):
+    """A tap strip as a template; its one pin is the Activ box, which the ring lines up."""
+    record = _record(folder, request)
+    boxes = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == kit.layer(name, "Activ.drawing")]
+    if len(boxes) != 1:
+        raise KitError(f"{record['cell']} has {len(boxes)} Activ shapes, not one")
+    x1, y1, x2, y2 = boxes[0]
+    width, height = record["size"]
+    pins = {"TAP": Pin(xy=np.array([[x1, y1], [x2, y2]]), layer=["Activ", "pin"], netname="TAP")}
+    template = NativeInstanceTemplate(libname=kit.rule(name, "libName"), cellname=record["cell"],
+                                      bbox=np.array([[0, 0], [width, height]]), pins=pins)
+    return template, record

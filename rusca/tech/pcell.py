@@ -1,8 +1,10 @@
 """Kit PCell variants, made in one `klayout -zz` call and cached as GDS plus JSON."""
 
+import hashlib
 import json
 import os
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as kdb
@@ -62,14 +64,25 @@ def _cached(folder, name, request):
     return data, None
 
 
-def request_of(pcell, params, kit_name="sg13g2"):
-    """The cache key of a variant: the kit, its PCell digest, the library, the PCell and its parameters."""
-    return {"kit": kit.kit_name(kit_name), "digest": kit.pcell_digest(kit_name),
-            "library": kit.rule(kit_name, "libName"), "pcell": pcell, "params": dict(params)}
+@lru_cache(maxsize=None)
+def runner_digest():
+    return hashlib.sha256(SCRIPT.read_bytes()).hexdigest()[:16]
+
+
+def request_of(pcell, params, kit_name="sg13g2", gate_contact=None):
+    """The cache key of a variant: the kit, its PCell digest, the library, the PCell, its parameters
+    and what our runner adds to it."""
+    request = {"kit": kit.kit_name(kit_name), "digest": kit.pcell_digest(kit_name),
+               "runner": runner_digest(), "library": kit.rule(kit_name, "libName"), "pcell": pcell,
+               "params": dict(params)}
+    if gate_contact is not None:
+        request["gate_contact"] = gate_contact
+    return request
 
 
 def make(requests, folder, kit_name="sg13g2"):
-    """Make every (pcell, params) variant not yet cached; return their JSON records by name.
+    """Make every (pcell, params) or (pcell, params, gate contact) variant not yet cached; return
+    their JSON records by name.
 
     Each variant is written as a cell of our own whose origin is the lower left of the
     PCell's bounding box, because laygo2 places a native template by its lower left.
@@ -81,9 +94,9 @@ def make(requests, folder, kit_name="sg13g2"):
         raise PCellError(f"cannot make the template folder {folder}: {error}") from error
     records = {}
     missing = []
-    for pcell, params in requests:
-        name = variant_name(pcell, dict(params))
-        request = request_of(pcell, params, kit_name)
+    for pcell, params, *rest in requests:
+        request = request_of(pcell, params, kit_name, *rest)
+        name = variant_name(pcell, dict(params)) + ("_gc" if "gate_contact" in request else "")
         record, _ = _cached(folder, name, request)
         if record is None:
             missing.append({"name": name, "request": request})

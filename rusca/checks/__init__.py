@@ -1,0 +1,1 @@
+"""Layout checks that signoff runs as command benches."""

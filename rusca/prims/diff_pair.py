@@ -1,0 +1,54 @@
+"""Interdigitated NMOS differential pair with dummy fingers at both ends."""
+
+from pathlib import Path
+
+from .. import tech
+from . import mos_row
+from .primitive import Primitive, check_name
+
+PORTS = ["INP", "INN", "DP", "DN", "TAIL", "VSS"]
+SIDES = {"A": ("INP", "DP"), "B": ("INN", "DN")}
+
+
+def sequence(fingers, dummies, pattern):
+    """Roles of the fingers from left to right: the pattern repeated, with dummies at both ends."""
+    if not isinstance(pattern, str) or not pattern or set(pattern) - set(SIDES):
+        raise ValueError(f"pattern {pattern!r} must be a string of A and B, such as 'ABBA' or 'ABAB'")
+    if pattern.count("A") != pattern.count("B"):
+        raise ValueError(f"pattern {pattern!r} gives A and B unequal fingers")
+    for value, what, least in ((fingers, "fingers", 1), (dummies, "dummies", 0)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise ValueError(f"{what} must be a whole number of at least {least}, not {value!r}")
+    per_pattern = len(pattern) // 2
+    if fingers % per_pattern:
+        raise ValueError(f"pattern {pattern!r} holds {per_pattern} fingers of each side, "
+                         f"which does not divide {fingers}")
+    return "D" * dummies + pattern * (fingers // per_pattern) + "D" * dummies
+
+
+def row(fingers=4, dummies=2, pattern="ABBA", finger_w_um=4.0, l_um=0.26):
+    roles = sequence(fingers, dummies, pattern)
+    cells = []
+    for role in roles:
+        if role == "D":
+            cells.append(mos_row.Finger("D", "VSS", "VSS", "VSS"))
+        else:
+            gate, drain = SIDES[role]
+            cells.append(mos_row.Finger(role, gate, "TAIL", drain))
+    return mos_row.Row("nmos", finger_w_um, l_um, tuple(cells), "VSS")
+
+
+def diff_pair(g, fingers=4, dummies=2, pattern="ABBA", finger_w_um=4.0, l_um=0.26, templates=None, name=None,
+              kit_name="sg13g2"):
+    """The pair: `fingers` fingers a side in `pattern`, and `dummies` dummy fingers at each end.
+
+    A is the device on INP with its drain on DP, B the one on INN with its drain on DN. The
+    sources are joined on TAIL, and the dummies have gate, source and drain on VSS.
+    """
+    layout_row = row(fingers, dummies, pattern, finger_w_um, l_um)
+    name = check_name(f"diff_pair_{fingers}f" if name is None else name)
+    templates = Path(templates or tech.TEMPLATES).resolve()
+    finger, record = mos_row.template(layout_row, templates, kit_name)
+    design, geometry = mos_row.layout(layout_row, name, finger, record, PORTS, g, kit_name)
+    return Primitive(name, design, mos_row.circuit(layout_row, name, PORTS), templates, kit=kit_name,
+                     extra={**geometry, "body": "VSS", "kind": "nmos", "row": layout_row})

@@ -1,0 +1,44 @@
+"""Rectangles, vias and pins added to a laygo2 design by coordinates in nm."""
+
+import numpy as np
+from laygo2.object.physical import Instance, Pin, Rect
+
+from .. import tech
+
+
+class Drawing:
+    def __init__(self, design, prefix=""):
+        self.design = design
+        self.prefix = prefix
+        self.count = 0
+
+    def rect(self, layer, box, net=None, purpose="drawing"):
+        x1, y1, x2, y2 = box
+        self.count += 1
+        self.design.append(Rect(xy=np.array([[x1, y1], [x2, y2]]), layer=[layer, purpose],
+                                name=f"{self.prefix}R{self.count}", netname=net))
+
+    def wire(self, layer, start, end, width, net=None):
+        (x1, y1), (x2, y2) = start, end
+        half = width // 2
+        if x1 == x2:
+            self.rect(layer, (x1 - half, min(y1, y2), x1 + half, max(y1, y2)), net)
+        else:
+            self.rect(layer, (min(x1, x2), y1 - half, max(x1, x2), y1 + half), net)
+
+    def via(self, lower, upper, xy):
+        self.count += 1
+        self.design.append(Instance(xy=np.array(xy), libname=tech.LIBRARY,
+                                    cellname=tech.via_cell_name(lower, upper), name=f"{self.prefix}V{self.count}"))
+
+    def pin(self, layer, box, net):
+        x1, y1, x2, y2 = box
+        self.design.append(Pin(xy=np.array([[x1, y1], [x2, y2]]), layer=[layer, "pin"], netname=net,
+                               name=f"{self.prefix}P{net}"))
+
+    def place(self, template, xy, transform="R0", name=None):
+        self.count += 1
+        instance = template.generate(name=name or f"{self.prefix}I{self.count}", transform=transform)
+        instance.xy = np.array(xy)
+        self.design.append(instance)
+        return instance

@@ -1,0 +1,109 @@
+"""Closed ptap or ntap ring around a transistor primitive, with its body bus strapped to the ring."""
+
+import laygo2.object.database as database
+
+from .. import tech
+from ..netlist import Circuit
+from ..tech import kit, pcell
+from .drawing import Drawing
+from .primitive import Primitive, check_name
+
+# the ring that each transistor kind needs, and the PCell of its sides
+KINDS = {"ptap": ("nmos", "ptap1"), "ntap": ("pmos", "ntap1")}
+
+
+def _down(value, step=10):
+    return value // step * step
+
+
+def _up(value, step=10):
+    return -(-value // step) * step
+
+
+def guard_ring(prim, kind="ptap", width_um=1.0, clearance_um=0.5, name=None, kit_name=None):
+    """`prim` inside a closed ring of `kind`; a new primitive with the same ports.
+
+    The sides are the kit's ptap1 or ntap1, the corners our own Activ, implant and well. The
+    body net's pin moves onto the ring's Metal1, and the body bus inside is strapped to the ring,
+    so the net holds together even without the ring's diffusion. An ntap ring lies in an n-well
+    that covers everything inside it.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"unknown ring kind {kind!r}; rusca draws {', '.join(KINDS)} rings")
+    guarded, side_pcell = KINDS[kind]
+    if not isinstance(prim, Primitive) or prim.extra.get("kind") is None:
+        raise ValueError("a guard ring goes around a transistor primitive, such as prims.diff_pair(...)")
+    if prim.extra["kind"] != guarded:
+        raise ValueError(f"a {kind} ring guards {guarded} devices, and {prim.name} holds {prim.extra['kind']}")
+    kit_name = kit_name or prim.kit
+    name = check_name(f"{prim.name}_{kind}" if name is None else name)
+    body = prim.extra["body"]
+    width = tech.nm(width_um)
+    clearance = tech.nm(clearance_um)
+
+    # inner edges of the ring's diffusion
+    x1, y1, x2, y2 = prim.extra["box"]
+    inner = (_down(x1 - clearance), _down(y1 - clearance), _up(x2 + clearance), _up(y2 + clearance))
+    outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+    across = inner[2] - inner[0]
+    along = inner[3] - inner[1]
+
+    # sides from the kit's tap PCell
+    vertical = tech.tap_request(side_pcell, width_um, along / 1000)
+    horizontal = tech.tap_request(side_pcell, width_um, across / 1000)
+    pcell.make([vertical, horizontal], prim.templates, kit_name)
+    upright, record = tech.tap_template(vertical, prim.templates, kit_name)
+    lying, _ = tech.tap_template(horizontal, prim.templates, kit_name)
+    offset_x, offset_y = (int(value) for value in upright.pins()["TAP"].xy[0])
+
+    design = database.Design(name=name, libname=tech.LIBRARY)
+    for _, obj in prim.design.items():
+        if not (getattr(obj, "netname", None) == body and type(obj).__name__ == "Pin"):
+            design.append(obj)
+    draw = Drawing(design, prefix="ring_")
+    draw.place(upright, (outer[0] - offset_x, inner[1] - offset_y), name="ring_left")
+    draw.place(upright, (inner[2] - offset_x, inner[1] - offset_y), name="ring_right")
+    draw.place(lying, (inner[0] + offset_y + across, outer[1] - offset_x), "R90", name="ring_bottom")
+    draw.place(lying, (inner[0] + offset_y + across, inner[3] - offset_x), "R90", name="ring_top")
+
+    # corners, implant, well and Metal1 all the way round
+    def frame(layer, grow, purpose="drawing"):
+        left, bottom, right, top = outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow
+        hole = (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow)
+        for box in ((left, bottom, hole[0], top), (hole[2], bottom, right, top),
+                    (hole[0], bottom, hole[2], hole[1]), (hole[0], hole[3], hole[2], top)):
+            draw.rect(layer, box, body, purpose)
+
+    for corner_x in (outer[0], inner[2]):
+        for corner_y in (outer[1], inner[3]):
+            draw.rect("Activ", (corner_x, corner_y, corner_x + width, corner_y + width), body)
+    layers = {name_: tuple(shape["layer"]) for shape in record["shapes"]
+              for name_ in ("pSD", "NWell", "nBuLay", "Substrate", "Metal1")
+              if tuple(shape["layer"]) == kit.layer(kit_name, f"{name_}.drawing")}
+    activ = record["shapes"][[tuple(shape["layer"]) for shape in record["shapes"]].index(
+        kit.layer(kit_name, "Activ.drawing"))]["box"]
+    for layer in ("pSD", "nBuLay", "Substrate"):
+        if layer in layers:
+            shapes = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == layers[layer]]
+            frame(layer, max(activ[0] - min(box[0] for box in shapes), 0))
+    metal = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == kit.layer(kit_name, "Metal1.drawing")]
+    inset = max(box[0] for box in metal) - activ[0]
+    frame("Metal1", -inset)
+    if "NWell" in layers:
+        margin = activ[0] - min(shape["box"][0] for shape in record["shapes"] if tuple(shape["layer"]) == layers["NWell"])
+        draw.rect("NWell", (outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin), body)
+
+    # strap from the body bus to the ring, and the body pin on the ring
+    _, bus_y = prim.extra["buses"][body]
+    strap_x = outer[0] + width // 2
+    draw.wire("Metal3", (strap_x, bus_y), (prim.extra["left"], bus_y), prim.extra["wire"], body)
+    draw.via("Metal2", "Metal3", (strap_x, bus_y))
+    draw.via("Metal1", "Metal2", (strap_x, bus_y))
+    pad = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal1", "Metal2")[1:])
+    reach = tech.area_side(kit_name, "Metal2", 2 * pad) // 2
+    draw.rect("Metal2", (strap_x - pad, bus_y - reach, strap_x + pad, bus_y + reach), body)
+    draw.pin("Metal1", (outer[0] + inset, inner[1], inner[0] - inset, inner[3]), body)
+
+    circuit = Circuit(name, list(prim.circuit.ports), list(prim.circuit.devices))
+    extra = {**prim.extra, "box": outer, "ring": kind}
+    return Primitive(name, design, circuit, prim.templates, kit=kit_name, extra=extra)

@@ -1,0 +1,125 @@
+"""A row of single-finger transistors with Metal3 buses above and below, the base of the pair and the mirrors."""
+
+from dataclasses import dataclass
+
+import laygo2.object.database as database
+
+from .. import tech
+from ..netlist import Circuit
+from ..tech import kit, pcell
+from .drawing import Drawing
+
+
+@dataclass(frozen=True)
+class Finger:
+    role: str
+    gate: str
+    source: str
+    drain: str
+
+
+@dataclass(frozen=True)
+class Row:
+    kind: str
+    width_um: float
+    length_um: float
+    fingers: tuple
+    body: str
+
+
+def circuit(row, name, ports):
+    """One kit transistor a finger, in the order of the row, named by place and role."""
+    model = tech.MOS_MODELS[row.kind]
+    result = Circuit(name, ports)
+    for index, finger in enumerate(row.fingers):
+        result.add(f"F{index}_{finger.role}", model, [finger.drain, finger.gate, finger.source, row.body],
+                   w=f"{row.width_um:g}u", l=f"{row.length_um:g}u", ng=1, m=1)
+    return result
+
+
+def template(row, templates, kit_name="sg13g2"):
+    request = tech.mos_request(row.kind, row.width_um, row.length_um, kit_name)
+    pcell.make([request], templates, kit_name)
+    return tech.mos_template(request, templates, kit_name)
+
+
+def _order(nets, preferred):
+    return sorted(nets, key=lambda net: (preferred.index(net) if net in preferred else len(preferred), net))
+
+
+def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2"):
+    """laygo2 design of the row; returns the design and the box that holds every shape, in nm.
+
+    Each finger is its own device, so no diffusion is shared and every finger sees the same
+    surroundings. Sources and drains go down on Metal2 to Metal3 buses below the row, gates up to
+    buses above it; a net with buses on both sides is joined by a Metal2 link right of the row.
+    Every bus starts at the same left edge, where its pin is, so that a ring can strap the body bus.
+    """
+    design = database.Design(name=name, libname=tech.LIBRARY)
+    draw = Drawing(design)
+    pins = finger_template.pins()
+    width, height = (int(value) for value in finger_template.size())
+    source, drain, gate = (pins[key].xy for key in ("S", "D", "G"))
+
+    r12 = grids["routing_12"]
+    r23 = grids["routing_23"]
+    wire = int(r23.vwidth[0])
+    via_half = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal1", "Metal2")[1:])
+    bus_pitch = int(r23.hgrid.range[1])
+    track = int(r12.vgrid.range[1])
+
+    # finger pitch from diffusion space and the Metal2 pads of neighbouring strips
+    activ = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == kit.layer(kit_name, "Activ.drawing")]
+    activ_width = max(box[2] for box in activ) - min(box[0] for box in activ)
+    metal_space = tech.metal_rules(kit_name, "Metal2")[1]
+    pitch = max(activ_width + tech.nm(kit.rule(kit_name, "Act_b")),
+                int(drain[0][0] + drain[1][0] - source[0][0] - source[1][0]) // 2 + 2 * via_half + metal_space)
+    pitch = -(-pitch // 10) * 10
+
+    # fingers, and Via1 on each strip and gate pad
+    down, up = {}, {}
+    strip_y = int(source[0][1]) + via_half
+    gate_y = int(gate[0][1] + gate[1][1]) // 2
+    for index, finger in enumerate(row.fingers):
+        x0 = index * pitch
+        draw.place(finger_template, (x0, 0), name=f"F{index}")
+        for box, net in ((source, finger.source), (drain, finger.drain)):
+            x = x0 + int(box[0][0] + box[1][0]) // 2
+            draw.via("Metal1", "Metal2", (x, strip_y))
+            down.setdefault(net, []).append(x)
+        x = x0 + int(gate[0][0] + gate[1][0]) // 2
+        draw.via("Metal1", "Metal2", (x, gate_y))
+        up.setdefault(finger.gate, []).append(x)
+
+    # buses, in the order of the ports
+    below = {net: -(index + 1) * bus_pitch for index, net in enumerate(_order(down, ports))}
+    above = {net: height + (index + 1) * bus_pitch for index, net in enumerate(_order(up, ports))}
+    right = (len(row.fingers) - 1) * pitch + width
+    links = {net: right + (index + 1) * track for index, net in enumerate(_order(set(below) & set(above), ports))}
+    left = -2 * bus_pitch
+
+    for buses, starts, reach in ((below, down, strip_y), (above, up, gate_y)):
+        for net, y in buses.items():
+            for x in starts[net]:
+                draw.wire("Metal2", (x, reach), (x, y), wire, net)
+                draw.via("Metal2", "Metal3", (x, y))
+            end = max(starts[net] + ([links[net]] if net in links else []))
+            draw.wire("Metal3", (left, y), (end, y), wire, net)
+    for net, x in links.items():
+        draw.via("Metal2", "Metal3", (x, below[net]))
+        draw.via("Metal2", "Metal3", (x, above[net]))
+        draw.wire("Metal2", (x, below[net]), (x, above[net]), wire, net)
+
+    # pins at the left end of each net's lower bus, or its upper one
+    for net in ports:
+        y = below.get(net, above.get(net))
+        if y is None:
+            raise ValueError(f"port {net} reaches no finger of {name}")
+        draw.pin("Metal3", (left, y - wire // 2, left + 2 * bus_pitch, y + wire // 2), net)
+
+    box = (left - bus_pitch // 2, min(below.values(), default=0) - bus_pitch // 2,
+           max(right, max(links.values(), default=right) + bus_pitch // 2),
+           max(above.values(), default=height) + bus_pitch // 2)
+    buses = {net: ("below", y) for net, y in below.items()}
+    buses.update({net: ("above", y) for net, y in above.items() if net not in buses})
+    return design, {"box": box, "buses": buses, "left": left, "wire": wire, "pitch": pitch}

@@ -22,7 +22,10 @@ Each primitive is a function of `rusca.prims` that takes the kit's grids. The pr
 ```python
 from rusca import tech, prims, blocks
 g = tech.grids("sg13g2")
+pair = prims.diff_pair(g, fingers=4, dummies=2, pattern="ABBA")
+ring = prims.guard_ring(pair, kind="ptap")
 cdac = prims.cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)
+ring.write("build")
 cdac.write("build")
 ```
 
@@ -32,8 +35,6 @@ The rest of the flow is not built yet. Each part has its row in `signoff/pending
 
 | Not built yet | Pending row |
 |---|---|
-| `prims.diff_pair(g, fingers=4, dummies=2, pattern="ABBA")` | `unbuilt:prims:diff_pair` |
-| `prims.guard_ring(pair, kind="ptap")` | `unbuilt:prims:guard_rings` |
 | `blocks.sar_core(g, cdac=cdac, comp="preamp_latch").write("build/sar_core")` | `unbuilt:block:sar_core` |
 | `make mc N=200` | `unbuilt:feature:make_mc` |
 | `rusca-sheet build/sar_core` | `unbuilt:feature:datasheet` |
