@@ -29,12 +29,12 @@ First review
      - A command bench that reads only the GDS is voided, and a guard-ring fault that deletes the labels ends in an error.
      - blocks sign-off
      - The enclosure command reads the GDS and ``$SIGNOFF_NETLIST`` and compares transistor counts. The fault keeps the ring's metal and labels.
-     - Not built yet: ``prims:spec:enclosure`` and ``unbuilt:fault:guard_ring_deleted``.
+     - The ``enclosure`` command bench of ``signoff run signoff/prims.toml`` on ``diff_pair_4f_ptap``, ``nmos_mirror_10_ptap`` and ``pmos_mirror_2_ntap``, which found no unguarded finger, and its unit tests in ``tests/test_enclosure.py``. The fault ``guard_ring_deleted`` extracts and is caught there, with all 12 fingers of the pair unguarded. The core's own row is pending (``sar_core:spec:enclosure``).
    * - R4
      - A 16 um / 0.26 um pair at 50 uA has 0.6 to 0.9 mS, so the noise sits on its 0.35 mV limit at ff_hot.
      - wrong figure
      - Noise set by a drawn load capacitance or more pair current, budgeted at 0.28 mV at ff_hot.
-     - Not built yet: ``sar_core:spec:noise`` and ``sar_core:spec:decision_time``.
+     - The pair is drawn at the plan's 16 um / 0.26 um a side (``diff_pair_4f_ptap``), and its tail mirror holds its ratio within 15 % at every corner (``mirror_ratio`` in ``signoff/prims.toml``), which bounds the noise penalty of a low tail. The noise and decision-time benches are not built yet: ``sar_core:spec:noise`` and ``sar_core:spec:decision_time``.
    * - R5
      - Pending rows for parts that did not exist turned into failures, and ``noise*`` hid ``noise_check``.
      - blocks sign-off

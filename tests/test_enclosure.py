@@ -182,3 +182,31 @@ def test_command_line_without_netlist_fails(drawn, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "SIGNOFF_NETLIST" in captured.err
+
+
+# Several cells in one run
+
+@pytest.mark.parametrize("names, unguarded", [
+    (["closed_ptap"], 0),
+    (["closed_ptap", "gap_ptap"], 1),
+    (["gap_ptap", "closed_ptap"], 1),
+    (["gap_ptap", "closed_ptap", "ptap_around_pmos"], 2),
+])
+def test_several_cells_add_up(drawn, names, unguarded):
+    done = run(*[drawn[name] for name in names], netlist=CASES / "three_cells.spice")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == f"unguarded_devices = {unguarded}\n"
+
+
+def test_several_cells_need_their_own_subcircuits(drawn):
+    done = run(drawn["closed_ptap"], drawn["arrayed"], netlist=CASES / "three_cells.spice")
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no subcircuit arrayed" in done.stderr
+
+
+def test_cell_option_takes_one_gds(drawn):
+    done = run(drawn["closed_ptap"], drawn["gap_ptap"], "--cell", "closed_ptap",
+               netlist=CASES / "three_cells.spice")
+    assert done.returncode != 0
+    assert done.stdout == ""

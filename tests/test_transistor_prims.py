@@ -89,7 +89,7 @@ def test_nmos_mirror_netlist(grids, templates):
     assert roles(tail.circuit) == "DD" + "O" * 5 + "I" + "O" * 5 + "DD"
     for device in tail.circuit.devices:
         assert device.model == "sg13_lv_nmos"
-        assert device.params == {"w": "10u", "l": "3u", "ng": 1, "m": 1}
+        assert device.params == {"w": "10u", "l": "2u", "ng": 1, "m": 1}
         side = device.name.split("_")[1]
         expected = {"D": {"drain": "VSS", "gate": "VSS", "source": "VSS", "body": "VSS"},
                     "I": {"drain": "IN", "gate": "IN", "source": "VSS", "body": "VSS"},

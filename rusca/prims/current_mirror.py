@@ -9,7 +9,7 @@ from .primitive import Primitive, check_name
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 
 # fingers a unit, finger width and length in um, from the sizing study in doc/transistor_prims.rst
-UNITS = {"nmos": (1, 10.0, 3.0), "pmos": (4, 4.0, 2.0)}
+UNITS = {"nmos": (1, 10.0, 2.0), "pmos": (4, 4.0, 2.0)}
 
 
 def sequence(ratio, unit_fingers, dummies):

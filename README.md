@@ -48,7 +48,9 @@ Some shapes are drawn with klayout.db rather than laygo2 templates:
 | Cell or shape | Why |
 |---|---|
 | via cells (`via_Via1` to `via_TopVia1`) | drawn by `rusca.export` from the kit's via sizes and end-cap enclosures, so every via comes from the rule table |
-| PCell template cells (`cmim_l1p15u_w1p15u`) | the runner wraps each kit PCell in a cell whose origin is its lower left, because laygo2 places a native template by its lower left |
+| PCell template cells (`cmim_l1p15u_w1p15u`, `nmos_l0p26u_ng1_w4u_gc`) | the runner wraps each kit PCell in a cell whose origin is its lower left, because laygo2 places a native template by its lower left, and adds our gate contact to each transistor finger (`_gc`) |
+
+Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1 PCells placed as laygo2 templates, and their corners, implant, well and Metal1 are laygo2 rectangles.
 
 ## Cells
 
@@ -56,20 +58,33 @@ Some shapes are drawn with klayout.db rather than laygo2 templates:
 |---|---|---|---|
 | `cap_array_4b` | 16 cap_cmim units of 1.15 um (B3 to B0 and BD) and a ring of 20 dummies | TOP, B3 ... B0, BD, VSS | 22.85 x 24.14 um |
 | `cap_array_10b` | 1024 units (B9 to B0 and BD) on 32 x 32 sites and a ring of 132 dummies, one side of the CDAC | TOP, B9 ... B0, BD, VSS | 97.15 x 101.44 um |
+| `diff_pair_4f_ptap` | NMOS pair, 4 fingers of 4 um / 0.26 um a side in ABBA order, 2 dummies at each end, in a ptap ring | INP, INN, DP, DN, TAIL, VSS | 18.85 x 11.94 um |
+| `nmos_mirror_10_ptap` | NMOS mirror 1 to 10, fingers of 10 um / 2 um, the comparator's tail, in a ptap ring | IN, OUT, VSS | 48.90 x 16.94 um |
+| `pmos_mirror_2_ntap` | PMOS mirror 1 to 2, units of four 4 um / 2 um fingers, in an ntap ring in one n-well | IN, OUT, VDD | 52.63 x 11.29 um |
 
-Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported. The design of the array is in `doc/cap_array.rst`, and the review of the plan in `doc/design_review.rst`.
+Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported. The design of the array is in `doc/cap_array.rst`, the pair, mirrors, guard rings and the enclosure check in `doc/transistor_prims.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Testbenches
 
-No bench exists yet. The rows of the specification that need one stand in `signoff/pending`.
+Each bench is an ngspice deck under `benches/` that `signoff` runs on the extracted cells, at the seven corners of the limits file unless its row takes mismatch samples. `make signoff` runs them all, and `signoff sim signoff/prims.toml BENCH` runs one while designing.
+
+| Bench | Cells | Measures | Runs |
+|---|---|---|---|
+| `enclosure` | the three ringed transistor cells | fingers outside a closed guard ring of their kind (`python -m rusca.checks.enclosure`), after comparing the layout's finger count with the extracted netlist's | a layout check, at each corner |
+| `mirror_ratio` | `nmos_mirror_10_ptap`, `diff_pair_4f_ptap` | ratio error of the tail mirror with 10 uA in and OUT at the pair's source voltage | seven corners |
+| `pmos_mirror_ratio` | `pmos_mirror_2_ntap` | ratio error with 10 uA in and OUT 0.3 V below VDD | seven corners |
+| `pair_offset` | `diff_pair_4f_ptap` | input offset at 100 uA and a 0.6 V common mode, sigma over 40 mismatch samples | 40 samples at tt |
+
+All four together took 10 s of the spec check in `signoff run signoff/prims.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing study of the mirrors and the hand calculation of the pair's offset, described in `doc/transistor_prims.rst`.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (none yet), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
+| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (none yet), `checks` (the guard-ring enclosure check), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
+| `benches/` | ngspice decks of the benches, and `benches/study/` for the sizing study |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `lef/` | committed LEF views, which `signoff` compares with the ones just built |
-| `tests/` | unit tests, `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
+| `tests/` | unit tests, `tests/cases/` for inputs we write, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
 | `doc/` | design notes and the design review |
 | `build/` | everything generated; never committed |
