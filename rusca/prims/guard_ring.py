@@ -67,30 +67,31 @@ def guard_ring(prim, kind="ptap", width_um=1.0, clearance_um=0.5, name=None, kit
     draw.place(lying, (inner[0] + offset_y + across, inner[3] - offset_x), "R90", name="ring_top")
 
     # corners, implant, well and Metal1 all the way round
-    def frame(layer, grow, purpose="drawing"):
+    def frame(layer, grow):
         left, bottom, right, top = outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow
         hole = (inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow)
         for box in ((left, bottom, hole[0], top), (hole[2], bottom, right, top),
                     (hole[0], bottom, hole[2], hole[1]), (hole[0], hole[3], hole[2], top)):
-            draw.rect(layer, box, body, purpose)
+            draw.rect(layer, box, body)
+
+    def drawn(layer):
+        number = kit.layer(kit_name, f"{layer}.drawing")
+        return [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == number]
 
     for corner_x in (outer[0], inner[2]):
         for corner_y in (outer[1], inner[3]):
             draw.rect("Activ", (corner_x, corner_y, corner_x + width, corner_y + width), body)
-    layers = {name_: tuple(shape["layer"]) for shape in record["shapes"]
-              for name_ in ("pSD", "NWell", "nBuLay", "Substrate", "Metal1")
-              if tuple(shape["layer"]) == kit.layer(kit_name, f"{name_}.drawing")}
-    activ = record["shapes"][[tuple(shape["layer"]) for shape in record["shapes"]].index(
-        kit.layer(kit_name, "Activ.drawing"))]["box"]
+
+    # each layer grows past the Activ as far as it does in the kit's tap
     for layer in ("pSD", "nBuLay", "Substrate"):
-        if layer in layers:
-            shapes = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == layers[layer]]
-            frame(layer, max(activ[0] - min(box[0] for box in shapes), 0))
-    metal = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == kit.layer(kit_name, "Metal1.drawing")]
-    inset = max(box[0] for box in metal) - activ[0]
+        boxes = drawn(layer)
+        if boxes:
+            frame(layer, offset_x - min(box[0] for box in boxes))
+    inset = max(box[0] for box in drawn("Metal1")) - offset_x
     frame("Metal1", -inset)
-    if "NWell" in layers:
-        margin = activ[0] - min(shape["box"][0] for shape in record["shapes"] if tuple(shape["layer"]) == layers["NWell"])
+    well = drawn("NWell")
+    if well:
+        margin = offset_x - min(box[0] for box in well)
         draw.rect("NWell", (outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin), body)
 
     # strap from the body bus to the ring, and the body pin on the ring

@@ -146,17 +146,23 @@ def pcell_template(record, pins):
                                   bbox=np.array([[0, 0], [width, height]]), pins=found)
 
 
-def cmim_template(side_um, folder, name="sg13g2"):
-    """The kit's cmim as a square template; the PCell must have been made in `folder`."""
-    params = {"w": f"{side_um:g}u", "l": f"{side_um:g}u"}
-    cell = pcell.variant_name("cmim", params)
+def _record(folder, request):
+    """The runner's record of a variant that `pcell.make` has made in `folder`."""
+    pcell_name, params, *rest = request
+    cell = pcell.variant_name(pcell_name, dict(params), *rest)
     path = Path(folder) / f"{cell}.json"
     if not path.is_file():
-        raise pcell.PCellError(f"the cmim variant {cell} was not made in {folder}")
+        raise pcell.PCellError(f"the {pcell_name} variant {cell} was not made in {folder}")
     try:
         record = json.loads(path.read_text())
     except ValueError as error:
         raise pcell.PCellError(f"{path} is not a readable PCell record: {error}") from error
+    return record
+
+
+def cmim_template(side_um, folder, name="sg13g2"):
+    """The kit's cmim as a square template; the PCell must have been made in `folder`."""
+    record = _record(folder, cmim_request(side_um))
     return pcell_template(record, {"PLUS": "TopMetal1.drawing", "MINUS": "Metal5.drawing"}), record
 
 
@@ -220,19 +226,6 @@ def tap_request(kind, w_um, l_um):
     if kind not in TAPS:
         raise ValueError(f"unknown tap {kind!r}; rusca knows {', '.join(TAPS)}")
     return (kind, (("l", f"{l_um:g}u"), ("w", f"{w_um:g}u")))
-
-
-def _record(folder, request):
-    pcell_name, params = request[0], dict(request[1])
-    cell = pcell.variant_name(pcell_name, params) + ("_gc" if len(request) > 2 else "")
-    path = Path(folder) / f"{cell}.json"
-    if not path.is_file():
-        raise pcell.PCellError(f"the variant {cell} was not made in {folder}")
-    try:
-        record = json.loads(path.read_text())
-    except ValueError as error:
-        raise pcell.PCellError(f"{path} is not a readable PCell record: {error}") from error
-    return record
 
 
 def mos_template(request, folder, name="sg13g2"):

@@ -19,11 +19,14 @@ class PCellError(RuntimeError):
     pass
 
 
-def variant_name(pcell, params):
+def variant_name(pcell, params, gate_contact=None):
+    """Cell name of a variant; `_gc` marks a transistor with our gate contact."""
     parts = [pcell]
     for key in sorted(params):
         value = str(params[key]).replace(".", "p").replace("-", "m")
         parts.append(f"{key}{value}")
+    if gate_contact is not None:
+        parts.append("gc")
     return "_".join(parts)
 
 
@@ -96,7 +99,7 @@ def make(requests, folder, kit_name="sg13g2"):
     missing = []
     for pcell, params, *rest in requests:
         request = request_of(pcell, params, kit_name, *rest)
-        name = variant_name(pcell, dict(params)) + ("_gc" if "gate_contact" in request else "")
+        name = variant_name(pcell, dict(params), *rest)
         record, _ = _cached(folder, name, request)
         if record is None:
             missing.append({"name": name, "request": request})
