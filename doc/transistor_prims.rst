@@ -21,7 +21,7 @@ Fingers share no diffusion. Each one has the same surroundings, which keeps the 
 Routing
 -------
 
-Each source and drain strip goes down on Metal2 to a Metal3 bus below the row, and each gate goes up to a bus above it. Buses are ordered as the ports are, so INP and DP lie nearest the row. A net with buses on both sides, such as VSS of the pair's dummies or the mirror's IN, is joined by a Metal2 link right of the row. Every bus starts at the same left edge and carries its pin there, so a ring can reach the body bus with a short Metal3 strap.
+Each source and drain strip goes down on Metal2 to a Metal3 bus below the row, and each gate goes up to a bus above it. Buses follow the order of the ports unless a primitive gives its own, and the body net's buses lie furthest out. A net with buses on both sides, such as VSS of the pair's dummies or the mirror's IN, is joined by a Metal2 link right of the row. Every bus starts at the same left edge and carries its pin there, so a ring can reach the body bus with a short Metal3 strap.
 
 Differential pair
 -----------------
@@ -42,7 +42,7 @@ Differential pair
    * - VSS
      - body, ring, and gate, source and drain of every dummy
 
-The drains are routed alike, but DN's bus lies one bus pitch further from the row than DP's, so DN carries slightly more wire. ``signoff`` reports the wiring capacitance of the extracted cell.
+The drains are the preamplifier's outputs, so their wiring must match. The buses below the row run TAIL, DP, DN and VSS from the row outwards, which puts one quiet net on the far side of each drain bus. In the netlist of ``signoff extract signoff/prims.toml diff_pair_4f_ptap`` DP carries 8.62 fF of wiring capacitance and DN 8.45 fF. With the drain buses next to the row, in the order of the ports, the same extraction gave 6.92 fF and 8.79 fF. The gates sit on the top plates, where the 1.2 fF between INP (3.89 fF) and INN (5.13 fF) is small beside the array.
 
 Current mirrors
 ---------------

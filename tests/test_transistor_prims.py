@@ -50,6 +50,13 @@ def test_pair_netlist_follows_the_pattern(grids, templates):
         assert nets(device) == expected
 
 
+def test_pair_buses_put_the_drains_between_quiet_nets(grids, templates):
+    buses = prims.diff_pair(grids, templates=templates).extra["buses"]
+    assert buses["TAIL"] == ("below", max(y for side, y in buses.values() if side == "below"))
+    assert buses["TAIL"][1] > buses["DP"][1] > buses["DN"][1] > buses["VSS"][1]
+    assert buses["INP"][1] < buses["INN"][1]
+
+
 def test_pair_is_common_centroid():
     order = pair_module.sequence(4, 2, "ABBA")
     centre = {side: sum(index for index, role in enumerate(order) if role == side) / 4 for side in "AB"}

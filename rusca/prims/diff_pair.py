@@ -9,6 +9,10 @@ from .primitive import Primitive, check_name
 PORTS = ["INP", "INN", "DP", "DN", "TAIL", "VSS"]
 SIDES = {"A": ("INP", "DP"), "B": ("INN", "DN")}
 
+# Buses from the row outwards. TAIL between the row and the drains, and VSS beyond them, give DP
+# and DN about the same wiring capacitance.
+BUSES = ["TAIL", "DP", "DN", "INP", "INN", "VSS"]
+
 
 def sequence(fingers, dummies, pattern):
     """Roles of the fingers from left to right: the pattern repeated, with dummies at both ends."""
@@ -49,6 +53,6 @@ def diff_pair(g, fingers=4, dummies=2, pattern="ABBA", finger_w_um=4.0, l_um=0.2
     name = check_name(f"diff_pair_{fingers}f" if name is None else name)
     templates = Path(templates or tech.TEMPLATES).resolve()
     finger, record = mos_row.template(layout_row, templates, kit_name)
-    design, geometry = mos_row.layout(layout_row, name, finger, record, PORTS, g, kit_name)
+    design, geometry = mos_row.layout(layout_row, name, finger, record, PORTS, g, kit_name, order=BUSES)
     return Primitive(name, design, mos_row.circuit(layout_row, name, PORTS), templates, kit=kit_name,
                      extra={**geometry, "body": "VSS", "kind": "nmos", "row": layout_row})

@@ -47,7 +47,7 @@ def _order(nets, preferred):
     return sorted(nets, key=lambda net: (preferred.index(net) if net in preferred else len(preferred), net))
 
 
-def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2"):
+def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", order=None):
     """laygo2 design of the row; returns the design and the box that holds every shape, in nm.
 
     Each finger is its own device, so no diffusion is shared and every finger sees the same
@@ -92,8 +92,9 @@ def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2"):
         up.setdefault(finger.gate, []).append(x)
 
     # buses, in the order of the ports
-    below = {net: -(index + 1) * bus_pitch for index, net in enumerate(_order(down, ports))}
-    above = {net: height + (index + 1) * bus_pitch for index, net in enumerate(_order(up, ports))}
+    order = order or ports
+    below = {net: -(index + 1) * bus_pitch for index, net in enumerate(_order(down, order))}
+    above = {net: height + (index + 1) * bus_pitch for index, net in enumerate(_order(up, order))}
     right = (len(row.fingers) - 1) * pitch + width
     links = {net: right + (index + 1) * track for index, net in enumerate(_order(set(below) & set(above), ports))}
     left = -2 * bus_pitch
