@@ -11,12 +11,14 @@ The comparator stands on three transistor primitives: an NMOS differential pair,
    tail = prims.guard_ring(prims.current_mirror(g, ratio=10, kind="nmos"), kind="ptap")
    source = prims.guard_ring(prims.current_mirror(g, ratio=2, kind="pmos"), kind="ntap")
 
+Each cell is named after its arguments. The defaults give ``diff_pair_4f`` or ``nmos_mirror_10``, every argument that differs from its default adds a tag (``diff_pair_4f_abab_w2``), and a ring adds ``_ptap`` or ``_ntap``. Variants written to one folder therefore never overwrite each other.
+
 Fingers
 -------
 
 Every finger is the kit's ``nmos`` or ``pmos`` PCell with one gate, and our PCell runner adds a gate contact above it: a poly pad, one contact and a Metal1 pad. The pad sits one Metal1 space (M1.b) above the source and drain strips, so the strips keep their full length, and it is tall enough for the Metal1 minimum area (M1.d). The runner reads every number from the kit's rule table and is part of the template cache key, so a changed runner makes its variants again.
 
-Fingers share no diffusion. Each one has the same surroundings, which keeps the pair's matching simple, and a pattern can put any finger next to any other. The pitch is the larger of the Activ width plus Act.b and what the Metal2 pads of neighbouring strips need. For the pair's 4 um / 0.26 um fingers it is 1.15 um. Finger widths must be multiples of 10 nm from 0.3 um, because the kit's PCells draw broken devices otherwise, and lengths multiples of 10 nm within the PCell's range. ``tech.mos_request`` refuses anything else before klayout runs.
+Fingers share no diffusion. Each one has the same surroundings, which keeps the pair's matching simple, and a pattern can put any finger next to any other. The pitch is the larger of the Activ width plus Act.b and what the Metal2 pads of neighbouring strips need. For the pair's 4 um / 0.26 um fingers it is 1.15 um. Finger widths and lengths must be multiples of 10 nm within the PCell's range, because the kit's PCells draw broken devices otherwise. The row also needs fingers of at least 0.33 um. Below that the Via1 pad at the foot of a 0.16 um strip no longer makes up the strip's Metal1 area (M1.d), and at 0.30 um its Metal2 pad also comes within Mn.b of the gate's. Both limits are checked before klayout runs.
 
 Routing
 -------
@@ -26,7 +28,7 @@ Each source and drain strip goes down on Metal2 to a Metal3 bus below the row, a
 Differential pair
 -----------------
 
-``diff_pair(g, fingers=4, dummies=2, pattern="ABBA")`` repeats the pattern until each side has ``fingers`` fingers and adds ``dummies`` dummy fingers at each end. With the defaults the row reads DD ABBA ABBA DD, and the centroids of A and B are the same. "ABAB" and any other string of equal numbers of A and B are accepted, and anything else is refused with a message. The defaults give the plan's 16 um / 0.26 um a side.
+``diff_pair(g, fingers=4, dummies=2, pattern="ABBA")`` repeats the pattern until each side has ``fingers`` fingers and adds ``dummies`` dummy fingers at each end. With the defaults the row reads DD ABBA ABBA DD, and the centroids of A and B are the same. "ABAB" and any other string of equal numbers of A and B are accepted, and anything else is refused with a message. A pattern that is not common-centroid is drawn as asked, and ``extra["centroid_offset"]`` gives the distance between the two centroids in finger pitches (1 for "ABAB", 2 for "AABB"). At least one dummy is needed at each end, because the dummies carry the VSS bus that the ring straps. The defaults give the plan's 16 um / 0.26 um a side.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +49,7 @@ The drains are the preamplifier's outputs, so their wiring must match. The buses
 Current mirrors
 ---------------
 
-``current_mirror(g, ratio=10, kind="nmos")`` places one input unit in the middle of the row and ``ratio`` output units split evenly on both sides, with two dummy fingers at each end. The input is diode-connected (IN on gate and drain), every output drain is on OUT, and every source and the body are on VSS, or on VDD for ``kind="pmos"``. Dummies have all three terminals on the body net.
+``current_mirror(g, ratio=10, kind="nmos")`` places one input unit in the middle of the row and ``ratio`` output units on both sides, with two dummy fingers at each end. An odd number of output fingers puts the extra one on the right, so the output is then not quite centred on the input. The input is diode-connected (IN on gate and drain), every output drain is on OUT, and every source and the body are on VSS, or on VDD for ``kind="pmos"``. Dummies have all three terminals on the body net.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +59,7 @@ Current mirrors
      - Row
      - Size
    * - ``nmos_mirror_10_ptap``
-     - one 10 um / 3 um finger
+     - one 10 um / 2 um finger
      - DD OOOOO I OOOOO DD
      - 48.90 x 16.94 um
    * - ``pmos_mirror_2_ntap``
@@ -74,16 +76,18 @@ Sizes are the LEF sizes that ``signoff run signoff/prims.toml`` wrote. The units
 Guard rings
 -----------
 
-``guard_ring(prim, kind)`` draws a closed ring 1 um wide, 0.5 um outside everything that the row draws. A ptap ring guards NMOS rows and an ntap ring PMOS rows, and the wrong kind is refused, because a ring ties the row's body net. The four sides are the kit's ``ptap1`` or ``ntap1`` PCell, placed as laygo2 templates, with the horizontal ones turned by 90 degrees. The corners are our own Activ squares, and the implant (pSD for ptap), the substrate marker or the buried n-layer and Metal1 are drawn as closed frames over the whole ring. An ntap ring also gets one NWell that covers the ring and everything inside it. The ntap1 sides are 1 um wide, because the kit's ntap1 draws nBuLay and NBL.a needs that much.
+``guard_ring(prim, kind)`` draws a closed ring 1 um wide, 0.5 um outside everything that the row draws. A ptap ring guards NMOS rows and an ntap ring PMOS rows, and the wrong kind is refused, because a ring ties the row's body net. The width may be set down to the kit's least tap (0.78 um) for ptap and to 1 um for ntap, and the clearance down to zero. A primitive already in a ring is refused. The four sides are the kit's ``ptap1`` or ``ntap1`` PCell, placed as laygo2 templates, with the horizontal ones turned by 90 degrees. The corners are our own Activ squares, and the implant (pSD for ptap), the substrate marker or the buried n-layer and Metal1 are drawn as closed frames over the whole ring. An ntap ring also gets one NWell that covers the ring and everything inside it. The ntap1 sides are 1 um wide, because the kit's ntap1 draws nBuLay and NBL.a needs that much.
 
 The body net's pin moves onto the ring's Metal1, and a Metal3 strap with a Via2 and Via1 stack joins the row's body bus to the ring. The net then holds together even where the ring has no diffusion, which is what lets the ``guard_ring_deleted`` fault extract and be caught.
 
 Every part of the ring is a rectangle, so laygo2 draws it all: the sides as templates and the rest as rectangles.
 
+A row is not signed off without its ring. A bare pair fails DRC (LU.b) and LVS with an untied substrate, and a bare PMOS row fails LU.a with a floating well.
+
 Enclosure check
 ---------------
 
-``python -m rusca.checks.enclosure GDS ...`` counts the transistor fingers that no closed ring of their kind encloses and prints ``unguarded_devices = N``. A gate is a piece of GatPoly over Activ, and it is a PMOS where it lies over NWell. Ring diffusion is Activ with pSD outside NWell (ptap) or Activ without pSD inside NWell (ntap). A ring is closed when its merged diffusion has a hole, and a finger is guarded when it lies wholly in such a hole, which for an ntap ring must also be covered by NWell. A ring with a 5 nm gap therefore guards nothing.
+``python -m rusca.checks.enclosure GDS ...`` counts the transistor fingers that no closed ring of their kind encloses and prints ``unguarded_devices = N``. A gate is a piece of GatPoly over Activ, and it is a PMOS where it lies over NWell. Ring diffusion is Activ with pSD outside NWell (ptap) or Activ without pSD inside NWell (ntap). A ring is closed when its merged diffusion has a hole, and a finger is guarded when it lies wholly in such a hole, which for an ntap ring must also be covered by NWell. A ring with a 5 nm gap therefore guards nothing. The check reads diffusion only, so a closed ring without contacts still guards its fingers. That case is written in ``tests/test_enclosure.py`` as a known miss, and LVS finds the untied substrate there.
 
 The check also reads the extracted netlist that ``signoff`` gives it in ``$SIGNOFF_NETLIST`` and fails unless each cell's subcircuit holds as many fingers of each kind as its layout. A missing or garbled GDS or netlist, a cell without transistors and a netlist that is not flat all fail without a figure. It runs as the ``enclosure`` command bench of ``signoff/prims.toml`` on the three ringed cells at once. Their subcircuits come in one netlist, and the figure is the sum over the cells.
 

@@ -210,3 +210,11 @@ def test_cell_option_takes_one_gds(drawn):
                netlist=CASES / "three_cells.spice")
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# Known misses
+
+@pytest.mark.xfail(strict=True, reason="the check reads ring diffusion only, so an uncontacted ring still guards; "
+                                       "LVS finds the untied substrate")
+def test_ring_without_contacts_guards_nothing(drawn):
+    assert len(check(drawn["uncontacted_ptap"], None, CASES / "one_nmos.spice").unguarded) == 1

@@ -12,6 +12,7 @@ KIT = "sg13g2"
 # the functions of rusca.prims hide their modules of the same name
 pair_module = importlib.import_module("rusca.prims.diff_pair")
 mirror_module = importlib.import_module("rusca.prims.current_mirror")
+mos_row = importlib.import_module("rusca.prims.mos_row")
 
 
 @pytest.fixture(scope="session")
@@ -66,7 +67,7 @@ def test_pair_is_common_centroid():
 @pytest.mark.parametrize("fingers, dummies, pattern, expected", [
     (4, 2, "ABAB", "DDABABABABDD"),
     (2, 1, "ABBA", "DABBAD"),
-    (3, 0, "AB", "ABABAB"),
+    (3, 1, "AB", "DABABABD"),
     (1, 1, "BA", "DBAD"),
 ])
 def test_pair_sequences(fingers, dummies, pattern, expected):
@@ -80,6 +81,7 @@ def test_pair_sequences(fingers, dummies, pattern, expected):
     (3, 2, "ABBA", "does not divide 3"),
     (0, 2, "ABBA", "fingers must be"),
     (4, -1, "ABBA", "dummies must be"),
+    (4, 0, "ABBA", "dummies must be"),
     (4.0, 2, "ABBA", "fingers must be"),
 ])
 def test_pair_refuses_bad_arguments(grids, fingers, dummies, pattern, message, klayout_forbidden):
@@ -128,6 +130,8 @@ def test_mirror_sequences(ratio, unit_fingers, expected):
     ({"finger_w_um": 4.005}, "finger width"),
     ({"l_um": 0.12}, "gate length"),
     ({"l_um": 11.0}, "gate length"),
+    ({"finger_w_um": 0.32, "l_um": 0.13}, "below the 0.33 um"),
+    ({"finger_w_um": float("nan")}, "finger width"),
     ({"name": "tail mirror"}, "cell name"),
 ])
 def test_mirror_refuses_bad_arguments(grids, kwargs, message, klayout_forbidden):
@@ -209,3 +213,59 @@ def test_ntap_ring_lies_in_one_well(grids, templates, tmp_path):
     assert well.count() == 1
     activ = kdb.Region(top.begin_shapes_rec(layout.layer(*kit.layer(KIT, "Activ.drawing"))))
     assert (activ - well).is_empty()
+
+
+def test_least_finger_width_by_hand():
+    # a 0.29 um Via1 pad on a 0.16 um strip makes up 0.09 um^2 of Metal1 from 0.327 um of strip
+    assert mos_row.least_width_um(KIT) == 0.33
+
+
+def test_finger_at_the_least_width_is_drawn(grids, templates):
+    tail = prims.current_mirror(grids, ratio=2, finger_w_um=0.33, l_um=0.13, templates=templates)
+    assert tail.name == "nmos_mirror_2_w0p33_l0p13"
+    assert tail.circuit.devices[0].params["w"] == "0.33u"
+
+
+@pytest.mark.parametrize("pattern, offset", [("ABBA", 0.0), ("BAAB", 0.0), ("ABAB", 1.0), ("BABA", -1.0),
+                                             ("AABB", 2.0)])
+def test_centroid_offset(pattern, offset):
+    assert pair_module.centroid_offset(pair_module.sequence(4, 2, pattern)) == offset
+
+
+def test_variants_get_their_own_names(grids, templates):
+    names = {prims.diff_pair(grids, templates=templates).name,
+             prims.diff_pair(grids, pattern="AABB", templates=templates).name,
+             prims.diff_pair(grids, finger_w_um=2.0, templates=templates).name,
+             prims.diff_pair(grids, l_um=0.5, templates=templates).name,
+             prims.diff_pair(grids, dummies=1, templates=templates).name}
+    assert names == {"diff_pair_4f", "diff_pair_4f_aabb", "diff_pair_4f_w2", "diff_pair_4f_l0p5", "diff_pair_4f_d1"}
+    assert prims.current_mirror(grids, ratio=2, l_um=1.0, templates=templates).name == "nmos_mirror_2_l1"
+
+
+@pytest.mark.parametrize("kind, prim_kind, kwargs, message", [
+    ("ptap", "nmos", {"width_um": 0.77}, "at least 0.78 um"),
+    ("ntap", "pmos", {"width_um": 0.99}, "at least 1 um"),
+    ("ptap", "nmos", {"width_um": 0.785}, "multiple of 10 nm"),
+    ("ptap", "nmos", {"clearance_um": -0.01}, "at least 0 um"),
+    ("ptap", "nmos", {"width_um": float("nan")}, "ring width"),
+    ("ptap", "nmos", {"width_um": "1"}, "ring width"),
+])
+def test_ring_refuses_bad_sizes(grids, templates, kind, prim_kind, kwargs, message, klayout_forbidden):
+    prim = (prims.diff_pair(grids, templates=templates) if prim_kind == "nmos"
+            else prims.current_mirror(grids, ratio=2, kind="pmos", templates=templates))
+    with pytest.raises(ValueError, match=message):
+        prims.guard_ring(prim, kind=kind, **kwargs)
+
+
+def test_ring_at_its_least_sizes(grids, templates):
+    pair = prims.diff_pair(grids, templates=templates)
+    ring = prims.guard_ring(pair, kind="ptap", width_um=0.78, clearance_um=0)
+    assert ring.name == "diff_pair_4f_ptap_w0p78_c0"
+    x1, y1, x2, y2 = ring.extra["box"]
+    assert (pair.extra["box"][0] - x1, y2 - pair.extra["box"][3]) == (780, 780)
+
+
+def test_ring_in_a_ring_is_refused(grids, templates):
+    ring = prims.guard_ring(prims.diff_pair(grids, templates=templates), kind="ptap")
+    with pytest.raises(ValueError, match="already in a ptap ring"):
+        prims.guard_ring(ring, kind="ptap")

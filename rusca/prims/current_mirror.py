@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import tech
 from . import mos_row
-from .primitive import Primitive, check_name
+from .primitive import Primitive, check_name, variant_name
 
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -13,7 +13,7 @@ UNITS = {"nmos": (1, 10.0, 2.0), "pmos": (4, 4.0, 2.0)}
 
 
 def sequence(ratio, unit_fingers, dummies):
-    """Roles from left to right: outputs split evenly about the input unit."""
+    """Roles from left to right: outputs split about the input unit, the odd finger on the right."""
     for value, what, least in ((ratio, "ratio", 1), (unit_fingers, "unit_fingers", 1), (dummies, "dummies", 0)):
         if isinstance(value, bool) or not isinstance(value, int) or value < least:
             raise ValueError(f"{what} must be a whole number of at least {least}, not {value!r}")
@@ -46,7 +46,12 @@ def current_mirror(g, ratio=10, kind="nmos", unit_fingers=None, dummies=2, finge
     l_um = unit[2] if l_um is None else l_um
     layout_row = row(kind, ratio, unit_fingers, dummies, finger_w_um, l_um)
     ports = ["IN", "OUT", BODY[kind]]
-    name = check_name(f"{kind}_mirror_{ratio}" if name is None else name)
+    if name is None:
+        values = {"unit_fingers": unit_fingers, "dummies": dummies, "finger_w_um": finger_w_um, "l_um": l_um}
+        defaults = {"unit_fingers": ("u", unit[0]), "dummies": ("d", 2), "finger_w_um": ("w", unit[1]),
+                    "l_um": ("l", unit[2])}
+        name = variant_name(f"{kind}_mirror_{ratio}", values, defaults)
+    name = check_name(name)
     templates = Path(templates or tech.TEMPLATES).resolve()
     finger, record = mos_row.template(layout_row, templates, kit_name)
     design, geometry = mos_row.layout(layout_row, name, finger, record, ports, g, kit_name)

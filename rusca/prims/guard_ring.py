@@ -6,10 +6,13 @@ from .. import tech
 from ..netlist import Circuit
 from ..tech import kit, pcell
 from .drawing import Drawing
-from .primitive import Primitive, check_name
+from .primitive import Primitive, check_name, variant_name
 
 # the ring that each transistor kind needs, and the PCell of its sides
 KINDS = {"ptap": ("nmos", "ptap1"), "ntap": ("pmos", "ntap1")}
+
+# The kit's ntap1 draws nBuLay, which fails NBL.a and NBL.b on taps narrower than 1 um.
+NTAP_WIDTH_UM = 1.0
 
 
 def _down(value, step=10):
@@ -35,8 +38,20 @@ def guard_ring(prim, kind="ptap", width_um=1.0, clearance_um=0.5, name=None, kit
         raise ValueError("a guard ring goes around a transistor primitive, such as prims.diff_pair(...)")
     if prim.extra["kind"] != guarded:
         raise ValueError(f"a {kind} ring guards {guarded} devices, and {prim.name} holds {prim.extra['kind']}")
+    if "ring" in prim.extra:
+        raise ValueError(f"{prim.name} is already in a {prim.extra['ring']} ring")
+    least_width = tech.um_value(kit.rule(kit_name or prim.kit, f"{side_pcell}_minLW"))
+    if kind == "ntap":
+        least_width = max(least_width, NTAP_WIDTH_UM)
+    for value, what, least in ((width_um, "ring width", least_width), (clearance_um, "ring clearance", 0)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= least \
+                or abs(value * 100 - round(value * 100)) > 1e-6:
+            raise ValueError(f"{what} {value!r} um must be a multiple of 10 nm and at least {least:g} um")
     kit_name = kit_name or prim.kit
-    name = check_name(f"{prim.name}_{kind}" if name is None else name)
+    if name is None:
+        defaults = {"width_um": ("w", 1.0), "clearance_um": ("c", 0.5)}
+        name = variant_name(f"{prim.name}_{kind}", {"width_um": width_um, "clearance_um": clearance_um}, defaults)
+    name = check_name(name)
     body = prim.extra["body"]
     width = tech.nm(width_um)
     clearance = tech.nm(clearance_um)

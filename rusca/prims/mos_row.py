@@ -37,7 +37,27 @@ def circuit(row, name, ports):
     return result
 
 
+def least_width_um(kit_name="sg13g2"):
+    """Narrowest finger that the row's routing keeps clean.
+
+    The Via1 pad at the foot of each strip must make up the strip's Metal1 area (M1.d), and its
+    Metal2 pad must keep Mn.b from the gate's pad above the finger.
+    """
+    via_half = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal1", "Metal2")[1:])
+    pad = 2 * via_half
+    strip = tech.nm(kit.rule(kit_name, "Cnt_a"))
+    area = pad + -(-(tech.nm(1) * tech.nm(1) * kit.rule(kit_name, "M1_d") - pad * pad) // strip)
+    contact = tech.gate_contact(kit_name)
+    space = tech.metal_rules(kit_name, "Metal2")[1] + 3 * via_half - contact["metal_space"] - contact["metal_half"][1]
+    least = max(tech.nm(0.3), int(area), space)
+    return -(-least // 10) * 10 / 1000
+
+
 def template(row, templates, kit_name="sg13g2"):
+    least = least_width_um(kit_name)
+    if isinstance(row.width_um, (int, float)) and not isinstance(row.width_um, bool) and row.width_um < least:
+        raise ValueError(f"finger width {row.width_um} um is below the {least:g} um that the strips' Metal1 area "
+                         "and the Metal2 pads of the row need")
     request = tech.mos_request(row.kind, row.width_um, row.length_um, kit_name)
     pcell.make([request], templates, kit_name)
     return tech.mos_template(request, templates, kit_name)

@@ -16,6 +16,21 @@ def check_name(name):
     return name
 
 
+def variant_name(base, values, defaults):
+    """`base` with a tag for each value that differs from its default, so that variants never share a name.
+
+    `defaults` maps an argument to (tag, default); diff_pair_4f with pattern "ABAB" and 2 um fingers
+    becomes diff_pair_4f_abab_w2.
+    """
+    parts = [base]
+    for key, (tag, default) in defaults.items():
+        value = values[key]
+        if value != default:
+            text = value.lower() if isinstance(value, str) else f"{value:g}"
+            parts.append(tag + text.replace(".", "p").replace("-", "m"))
+    return "_".join(parts)
+
+
 @dataclass
 class Primitive:
     name: str

@@ -1,6 +1,7 @@
 """SG13G2 grids and templates for laygo2, with every number read from the kit."""
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -180,7 +181,7 @@ MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 TAPS = ["ptap1", "ntap1"]
 
 
-def _um(text):
+def um_value(text):
     """A PCell default such as '0.13u', in um."""
     if not isinstance(text, str) or not text.endswith("u"):
         raise KitError(f"the kit's rule table gives {text!r} where a length in um belongs")
@@ -189,7 +190,7 @@ def _um(text):
 
 def _length(value_um, what, least_um, most_um):
     """A drawn length in um, on 10 nm and within the PCell's range; the PCells draw broken devices otherwise."""
-    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)) or not math.isfinite(value_um):
         raise ValueError(f"{what} must be a number of um, not {value_um!r}")
     value = nm(value_um)
     if not nm(least_um) <= value <= nm(most_um) or value % 10 or abs(value - value_um * 1000) > 1e-6:
@@ -217,8 +218,8 @@ def mos_request(kind, w_um, l_um, name="sg13g2"):
     """One finger of sg13_lv_nmos or sg13_lv_pmos with our gate contact."""
     if kind not in MOS_MODELS:
         raise ValueError(f"unknown transistor kind {kind!r}; rusca knows {', '.join(MOS_MODELS)}")
-    _length(w_um, "finger width", 0.3, _um(kit.rule(name, f"{kind}_maxW")))
-    _length(l_um, "gate length", _um(kit.rule(name, f"{kind}_minL")), _um(kit.rule(name, f"{kind}_maxL")))
+    _length(w_um, "finger width", 0.3, um_value(kit.rule(name, f"{kind}_maxW")))
+    _length(l_um, "gate length", um_value(kit.rule(name, f"{kind}_minL")), um_value(kit.rule(name, f"{kind}_maxL")))
     return (kind, (("l", f"{l_um:g}u"), ("ng", "1"), ("w", f"{w_um:g}u")), gate_contact(name))
 
 

@@ -33,7 +33,7 @@ class Sketch:
         if pmos:
             self.box("pSD", x - 0.1, y - 0.1, x + 1.1, y + 0.6, cell)
 
-    def ring(self, x1, y1, x2, y2, kind, gap=0.0, cell=None):
+    def ring(self, x1, y1, x2, y2, kind, gap=0.0, cell=None, contacts=True):
         # The top side is drawn in two pieces, which touch when the gap is zero.
         middle = round((x1 + x2) / 2 / GRID) * GRID
         for layer in ("Activ", "Metal1"):
@@ -43,7 +43,7 @@ class Sketch:
             self.box(layer, x1, y2 - BAND, middle, y2, cell)
             self.box(layer, middle + gap, y2 - BAND, x2, y2, cell)
         contact = x1 + 0.07
-        while contact + 0.16 <= x2 - 0.07:
+        while contacts and contact + 0.16 <= x2 - 0.07:
             self.box("Cont", contact, y1 + 0.07, contact + 0.16, y1 + 0.23, cell)
             contact += 0.36
         if kind == "ptap":
@@ -64,6 +64,12 @@ def closed_ptap(sketch, gap=0.0):
 
 def gap_ptap(sketch):
     closed_ptap(sketch, GRID)
+
+
+def uncontacted_ptap(sketch):
+    # closed diffusion that nothing ties to the ring's metal
+    sketch.ring(0, 0, 4, 3, "ptap", contacts=False)
+    sketch.transistor(1.5, 1.25)
 
 
 def poly_across_ring(sketch):
@@ -167,7 +173,7 @@ def two_tops(sketch):
 
 
 CASES = {function.__name__: function for function in (
-    closed_ptap, gap_ptap, poly_across_ring, nmos_touching_nwell, ntap_around_nmos, ptap_around_pmos, p_ring_in_nwell_band, p_ring_in_nwell,
+    closed_ptap, gap_ptap, uncontacted_ptap, poly_across_ring, nmos_touching_nwell, ntap_around_nmos, ptap_around_pmos, p_ring_in_nwell_band, p_ring_in_nwell,
     n_ring_outside_nwell, closed_ntap_pmos, ntap_hole_slot,
     two_nmos_enclosed_first, two_nmos_enclosed_second, encl_probe, arrayed, ring_only, two_tops)}
 
