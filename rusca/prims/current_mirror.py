@@ -8,7 +8,7 @@ from .primitive import Primitive, check_name, variant_name
 
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 
-# fingers a unit, finger width and length in um, from the sizing study in doc/transistor_prims.rst
+# fingers a unit, finger width and length in um, from the sizing study ("Transistor primitives", Mirror units)
 UNITS = {"nmos": (1, 10.0, 2.0), "pmos": (4, 4.0, 2.0)}
 
 

@@ -62,7 +62,7 @@ Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1
 | `nmos_mirror_10_ptap` | NMOS mirror 1 to 10, fingers of 10 um / 2 um, the comparator's tail, in a ptap ring | IN, OUT, VSS | 48.90 x 16.94 um |
 | `pmos_mirror_2_ntap` | PMOS mirror 1 to 2, units of four 4 um / 2 um fingers, in an ntap ring in one n-well | IN, OUT, VDD | 52.63 x 11.29 um |
 
-Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported. The design of the array is in `doc/cap_array.rst`, the pair, mirrors, guard rings and the enclosure check in `doc/transistor_prims.rst`, and the review of the plan in `doc/design_review.rst`.
+Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported. The design notes in `doc/` describe the array (Capacitor array), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), and the review of the plan (Design review).
 
 ## Testbenches
 
@@ -75,7 +75,7 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `pmos_mirror_ratio` | `pmos_mirror_2_ntap` | ratio error with 10 uA in and OUT 0.3 V below VDD | seven corners |
 | `pair_offset` | `diff_pair_4f_ptap` | input offset at 100 uA and a 0.6 V common mode, sigma over 40 mismatch samples | 40 samples at tt |
 
-All four together took 10 s of the spec check in `signoff run signoff/prims.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing study of the mirrors and the hand calculation of the pair's offset, described in `doc/transistor_prims.rst`.
+All four together took 10 s of the spec check in `signoff run signoff/prims.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing study of the mirrors and the hand calculation of the pair's offset, described in Transistor primitives (Characterisation).
 
 ## Layout of the repository
 
