@@ -34,6 +34,15 @@ def nets(device):
     return {"drain": drain, "gate": gate, "source": source, "body": body}
 
 
+def check_devices(circuit, model, params, by_role, body):
+    """Every device of `circuit` has the model, the parameters and the drain, gate and source of its role."""
+    for device in circuit.devices:
+        assert device.model == model
+        assert device.params == params
+        drain, gate, source = by_role[device.name.split("_")[1]]
+        assert nets(device) == {"drain": drain, "gate": gate, "source": source, "body": body}
+
+
 # differential pair
 
 def test_pair_netlist_follows_the_pattern(grids, templates):
@@ -41,14 +50,8 @@ def test_pair_netlist_follows_the_pattern(grids, templates):
     assert pair.circuit.ports == ["INP", "INN", "DP", "DN", "TAIL", "VSS"]
     assert len(pair.circuit.devices) == 12
     assert roles(pair.circuit) == "DDABBAABBADD"
-    for device in pair.circuit.devices:
-        assert device.model == "sg13_lv_nmos"
-        assert device.params == {"w": "4u", "l": "0.26u", "ng": 1, "m": 1}
-        side = device.name.split("_")[1]
-        expected = {"D": {"drain": "VSS", "gate": "VSS", "source": "VSS", "body": "VSS"},
-                    "A": {"drain": "DP", "gate": "INP", "source": "TAIL", "body": "VSS"},
-                    "B": {"drain": "DN", "gate": "INN", "source": "TAIL", "body": "VSS"}}[side]
-        assert nets(device) == expected
+    check_devices(pair.circuit, "sg13_lv_nmos", {"w": "4u", "l": "0.26u", "ng": 1, "m": 1},
+                  {"D": ("VSS", "VSS", "VSS"), "A": ("DP", "INP", "TAIL"), "B": ("DN", "INN", "TAIL")}, "VSS")
 
 
 def test_pair_buses_put_the_drains_between_quiet_nets(grids, templates):
@@ -96,14 +99,8 @@ def test_nmos_mirror_netlist(grids, templates):
     assert tail.name == "nmos_mirror_10"
     assert tail.circuit.ports == ["IN", "OUT", "VSS"]
     assert roles(tail.circuit) == "DD" + "O" * 5 + "I" + "O" * 5 + "DD"
-    for device in tail.circuit.devices:
-        assert device.model == "sg13_lv_nmos"
-        assert device.params == {"w": "10u", "l": "2u", "ng": 1, "m": 1}
-        side = device.name.split("_")[1]
-        expected = {"D": {"drain": "VSS", "gate": "VSS", "source": "VSS", "body": "VSS"},
-                    "I": {"drain": "IN", "gate": "IN", "source": "VSS", "body": "VSS"},
-                    "O": {"drain": "OUT", "gate": "IN", "source": "VSS", "body": "VSS"}}[side]
-        assert nets(device) == expected
+    check_devices(tail.circuit, "sg13_lv_nmos", {"w": "10u", "l": "2u", "ng": 1, "m": 1},
+                  {"D": ("VSS", "VSS", "VSS"), "I": ("IN", "IN", "VSS"), "O": ("OUT", "IN", "VSS")}, "VSS")
 
 
 def test_pmos_mirror_netlist(grids, templates):
