@@ -8,6 +8,7 @@ from rusca import tech
 from rusca.tech import pcell
 
 CMIM_SIDE_UM = 1.15
+KIT = "sg13g2"
 CASES = Path(__file__).parent / "cases"
 
 
@@ -22,6 +23,17 @@ def cmim_folder(tmp_path_factory):
 def cmim_unit(cmim_folder):
     template, record = tech.cmim_template(CMIM_SIDE_UM, cmim_folder)
     return template, record
+
+
+@pytest.fixture(scope="session")
+def templates(tmp_path_factory):
+    """One template folder for the transistor, switch and resistor tests, so each variant is made once."""
+    return tmp_path_factory.mktemp("templates")
+
+
+@pytest.fixture(scope="session")
+def grids():
+    return tech.grids(KIT)
 
 
 @pytest.fixture

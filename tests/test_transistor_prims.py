@@ -15,16 +15,6 @@ mirror_module = importlib.import_module("rusca.prims.current_mirror")
 mos_row = importlib.import_module("rusca.prims.mos_row")
 
 
-@pytest.fixture(scope="session")
-def templates(tmp_path_factory):
-    return tmp_path_factory.mktemp("transistor_templates")
-
-
-@pytest.fixture(scope="session")
-def grids():
-    return tech.grids(KIT)
-
-
 def roles(circuit):
     return "".join(device.name.split("_")[1] for device in circuit.devices)
 
@@ -163,7 +153,7 @@ def test_ring_of_the_wrong_kind_is_refused(grids, templates):
 
 def test_ring_needs_a_transistor_primitive(cmim_folder):
     array = prims.cap_array(tech.grids(KIT), bits=2, templates=cmim_folder)
-    with pytest.raises(ValueError, match="transistor primitive"):
+    with pytest.raises(ValueError, match="transistor or resistor primitive"):
         prims.guard_ring(array, kind="ptap")
 
 

@@ -1,5 +1,7 @@
 """Rectangles, vias and pins added to a laygo2 design by coordinates in nm."""
 
+import copy
+
 import numpy as np
 from laygo2.object.physical import Instance, Pin, Rect
 
@@ -42,3 +44,11 @@ class Drawing:
         instance.xy = np.array(xy)
         self.design.append(instance)
         return instance
+
+    def copy(self, design, offset, prefix):
+        """Every object of `design`, moved by `offset` and renamed with `prefix`."""
+        for name, obj in design.items():
+            moved = copy.deepcopy(obj)
+            moved.xy = np.asarray(obj.xy) + np.array(offset)
+            moved.name = f"{prefix}{name}"
+            self.design.append(moved)

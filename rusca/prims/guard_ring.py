@@ -8,8 +8,8 @@ from ..tech import kit, pcell
 from .drawing import Drawing
 from .primitive import Primitive, check_name, variant_name
 
-# the ring that each transistor kind needs, and the PCell of its sides
-KINDS = {"ptap": ("nmos", "ptap1"), "ntap": ("pmos", "ntap1")}
+# the device kinds that each ring guards, and the PCell of its sides
+KINDS = {"ptap": (("nmos", "rppd"), "ptap1"), "ntap": (("pmos",), "ntap1")}
 
 # The kit's ntap1 draws nBuLay, which fails NBL.a and NBL.b on taps narrower than 1 um.
 NTAP_WIDTH_UM = 1.0
@@ -23,21 +23,42 @@ def _up(value, step=10):
     return -(-value // step) * step
 
 
+def _sides(box, side_pcell, width_um, clearance_um):
+    """Inner and outer edges of the ring's diffusion, and the tap requests of its upright and lying sides."""
+    width = tech.nm(width_um)
+    clearance = tech.nm(clearance_um)
+    x1, y1, x2, y2 = box
+    inner = (_down(x1 - clearance), _down(y1 - clearance), _up(x2 + clearance), _up(y2 + clearance))
+    outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+    requests = (tech.tap_request(side_pcell, width_um, (inner[3] - inner[1]) / 1000),
+                tech.tap_request(side_pcell, width_um, (inner[2] - inner[0]) / 1000))
+    return inner, outer, requests
+
+
+def side_requests(prim, kind, width_um=1.0, clearance_um=0.5):
+    """The tap PCells that guard_ring(prim, kind) will place, so that a caller can make several rings' at once."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown ring kind {kind!r}; rusca draws {', '.join(KINDS)} rings")
+    return list(_sides(prim.extra["box"], KINDS[kind][1], width_um, clearance_um)[2])
+
+
 def guard_ring(prim, kind="ptap", width_um=1.0, clearance_um=0.5, name=None, kit_name=None):
     """`prim` inside a closed ring of `kind`; a new primitive with the same ports.
 
     The sides are the kit's ptap1 or ntap1, the corners our own Activ, implant and well. The
     body net's pin moves onto the ring's Metal1, and the body bus inside is strapped to the ring,
-    so the net holds together even without the ring's diffusion. An ntap ring lies in an n-well
-    that covers everything inside it.
+    so the net holds together even without the ring's diffusion. A primitive whose devices reach
+    the body only through their bulk, such as a transmission gate's row, has no body bus, and the
+    ring alone carries the net. An ntap ring lies in an n-well that covers everything inside it.
     """
     if kind not in KINDS:
         raise ValueError(f"unknown ring kind {kind!r}; rusca draws {', '.join(KINDS)} rings")
     guarded, side_pcell = KINDS[kind]
     if not isinstance(prim, Primitive) or prim.extra.get("kind") is None:
-        raise ValueError("a guard ring goes around a transistor primitive, such as prims.diff_pair(...)")
-    if prim.extra["kind"] != guarded:
-        raise ValueError(f"a {kind} ring guards {guarded} devices, and {prim.name} holds {prim.extra['kind']}")
+        raise ValueError("a guard ring goes around a transistor or resistor primitive, such as prims.diff_pair(...)")
+    if prim.extra["kind"] not in guarded:
+        raise ValueError(f"a {kind} ring guards {' and '.join(guarded)} devices, "
+                         f"and {prim.name} holds {prim.extra['kind']}")
     if "ring" in prim.extra:
         raise ValueError(f"{prim.name} is already in a {prim.extra['ring']} ring")
     least_width = tech.um_value(kit.rule(kit_name or prim.kit, f"{side_pcell}_minLW"))
@@ -54,18 +75,11 @@ def guard_ring(prim, kind="ptap", width_um=1.0, clearance_um=0.5, name=None, kit
     name = check_name(name)
     body = prim.extra["body"]
     width = tech.nm(width_um)
-    clearance = tech.nm(clearance_um)
 
-    # inner edges of the ring's diffusion
-    x1, y1, x2, y2 = prim.extra["box"]
-    inner = (_down(x1 - clearance), _down(y1 - clearance), _up(x2 + clearance), _up(y2 + clearance))
-    outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+    inner, outer, (vertical, horizontal) = _sides(prim.extra["box"], side_pcell, width_um, clearance_um)
     across = inner[2] - inner[0]
-    along = inner[3] - inner[1]
 
     # sides from the kit's tap PCell
-    vertical = tech.tap_request(side_pcell, width_um, along / 1000)
-    horizontal = tech.tap_request(side_pcell, width_um, across / 1000)
     pcell.make([vertical, horizontal], prim.templates, kit_name)
     upright, record = tech.tap_template(vertical, prim.templates, kit_name)
     lying, _ = tech.tap_template(horizontal, prim.templates, kit_name)
@@ -110,16 +124,18 @@ def guard_ring(prim, kind="ptap", width_um=1.0, clearance_um=0.5, name=None, kit
         draw.rect("NWell", (outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin), body)
 
     # strap from the body bus to the ring, and the body pin on the ring
-    _, bus_y = prim.extra["buses"][body]
-    strap_x = outer[0] + width // 2
-    draw.wire("Metal3", (strap_x, bus_y), (prim.extra["left"], bus_y), prim.extra["wire"], body)
-    draw.via("Metal2", "Metal3", (strap_x, bus_y))
-    draw.via("Metal1", "Metal2", (strap_x, bus_y))
-    pad = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal1", "Metal2")[1:])
-    reach = tech.area_side(kit_name, "Metal2", 2 * pad) // 2
-    draw.rect("Metal2", (strap_x - pad, bus_y - reach, strap_x + pad, bus_y + reach), body)
+    if body in prim.extra["buses"]:
+        _, bus_y = prim.extra["buses"][body]
+        strap_x = outer[0] + width // 2
+        draw.wire("Metal3", (strap_x, bus_y), (prim.extra["left"], bus_y), prim.extra["wire"], body)
+        draw.via("Metal2", "Metal3", (strap_x, bus_y))
+        draw.via("Metal1", "Metal2", (strap_x, bus_y))
+        pad = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal1", "Metal2")[1:])
+        reach = tech.area_side(kit_name, "Metal2", 2 * pad) // 2
+        draw.rect("Metal2", (strap_x - pad, bus_y - reach, strap_x + pad, bus_y + reach), body)
     draw.pin("Metal1", (outer[0] + inset, inner[1], inner[0] - inset, inner[3]), body)
 
-    circuit = Circuit(name, list(prim.circuit.ports), list(prim.circuit.devices))
+    ports = list(prim.circuit.ports) + ([body] if body not in prim.circuit.ports else [])
+    circuit = Circuit(name, ports, list(prim.circuit.devices))
     extra = {**prim.extra, "box": outer, "ring": kind}
     return Primitive(name, design, circuit, prim.templates, kit=kit_name, extra=extra)

@@ -53,14 +53,19 @@ def least_width_um(kit_name="sg13g2"):
     return -(-least // 10) * 10 / 1000
 
 
-def template(row, templates, kit_name="sg13g2"):
+def request(row, kit_name="sg13g2"):
+    """The PCell request of the row's finger, refused before klayout runs if the row can't route it."""
     least = least_width_um(kit_name)
     if isinstance(row.width_um, (int, float)) and not isinstance(row.width_um, bool) and row.width_um < least:
         raise ValueError(f"finger width {row.width_um} um is below the {least:g} um that the strips' Metal1 area "
                          "and the Metal2 pads of the row need")
-    request = tech.mos_request(row.kind, row.width_um, row.length_um, kit_name)
-    pcell.make([request], templates, kit_name)
-    return tech.mos_template(request, templates, kit_name)
+    return tech.mos_request(row.kind, row.width_um, row.length_um, kit_name)
+
+
+def template(row, templates, kit_name="sg13g2"):
+    finger = request(row, kit_name)
+    pcell.make([finger], templates, kit_name)
+    return tech.mos_template(finger, templates, kit_name)
 
 
 def _order(nets, preferred):
