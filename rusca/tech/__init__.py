@@ -264,3 +264,47 @@ def tap_template(request, folder, name="sg13g2"):
     template = NativeInstanceTemplate(libname=kit.rule(name, "libName"), cellname=record["cell"],
                                       bbox=np.array([[0, 0], [width, height]]), pins=pins)
     return template, record
+
+
+# the kit's poly resistor, drawn straight
+UNITS_UM = {"n": 1e-3, "u": 1.0, "m": 1e3}
+
+
+def limit_um(text):
+    """A PCell limit such as '0.50u' or '1m', in um."""
+    if not isinstance(text, str) or text[-1:] not in UNITS_UM:
+        raise KitError(f"the kit's rule table gives {text!r} where a length belongs")
+    try:
+        return float(text[:-1]) * UNITS_UM[text[-1]]
+    except ValueError:
+        raise KitError(f"the kit's rule table gives {text!r} where a length belongs") from None
+
+
+def res_range(name="sg13g2"):
+    """Least and most width, then least and most length of an rppd segment, in um."""
+    return tuple(limit_um(kit.rule(name, f"rppd_{key}")) for key in ("minW", "maxW", "minL", "maxL"))
+
+
+def res_request(w_um, l_um, name="sg13g2"):
+    """One straight rppd segment (b = 0); the PCell's other parameters keep their defaults."""
+    least_w, most_w, least_l, most_l = res_range(name)
+    _length(w_um, "rppd width", least_w, most_w)
+    _length(l_um, "rppd length", least_l, most_l)
+    return ("rppd", (("b", "0"), ("l", f"{l_um:g}u"), ("w", f"{w_um:g}u")))
+
+
+def res_template(request, folder, name="sg13g2"):
+    """A segment as a template with pins PLUS (lower head) and MINUS (upper head), both Metal1."""
+    record = _record(folder, request)
+    metal = kit.layer(name, "Metal1.drawing")
+    heads = sorted((shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == metal),
+                   key=lambda box: box[1])
+    if len(heads) != 2:
+        raise KitError(f"{record['cell']} has {len(heads)} Metal1 shapes, not the two contact heads")
+    found = {}
+    for pin, (x1, y1, x2, y2) in zip(("PLUS", "MINUS"), heads):
+        found[pin] = Pin(xy=np.array([[x1, y1], [x2, y2]]), layer=["Metal1", "pin"], netname=pin)
+    width, height = record["size"]
+    template = NativeInstanceTemplate(libname=kit.rule(name, "libName"), cellname=record["cell"],
+                                      bbox=np.array([[0, 0], [width, height]]), pins=found)
+    return template, record
