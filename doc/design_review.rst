@@ -24,12 +24,12 @@ First review
      - ss_cold, full-scale step, input gates at a tenth of their width: the error only rose from 0.01 to 0.25 LSB, so the narrowed switch went unseen.
      - blocks sign-off
      - The settle bench also steps from code 0 to mid-scale and prints the worse. Input gates are sized at mid-rail, top-plate gates on the common-mode recovery at 0.6 V.
-     - Not built yet: ``sar_core:spec:settling`` and ``unbuilt:fault:sampling_switch_narrowed``.
+     - The MSB input gate is drawn at the plan's 70 um (``tg_switch_w70_f7``). In ``signoff run signoff/prims.toml`` its worst on-resistance was 1080 Ohm at 0.57 V at ss_cold, within 30 mV of mid-scale, which gives 1.2 ns on its 1.11 pF against the 1.4 kOhm row ``tg_ron``. The unit gate (``tg_switch``, 1 um) gave 184 kOhm at 0.55 V there, so it serves groups of at most two units. The settle bench and the fault are not built yet: ``sar_core:spec:settling`` and ``unbuilt:fault:sampling_switch_narrowed``.
    * - R3
      - A command bench that reads only the GDS is voided, and a guard-ring fault that deletes the labels ends in an error.
      - blocks sign-off
      - The enclosure command reads the GDS and ``$SIGNOFF_NETLIST`` and compares transistor counts. The fault keeps the ring's metal and labels.
-     - The ``enclosure`` command bench of ``signoff run signoff/prims.toml`` on ``diff_pair_4f_ptap``, ``nmos_mirror_10_ptap`` and ``pmos_mirror_2_ntap``, which found no unguarded finger, and its unit tests in ``tests/test_enclosure.py``. The fault ``guard_ring_deleted`` extracts and is caught there, with all 12 fingers of the pair unguarded. The core's own row is pending (``sar_core:spec:enclosure``).
+     - The ``enclosure`` command bench of ``signoff run signoff/prims.toml`` on ``diff_pair_4f_ptap``, ``nmos_mirror_10_ptap``, ``pmos_mirror_2_ntap``, ``tg_switch`` and ``tg_switch_w70_f7``, which found no unguarded finger, and its unit tests in ``tests/test_enclosure.py``. The fault ``guard_ring_deleted`` extracts and is caught there, with all 12 fingers of the pair unguarded. The core's own row is pending (``sar_core:spec:enclosure``).
    * - R4
      - A 16 um / 0.26 um pair at 50 uA has 0.6 to 0.9 mS, so the noise sits on its 0.35 mV limit at ff_hot.
      - wrong figure
@@ -54,7 +54,7 @@ First review
      - ff_hot, full-scale input: the off VCM gates and the equaliser leak about 1 LSB in a bit cycle, and no row saw it.
      - wrong figure
      - Those gates are the smallest that settle, with a longer channel where needed, and the row ``hold_drift`` measures the drift.
-     - Not built yet: ``sar_core:spec:hold_drift``.
+     - The unit gate leaked 6.52 nA at ff_hot with 1.1 V across in ``signoff run signoff/prims.toml``, against the 10 nA row ``tg_leak``. A longer channel does not help in this kit: the study gave 18.9 nA at 0.2 um and 42.6 nA at 0.5 um, because the NMOS threshold falls with length at ff_hot. A narrower NMOS or two in series lower it instead (Transmission gate and load resistors, Off leakage). The hold bench is not built yet: ``sar_core:spec:hold_drift``.
    * - R9
      - The kit's 3.9 mV um for sg13_lv_nmos gives the planned pair about 2.7 mV of offset sigma, against the 1 mV stretch row.
      - wrong figure (stretch)

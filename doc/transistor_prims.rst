@@ -76,9 +76,9 @@ Sizes are the LEF sizes that ``signoff run signoff/prims.toml`` wrote. The units
 Guard rings
 -----------
 
-``guard_ring(prim, kind)`` draws a closed ring 1 um wide, 0.5 um outside everything that the row draws. A ptap ring guards NMOS rows and an ntap ring PMOS rows, and the wrong kind is refused, because a ring ties the row's body net. The width may be set down to the kit's least tap (0.78 um) for ptap and to 1 um for ntap, and the clearance down to zero. A primitive already in a ring is refused. The four sides are the kit's ``ptap1`` or ``ntap1`` PCell, placed as laygo2 templates, with the horizontal ones turned by 90 degrees. The corners are our own Activ squares, and the implant (pSD for ptap), the substrate marker or the buried n-layer and Metal1 are drawn as closed frames over the whole ring. An ntap ring also gets one NWell that covers the ring and everything inside it. The ntap1 sides are 1 um wide, because the kit's ntap1 draws nBuLay and NBL.a needs that much.
+``guard_ring(prim, kind)`` draws a closed ring 1 um wide, 0.5 um outside everything that the row draws. A ptap ring guards NMOS rows and rppd resistor rows, and an ntap ring PMOS rows. The wrong kind is refused, because a ring ties the row's body net. The width may be set down to the kit's least tap (0.78 um) for ptap and to 1 um for ntap, and the clearance down to zero. A primitive already in a ring is refused. The four sides are the kit's ``ptap1`` or ``ntap1`` PCell, placed as laygo2 templates, with the horizontal ones turned by 90 degrees. The corners are our own Activ squares, and the implant (pSD for ptap), the substrate marker or the buried n-layer and Metal1 are drawn as closed frames over the whole ring. An ntap ring also gets one NWell that covers the ring and everything inside it. The ntap1 sides are 1 um wide, because the kit's ntap1 draws nBuLay and NBL.a needs that much.
 
-The body net's pin moves onto the ring's Metal1, and a Metal3 strap with a Via2 and Via1 stack joins the row's body bus to the ring. The net then holds together even where the ring has no diffusion, which is what lets the ``guard_ring_deleted`` fault extract and be caught.
+The body net's pin moves onto the ring's Metal1, and a Metal3 strap with a Via2 and Via1 stack joins the row's body bus to the ring. A row without a body bus, such as a transmission gate's, gets the pin alone. The net then holds together even where the ring has no diffusion, which is what lets the ``guard_ring_deleted`` fault extract and be caught.
 
 Every part of the ring is a rectangle, so laygo2 draws it all: the sides as templates and the rest as rectangles.
 
@@ -89,7 +89,7 @@ Enclosure check
 
 ``python -m rusca.checks.enclosure GDS ...`` counts the transistor fingers that no closed ring of their kind encloses and prints ``unguarded_devices = N``. A gate is a piece of GatPoly over Activ, and it is a PMOS where it lies over NWell. Ring diffusion is Activ with pSD outside NWell (ptap) or Activ without pSD inside NWell (ntap). A ring is closed when its merged diffusion has a hole, and a finger is guarded when it lies wholly in such a hole, which for an ntap ring must also be covered by NWell. A ring with a 5 nm gap therefore guards nothing. The check reads diffusion only, so a closed ring without contacts still guards its fingers. That case is written in ``tests/test_enclosure.py`` as a known miss, and LVS finds the untied substrate there.
 
-The check also reads the extracted netlist that ``signoff`` gives it in ``$SIGNOFF_NETLIST`` and fails unless each cell's subcircuit holds as many fingers of each kind as its layout. A missing or garbled GDS or netlist, a cell without transistors and a netlist that is not flat all fail without a figure. It runs as the ``enclosure`` command bench of ``signoff/prims.toml`` on the three ringed cells at once. Their subcircuits come in one netlist, and the figure is the sum over the cells.
+The check also reads the extracted netlist that ``signoff`` gives it in ``$SIGNOFF_NETLIST`` and fails unless each cell's subcircuit holds as many fingers of each kind as its layout. A missing or garbled GDS or netlist, a cell without transistors and a netlist that is not flat all fail without a figure. It runs as the ``enclosure`` command bench of ``signoff/prims.toml`` on the five cells whose transistors sit in rings (the pair, both mirrors and both transmission gates of Transmission gate and load resistors) at once. Their subcircuits come in one netlist, and the figure is the sum over the cells.
 
 The fault ``guard_ring_deleted`` draws the pair's ring without its tap sides, corner diffusion, implant and marker, and keeps its Metal1 frame, strap and pin. In ``signoff run signoff/prims.toml`` all 12 fingers of the pair were unguarded under it at every corner.
 

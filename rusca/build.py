@@ -13,7 +13,9 @@ def cells(g, templates):
     source = prims.current_mirror(g, ratio=2, kind="pmos", templates=templates)
     return [prims.cap_array(g, bits=4, templates=templates), prims.cap_array(g, bits=10, templates=templates),
             prims.guard_ring(pair, kind="ptap"), prims.guard_ring(tail, kind="ptap"),
-            prims.guard_ring(source, kind="ntap")]
+            prims.guard_ring(source, kind="ntap"),
+            prims.tg_switch(g, templates=templates), prims.tg_switch(g, width=70, fingers=7, templates=templates),
+            prims.guard_ring(prims.res_pair(g, templates=templates), kind="ptap")]
 
 
 def main(argv=None):

@@ -76,7 +76,7 @@ def test_readme_example_runs_as_written(tmp_path):
     assert sorted(macro.pins) == sorted(["INP", "INN", "DP", "DN", "TAIL", "VSS"])
 
 
-@pytest.mark.parametrize("name", ["cap_array", "diff_pair", "current_mirror", "guard_ring"])
+@pytest.mark.parametrize("name", ["cap_array", "diff_pair", "current_mirror", "guard_ring", "res_pair", "tg_switch"])
 def test_prims_offers_the_primitives_by_name(name):
     assert getattr(prims, name).__module__ == f"rusca.prims.{name}"
     assert callable(getattr(prims, name))

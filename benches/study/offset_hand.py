@@ -4,10 +4,9 @@
 import argparse
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from run_deck import KIT, environment
+from run_deck import KIT, ngspice
 
 FINGERS = 4
 WIDTH_UM = 4.0
@@ -48,12 +47,7 @@ echo "R $&id $&gmid $&per_l $&per_w"
 .end
 """
     work = Path(folder) / "offset_hand"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((KIT / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n")
-    (work / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
-                            env=environment())
-    (work / "run.log").write_text(result.stdout + result.stderr)
+    result = ngspice(work, deck)
     rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("R ")]
     if result.returncode != 0 or len(rows) != 1:
         raise SystemExit(f"operating point failed, see {work / 'run.log'}")

@@ -23,7 +23,19 @@ CORNERS = {
     "fs": ("fs", 1.2, 27),
 }
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+# cornerRES.lib section of each corner, as the primitives' limits give them
+RESISTORS = {
+    "tt": "typ",
+    "ss_hot": "wcs",
+    "ss_cold": "wcs",
+    "ff_cold": "bcs",
+    "ff_hot": "bcs",
+    "sf": "typ",
+    "fs": "typ",
+}
+
+# meas of a max or min adds where it was found ("at=", "with=")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+(?:at|with)=\s*[-+0-9.eE]+)?\s*$")
 
 
 def environment():
@@ -32,13 +44,14 @@ def environment():
 
 def wrap(deck, cells, corner, seed):
     process, vdd, temp = CORNERS[corner]
-    library = f"mos_{process}_mismatch" if seed is not None else f"mos_{process}"
+    suffix = "_mismatch" if seed is not None else ""
     title, *body = Path(deck).read_text().splitlines()
     head = [
         title,
         f".param vdd={vdd}",
         f".temp {temp}",
-        f".lib cornerMOSlv.lib {library}",
+        f".lib cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib cornerRES.lib res_{RESISTORS[corner]}{suffix}",
     ]
     head += [f".include {Path(netlist).resolve()}" for netlist in cells]
     if seed is not None:
@@ -46,23 +59,29 @@ def wrap(deck, cells, corner, seed):
     return "\n".join(head + body) + "\n"
 
 
+def ngspice(work, text):
+    """Runs a deck in its own folder with the kit's .spiceinit and one thread; the log is kept there."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text((KIT / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n")
+    (work / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
+                            env=environment())
+    (work / "run.log").write_text(result.stdout + result.stderr)
+    return result
+
+
 def run(deck, cells, corner, seed, folder):
     name = corner if seed is None else f"{corner}_seed{seed}"
     work = Path(folder) / Path(deck).stem / name
-    work.mkdir(parents=True, exist_ok=True)
-    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n"
-    (work / ".spiceinit").write_text(init)
-    (work / "run.sp").write_text(wrap(deck, cells, corner, seed))
-    result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, env=environment()
-    )
-    (work / "run.log").write_text(result.stdout + result.stderr)
+    result = ngspice(work, wrap(deck, cells, corner, seed))
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if result.returncode != 0 or not figures or re.search(r"(?im)^\s*error\b", result.stdout + result.stderr):
+    failed = re.search(r"(?im)^\s*error\b|^\s*meas\b.*\bfailed", result.stdout + result.stderr)
+    if result.returncode != 0 or not figures or failed:
         raise RuntimeError(f"{deck} at {name} failed, see {work / 'run.log'}")
     return figures
 

@@ -3,11 +3,10 @@
 
 import argparse
 import os
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run_deck import CORNERS, KIT, environment
+from run_deck import CORNERS, ngspice
 
 # (fingers per unit, finger width um, length um)
 NMOS_UNITS = [
@@ -78,12 +77,7 @@ def simulate(kind, units, corner, folder):
     lines += [".endc", ".end"]
 
     work = Path(folder) / f"sizing_{kind}" / corner
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((KIT / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n")
-    (work / "run.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
-                            env=environment())
-    (work / "run.log").write_text(result.stdout + result.stderr)
+    result = ngspice(work, "\n".join(lines) + "\n")
     rows = {}
     for line in result.stdout.splitlines():
         if line.startswith("R "):

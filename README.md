@@ -29,7 +29,7 @@ ring.write("build")
 cdac.write("build")
 ```
 
-The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call, and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view. When Magic fails on the LEF, its run folder is kept in `magic/` for reading.
+The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call (two for a transmission gate, whose ring sides follow from its fingers), and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view. When Magic fails on the LEF, its run folder is kept in `magic/` for reading.
 
 The rest of the flow is not built yet. Each part has its row in `signoff/pending`:
 
@@ -61,8 +61,11 @@ Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1
 | `diff_pair_4f_ptap` | NMOS pair, 4 fingers of 4 um / 0.26 um a side in ABBA order, 2 dummies at each end, in a ptap ring | INP, INN, DP, DN, TAIL, VSS | 18.85 x 11.94 um |
 | `nmos_mirror_10_ptap` | NMOS mirror 1 to 10, fingers of 10 um / 2 um, the comparator's tail, in a ptap ring | IN, OUT, VSS | 48.90 x 16.94 um |
 | `pmos_mirror_2_ntap` | PMOS mirror 1 to 2, units of four 4 um / 2 um fingers, in an ntap ring in one n-well | IN, OUT, VDD | 52.63 x 11.29 um |
+| `tg_switch` | unit transmission gate, one 1 um / 0.13 um finger of each device, NMOS in a ptap ring and PMOS in an ntap ring | A, B, EN, ENB, VDD, VSS | 6.41 x 14.75 um |
+| `tg_switch_w70_f7` | MSB input gate, seven 10 um / 0.13 um fingers of each device | A, B, EN, ENB, VDD, VSS | 12.53 x 32.75 um |
+| `res_pair_ptap` | two 6 kOhm rppd loads of two 1 um x 11.4 um segments each in ABBA order, two dummies at each end, in a ptap ring | A1, A2, B1, B2, VSS | 18.65 x 20.38 um |
 
-Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported. The design notes in `doc/` describe the array (Capacitor array), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), and the review of the plan (Design review).
+Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported. The design notes in `doc/` describe the array (Capacitor array), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), and the review of the plan (Design review).
 
 ## Testbenches
 
@@ -70,12 +73,16 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 
 | Bench | Cells | Measures | Runs |
 |---|---|---|---|
-| `enclosure` | the three ringed transistor cells | fingers outside a closed guard ring of their kind (`python -m rusca.checks.enclosure`), after comparing the layout's finger count with the extracted netlist's | a layout check, at each corner |
+| `enclosure` | the five ringed transistor cells | fingers outside a closed guard ring of their kind (`python -m rusca.checks.enclosure`), after comparing the layout's finger count with the extracted netlist's | a layout check, at each corner |
 | `mirror_ratio` | `nmos_mirror_10_ptap`, `diff_pair_4f_ptap` | ratio error of the tail mirror with 10 uA in and OUT at the pair's source voltage | seven corners |
 | `pmos_mirror_ratio` | `pmos_mirror_2_ntap` | ratio error with 10 uA in and OUT 0.3 V below VDD | seven corners |
 | `pair_offset` | `diff_pair_4f_ptap` | input offset at 100 uA and a 0.6 V common mode, sigma over 40 mismatch samples | 40 samples at tt |
+| `tg_ron` | `tg_switch_w70_f7` | worst on-resistance over levels from 0 to VDD, and the level where it peaks | seven corners |
+| `tg_ron_unit` | `tg_switch` | as `tg_ron` | seven corners |
+| `tg_leak` | `tg_switch` | off current with 1.1 V across, both polarities | seven corners |
+| `res_match` | `res_pair_ptap` | mean value of both loads at 50 uA, and their mismatch | seven corners, and 40 samples at tt |
 
-All four together took 10 s of the spec check in `signoff run signoff/prims.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing study of the mirrors and the hand calculation of the pair's offset, described in Transistor primitives (Characterisation).
+All eight together took 13 s of the spec check in `signoff run signoff/prims.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation) and of the gates and the loads (Transmission gate and load resistors). `tests/test_benches.py` runs the gate and load decks on ideal stand-ins in `tests/cases/benches/`.
 
 ## Layout of the repository
 
