@@ -176,7 +176,7 @@ ss_cold binds the resistance. There the MSB gate peaks at 0.57 V, within 30 mV o
 Hand check
 ~~~~~~~~~~
 
-``benches/study/tg_hand.py`` computes each device alone with its source at the level and its drain 1 mV above it, takes 1 mV / I_D as its resistance, and combines the two in parallel by hand. The whole gate is simulated in the same run.
+``benches/study/tg_hand.py`` simulates each device alone with its source at the level and its drain 1 mV above it, takes 1 mV / I_D as its resistance, and puts the two in parallel (1 / (1 / R_N + 1 / R_P)). The whole gate is simulated in the same run.
 
 .. list-table::
    :header-rows: 1
