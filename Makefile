@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON3 ?= python3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := prims
+CONFIGS := prims sar_core
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: core test signoff check clean

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import prims, tech
+from . import blocks, prims, tech
 
 
 def cells(g, templates):
@@ -15,7 +15,8 @@ def cells(g, templates):
             prims.guard_ring(pair, kind="ptap"), prims.guard_ring(tail, kind="ptap"),
             prims.guard_ring(source, kind="ntap"),
             prims.tg_switch(g, templates=templates), prims.tg_switch(g, width=70, fingers=7, templates=templates),
-            prims.guard_ring(prims.res_pair(g, templates=templates), kind="ptap")]
+            prims.guard_ring(prims.res_pair(g, templates=templates), kind="ptap"),
+            blocks.comparator(g, templates=templates)]
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import tech
 from . import mos_row
-from .primitive import Primitive, check_name, variant_name
+from .primitive import check_name, variant_name
 
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -53,7 +53,4 @@ def current_mirror(g, ratio=10, kind="nmos", unit_fingers=None, dummies=2, finge
         name = variant_name(f"{kind}_mirror_{ratio}", values, defaults)
     name = check_name(name)
     templates = Path(templates or tech.TEMPLATES).resolve()
-    finger, record = mos_row.template(layout_row, templates, kit_name)
-    design, geometry = mos_row.layout(layout_row, name, finger, record, ports, g, kit_name)
-    return Primitive(name, design, mos_row.circuit(layout_row, name, ports), templates, kit=kit_name,
-                     extra={**geometry, "body": BODY[kind], "kind": kind, "row": layout_row})
+    return mos_row.primitive(layout_row, name, ports, g, templates, kit_name)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .. import tech
 from . import mos_row
-from .primitive import Primitive, check_name, variant_name
+from .primitive import check_name, variant_name
 
 PORTS = ["INP", "INN", "DP", "DN", "TAIL", "VSS"]
 SIDES = {"A": ("INP", "DP"), "B": ("INN", "DN")}
@@ -68,8 +68,5 @@ def diff_pair(g, fingers=4, dummies=2, pattern="ABBA", finger_w_um=4.0, l_um=0.2
         name = variant_name(f"diff_pair_{fingers}f", values, NAMED)
     name = check_name(name)
     templates = Path(templates or tech.TEMPLATES).resolve()
-    finger, record = mos_row.template(layout_row, templates, kit_name)
-    design, geometry = mos_row.layout(layout_row, name, finger, record, PORTS, g, kit_name, order=BUSES)
-    return Primitive(name, design, mos_row.circuit(layout_row, name, PORTS), templates, kit=kit_name,
-                     extra={**geometry, "body": "VSS", "kind": "nmos", "row": layout_row,
-                            "centroid_offset": centroid_offset([finger.role for finger in layout_row.fingers])})
+    offset = centroid_offset([finger.role for finger in layout_row.fingers])
+    return mos_row.primitive(layout_row, name, PORTS, g, templates, kit_name, order=BUSES, centroid_offset=offset)

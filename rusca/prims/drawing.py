@@ -45,9 +45,11 @@ class Drawing:
         self.design.append(instance)
         return instance
 
-    def copy(self, design, offset, prefix):
-        """Every object of `design`, moved by `offset` and renamed with `prefix`."""
+    def copy(self, design, offset, prefix, pins=True):
+        """Every object of `design`, moved by `offset` and renamed with `prefix`; without its pins if `pins` is false."""
         for name, obj in design.items():
+            if not pins and isinstance(obj, Pin):
+                continue
             moved = copy.deepcopy(obj)
             moved.xy = np.asarray(obj.xy) + np.array(offset)
             moved.name = f"{prefix}{name}"

@@ -8,6 +8,7 @@ from .. import tech
 from ..netlist import Circuit
 from ..tech import kit, pcell
 from .drawing import Drawing
+from .primitive import Primitive
 
 
 @dataclass(frozen=True)
@@ -149,3 +150,11 @@ def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", 
     buses = {net: ("below", y) for net, y in below.items()}
     buses.update({net: ("above", y) for net, y in above.items() if net not in buses})
     return design, {"box": box, "buses": buses, "left": left, "wire": wire, "pitch": pitch}
+
+
+def primitive(row, name, ports, grids, templates, kit_name="sg13g2", order=None, **extra):
+    """The row as a primitive whose extra holds its geometry, body and kind, for a guard ring to read."""
+    finger, record = template(row, templates, kit_name)
+    design, geometry = layout(row, name, finger, record, ports, grids, kit_name, order=order)
+    return Primitive(name, design, circuit(row, name, ports), templates, kit=kit_name,
+                     extra={**geometry, "body": row.body, "kind": row.kind, "row": row, **extra})
