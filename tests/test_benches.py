@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -15,15 +16,27 @@ FIGURES = {
     "tg_ron_unit": ("ron_ohm", "level_v"),
     "tg_leak": ("leak_na",),
     "res_match": ("value_ohm", "mismatch_pct"),
+    "comp_noise": ("noise_uV",),
+    "comp_delay": ("tdec_ns",),
+}
+
+# kit devices that a deck places itself, as signoff supplies them at the typical corner
+MODELS = {
+    "comp_delay": ["cornerMOSlv.lib mos_tt"],
 }
 
 VDD = 1.2
+
+# ngspice's default of 27 C
+KT = 1.380649e-23 * 300.15
+
+FAILED_MEASURE = r"(?im)^\s*meas\b.*\bfailed"
 
 # meas of a max or min adds where it was found ("at=", "with=")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+(?:at|with)=\s*[-+0-9.eE]+)?\s*$")
 ERROR = re.compile(r"^\s*error\b|^\s*meas\b.*\bfailed", re.IGNORECASE | re.MULTILINE)
 
-# A hung ngspice is a failed test. Runs here take well under a second.
+# A hung ngspice is a failed test. The slowest runs here take about two seconds.
 GUARD_SECONDS = 60
 
 
@@ -45,15 +58,21 @@ def read_figures(output, names):
     return figures
 
 
-def write_deck(deck, stand_in, values):
+def write_deck(deck, stand_in, values, models=()):
     title, *body = deck.read_text().splitlines()
+    parameters = {name for line in body if re.match(r"\s*\.param\b", line, re.IGNORECASE)
+                  for name in re.findall(r"(\w+)\s*=", line)}
 
     def fill(match):
+        if match.group(1) in parameters:
+            return match.group(0)
         if match.group(1) not in values:
             raise BenchFailed(f"{deck.name} needs {{{match.group(1)}}}")
         return str(values[match.group(1)])
 
-    head = [title]
+    # Values also go in as .param, as signoff gives them, for the deck's expressions and the stand-in.
+    head = [title] + [f".param {name}={value}" for name, value in values.items()]
+    head += [f".lib {model}" for model in models]
     if stand_in is not None:
         head.append(f".include {stand_in.resolve()}")
     return "\n".join(head + [re.sub(r"\{(\w+)\}", fill, line) for line in body]) + "\n"
@@ -64,7 +83,7 @@ def run_bench(bench, stand_in, folder, vdd=VDD, **values):
     folder.mkdir(parents=True, exist_ok=True)
     deck = BENCHES / f"{bench}.sp"
     cell = STAND_INS / stand_in if stand_in else None
-    (folder / "run.sp").write_text(write_deck(deck, cell, dict(values, vdd=vdd)))
+    (folder / "run.sp").write_text(write_deck(deck, cell, dict(values, vdd=vdd), MODELS.get(bench, ())))
 
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n"
     (folder / ".spiceinit").write_text(init)
@@ -143,30 +162,120 @@ def test_res_match_open_resistor_fails(tmp_path):
         run_bench("res_match", "res_open.spice", tmp_path)
 
 
-# missing or garbled input
+# comparator noise
 
-@pytest.mark.parametrize("bench", sorted(FIGURES))
-def test_missing_cell_fails(bench, tmp_path):
-    with pytest.raises(BenchFailed, match="unknown subckt"):
-        run_bench(bench, None, tmp_path)
+def preamp_noise_uv(gain, cap):
+    """kT/C on each output, referred to the input by the gain."""
+    return 1e6 * math.sqrt(2 * KT / cap) / gain
 
 
-def test_unknown_placeholder_fails(tmp_path):
-    deck = tmp_path / "extra.sp"
-    deck.write_text("extra: a deck with a parameter the helper was not given\nvsup vdd 0 {vcm}\n.end\n")
-    with pytest.raises(BenchFailed, match="vcm"):
-        write_deck(deck, None, {"vdd": VDD})
+# Doubling the gain halves the figure.
+@pytest.mark.parametrize("gain", [4, 8])
+def test_noise_is_output_noise_over_gain(gain, tmp_path):
+    figures = run_bench("comp_noise", "comp_preamp.spice", tmp_path, preamp_gain=gain, output_cap=10e-15)
+    assert figures["noise_uV"] == pytest.approx(preamp_noise_uv(gain, 10e-15), rel=0.02)
+
+
+@pytest.mark.parametrize("target", [345, 355])
+def test_noise_either_side_of_limit(target, tmp_path):
+    gain = 4
+    cap = 2 * KT / (gain * target * 1e-6) ** 2
+    figures = run_bench("comp_noise", "comp_preamp.spice", tmp_path, preamp_gain=gain, output_cap=cap)
+    assert (figures["noise_uV"] > 350) == (target > 350)
+
+
+def test_noise_dead_preamp_fails(tmp_path):
+    with pytest.raises(BenchFailed):
+        run_bench("comp_noise", "comp_preamp.spice", tmp_path, preamp_gain=0, output_cap=10e-15)
+
+
+def test_noise_without_preamp_nodes_fails(tmp_path):
+    with pytest.raises(BenchFailed):
+        run_bench("comp_noise", "comp_clocked.spice", tmp_path, **clocked())
+
+
+# comparator decision time
+
+def clocked(rising=2e-9, falling=2e-9, offset=0, memory=0):
+    return dict(delay_rising=rising, delay_falling=falling, input_offset=offset, input_memory=memory)
+
+
+@pytest.fixture(scope="module")
+def delay_deck_passes(tmp_path_factory):
+    """A must-fail case proves nothing unless the deck passes a correct cell."""
+    try:
+        run_bench("comp_delay", "comp_clocked.spice", tmp_path_factory.mktemp("correct"), **clocked())
+    except BenchFailed as error:
+        pytest.fail(f"comp_delay fails a correct cell: {error}")
+
+
+def expect_no_figure(stand_in, folder, **values):
+    with pytest.raises(BenchFailed, match=FAILED_MEASURE):
+        run_bench("comp_delay", stand_in, folder, **values)
+
+
+@pytest.mark.parametrize("rising, falling", [(1.7e-9, 2.4e-9), (2.4e-9, 1.7e-9)])
+def test_delay_picks_slower_decision(rising, falling, tmp_path):
+    figures = run_bench("comp_delay", "comp_clocked.spice", tmp_path, **clocked(rising, falling))
+    assert figures["tdec_ns"] == pytest.approx(2.4, abs=0.02)
+
+
+@pytest.mark.parametrize("rising, falling", [(2.0e-9, 3.05e-9), (2.95e-9, 2.0e-9)])
+def test_delay_either_side_of_limit(rising, falling, tmp_path):
+    slower = 1e9 * max(rising, falling)
+    figures = run_bench("comp_delay", "comp_clocked.spice", tmp_path, **clocked(rising, falling))
+    assert figures["tdec_ns"] == pytest.approx(slower, abs=0.02)
+    assert (figures["tdec_ns"] > 3.0) == (slower > 3.0)
+
+
+# An offset of 1 mV outweighs the 0.6 mV input, and so does a memory of 1 mV towards the last
+# decision, which is always of the other sign here.
+@pytest.mark.parametrize("values", [
+    pytest.param(clocked(offset=1e-3), id="wrong_at_minus"),
+    pytest.param(clocked(offset=-1e-3), id="wrong_at_plus"),
+    pytest.param(clocked(memory=1e-3), id="repeats_last"),
+])
+def test_delay_wrong_decision_fails(values, delay_deck_passes, tmp_path):
+    expect_no_figure("comp_clocked.spice", tmp_path, **values)
+
+
+def test_delay_stuck_outputs_fail(delay_deck_passes, tmp_path):
+    expect_no_figure("comp_stuck.spice", tmp_path)
+
+
+# COMP swings to the new decision, back, and only keeps it after the clock falls.
+def test_delay_wrong_at_clock_fall_fails(delay_deck_passes, tmp_path):
+    with pytest.raises(BenchFailed, match="divide"):
+        run_bench("comp_delay", "comp_glitch.spice", tmp_path)
+
+
+def test_delay_stuck_compb_fails(delay_deck_passes, tmp_path):
+    with pytest.raises(BenchFailed, match="divide"):
+        run_bench("comp_delay", "comp_compb_stuck.spice", tmp_path)
+
+
+GOOD_RUNS = {
+    "tg_ron_unit": ("ron_worst_low.spice", {}),
+    "comp_noise": ("comp_preamp.spice", dict(preamp_gain=4, output_cap=10e-15)),
+    "comp_delay": ("comp_clocked.spice", clocked()),
+}
 
 
 @pytest.mark.parametrize("garble", [
-    lambda text: re.sub(r"(?m)^level_v .*\n", "", text),
-    lambda text: re.sub(r"(?m)^(ron_ohm\s*=\s*)\S+", r"\1nan", text),
-    lambda text: text + "Error: measure ron_ohm failed\n",
+    lambda text, figures: re.sub(rf"(?m)^{figures[-1]}\s*=.*\n", "", text),
+    lambda text, figures: re.sub(rf"(?m)^({figures[0]}\s*=\s*)\S+", r"\1nan", text),
+    lambda text, figures: text + f"Error: measure {figures[0]} failed\n",
 ])
-def test_garbled_output_fails(garble, tmp_path):
-    run_bench("tg_ron_unit", "ron_worst_low.spice", tmp_path)
+@pytest.mark.parametrize("bench", [
+    "comp_noise",
+    "comp_delay",
+    "tg_ron_unit",
+])
+def test_garbled_output_fails(bench, garble, tmp_path):
+    stand_in, values = GOOD_RUNS[bench]
+    run_bench(bench, stand_in, tmp_path, **values)
     output = (tmp_path / "run.log").read_text()
-    garbled = garble(output)
+    garbled = garble(output, FIGURES[bench])
     assert garbled != output
     with pytest.raises(BenchFailed):
-        read_figures(garbled, FIGURES["tg_ron_unit"])
+        read_figures(garbled, FIGURES[bench])

@@ -1,4 +1,5 @@
 import importlib
+import re
 from collections import Counter
 
 import pytest
@@ -20,7 +21,7 @@ def by_part(circuit):
     """Devices of each part, by their role."""
     parts = {}
     for device in circuit.devices:
-        part, _, role = device.name.split("_")
+        part, role = re.fullmatch(r"(\w+)_[FS]\d+_([A-Z]+)", device.name).groups()
         parts.setdefault(part, []).append((role, device))
     return parts
 
@@ -40,15 +41,22 @@ def test_ports_in_order(comparator):
 def test_device_counts(comparator):
     sizes = blocks.Sizes()
     counts = {part: Counter(role for role, _ in devices) for part, devices in by_part(comparator.circuit).items()}
-    assert counts["pair"] == {"A": sizes.pair_fingers, "B": sizes.pair_fingers, "D": 4}
-    assert counts["mirror"] == {"I": 1, "O": sizes.tail_ratio, "D": 4}
-    assert counts["loads"] == {"A": 2, "B": 2, "D": 4}
-    assert counts["caps"] == {"CP": sizes.cap_fingers, "CN": sizes.cap_fingers, "D": 4}
-    assert counts["tail"] == {"T": sizes.latch_tail, "D": 4}
-    assert counts["latn"] == {"IP": sizes.latch_input, "IN": sizes.latch_input, "XP": sizes.latch_cross_n,
-                              "XN": sizes.latch_cross_n, "SA": 1, "SB": 1, "SC": 1, "SD": 1, "D": 4}
-    assert counts["latp"] == {"YP": sizes.latch_cross_p, "YN": sizes.latch_cross_p, "RA": 1, "RB": 1, "RP": 1,
-                              "RN": 1, "PA": 1, "PB": 1, "PC": 1, "PD": 1, "D": 4}
+    buffers, sr = sizes.buffer_fingers, sizes.sr_fingers
+    assert counts == {
+        "mirror": {"I": 1, "O": sizes.tail_ratio, "D": 4},
+        "pair": {"A": sizes.pair_fingers, "B": sizes.pair_fingers, "D": 4},
+        "caps": {"CP": sizes.cap_fingers, "CN": sizes.cap_fingers, "D": 4},
+        "loads": {"A": 2, "B": 2, "D": 4},
+        "tail": {"T": sizes.latch_tail, "D": 4},
+        "latn_p": {"IP": sizes.latch_input, "XP": sizes.latch_cross_n, "D": 4},
+        "latn_n": {"IN": sizes.latch_input, "XN": sizes.latch_cross_n, "D": 4},
+        "latp_p": {"RA": sizes.latch_reset, "RP": sizes.latch_reset, "YP": sizes.latch_cross_p, "D": 4},
+        "latp_n": {"RB": sizes.latch_reset, "RN": sizes.latch_reset, "YN": sizes.latch_cross_p, "D": 4},
+        "srp_p": {"QA": buffers, "QB": buffers, "PA": sr, "PB": sr, "D": 4},
+        "srp_n": {"QC": buffers, "QD": buffers, "PC": sr, "PD": sr, "D": 4},
+        "srn_p": {"BA": buffers, "BB": buffers, "SA": sr, "SB": sr, "D": 4},
+        "srn_n": {"BC": buffers, "BD": buffers, "SC": sr, "SD": sr, "D": 4},
+    }
     assert len(comparator.circuit.devices) == sum(sum(count.values()) for count in counts.values())
 
 
@@ -73,21 +81,45 @@ def test_loads_run_from_vdd_to_each_output(comparator):
 
 def test_latch_and_sr_latch_wiring(comparator):
     roles = {}
-    for part in ("latn", "latp", "tail"):
-        for role, device in by_part(comparator.circuit)[part]:
+    for part, devices in by_part(comparator.circuit).items():
+        if part in ("mirror", "pair", "caps", "loads"):
+            continue
+        for role, device in devices:
             roles.setdefault(role, set()).add(terminals(device))
+    del roles["D"]
     # gate, source, drain
-    assert roles["T"] == {("CLK_COMP", "VSS", "LT")}
-    assert roles["IP"] == {("DP", "LT", "X1")} and roles["IN"] == {("DN", "LT", "X2")}
-    assert roles["XP"] == {("LN", "X1", "LP")} and roles["XN"] == {("LP", "X2", "LN")}
-    assert roles["YP"] == {("LN", "VDD", "LP")} and roles["YN"] == {("LP", "VDD", "LN")}
-    assert {role: next(iter(roles[role]))[2] for role in ("RA", "RB", "RP", "RN")} == \
-        {"RA": "X1", "RB": "X2", "RP": "LP", "RN": "LN"}
-    # COMP = NAND(LN, COMPB) and COMPB = NAND(LP, COMP)
-    assert roles["SA"] == {("LN", "latn_SRP", "COMP")} and roles["SB"] == {("COMPB", "VSS", "latn_SRP")}
-    assert roles["SC"] == {("LP", "latn_SRN", "COMPB")} and roles["SD"] == {("COMP", "VSS", "latn_SRN")}
-    assert roles["PA"] | roles["PB"] == {("LN", "VDD", "COMP"), ("COMPB", "VDD", "COMP")}
-    assert roles["PC"] | roles["PD"] == {("LP", "VDD", "COMPB"), ("COMP", "VDD", "COMPB")}
+    assert roles == {
+        "T": {("CLK_COMP", "VSS", "LT")},
+        "IP": {("DP", "LT", "X1")}, "IN": {("DN", "LT", "X2")},
+        "XP": {("LN", "X1", "LP")}, "XN": {("LP", "X2", "LN")},
+        "YP": {("LN", "VDD", "LP")}, "YN": {("LP", "VDD", "LN")},
+        "RA": {("CLK_COMP", "VDD", "X1")}, "RB": {("CLK_COMP", "VDD", "X2")},
+        "RP": {("CLK_COMP", "VDD", "LP")}, "RN": {("CLK_COMP", "VDD", "LN")},
+        # two inverters from each latch output
+        "BA": {("LN", "VSS", "LNI")}, "QA": {("LN", "VDD", "LNI")},
+        "BB": {("LNI", "VSS", "LND")}, "QB": {("LNI", "VDD", "LND")},
+        "BC": {("LP", "VSS", "LPI")}, "QC": {("LP", "VDD", "LPI")},
+        "BD": {("LPI", "VSS", "LPD")}, "QD": {("LPI", "VDD", "LPD")},
+        # COMP = NAND(LND, COMPB) and COMPB = NAND(LPD, COMP)
+        "SA": {("LND", "srn_p_SRP", "COMP")}, "SB": {("COMPB", "VSS", "srn_p_SRP")},
+        "SC": {("LPD", "srn_n_SRN", "COMPB")}, "SD": {("COMP", "VSS", "srn_n_SRN")},
+        "PA": {("LND", "VDD", "COMP")}, "PB": {("COMPB", "VDD", "COMP")},
+        "PC": {("LPD", "VDD", "COMPB")}, "PD": {("COMP", "VDD", "COMPB")},
+    }
+
+
+def swap(name):
+    return comparator_module.SWAP.get(name, name)
+
+
+def test_latch_halves_are_each_others_mirror(comparator):
+    devices = by_part(comparator.circuit)
+    for half in ("latn", "latp", "srp", "srn"):
+        first = [(role, terminals(device), device.params) for role, device in devices[f"{half}_p"]]
+        second = [(role, terminals(device), device.params) for role, device in devices[f"{half}_n"]]
+        swapped = [(swap(role), tuple(f"{half}_n_{swap(net[len(half) + 3:])}" if net.startswith(f"{half}_p_")
+                                      else swap(net) for net in nets), params) for role, nets, params in first]
+        assert swapped == second
 
 
 def test_every_body_on_its_supply(comparator):
@@ -106,20 +138,6 @@ def test_interleave_shares_a_centroid_for_even_counts(count):
     assert Counter(order) == {"A": count, "B": count}
     centre = {side: sum(index for index, role in enumerate(order) if role == side) / count for side in "AB"}
     assert (centre["A"] == centre["B"]) == (count % 2 == 0)
-
-
-def test_latch_halves_have_centroids_mirrored_about_the_row_centre():
-    sizes = blocks.Sizes(sr_fingers=2, latch_reset=2)
-    pairs = [("IP", "IN"), ("XP", "XN"), ("SA", "SC"), ("SB", "SD"), ("PA", "PC"), ("PB", "PD"), ("RA", "RB"),
-             ("RP", "RN"), ("YP", "YN")]
-    for fingers in (comparator_module.latch_nmos(sizes), comparator_module.latch_pmos(sizes)):
-        roles = [finger[0] for finger in fingers]
-        for first, second in pairs:
-            if first not in roles:
-                continue
-            where = [[index for index, role in enumerate(roles) if role == side] for side in (first, second)]
-            assert len(where[0]) == len(where[1])
-            assert sum(where[0]) / len(where[0]) + sum(where[1]) / len(where[1]) == len(roles) - 1
 
 
 # sizes and names
@@ -149,6 +167,19 @@ def test_narrow_latch_tail_is_refused_below_the_row_least():
         mos_row.request(comparator_module.row("nmos", comparator_module.latch_tail(blocks.Sizes()), 0.32, 0.13))
 
 
+def test_pairs_get_the_same_track_height_and_stub_length(comparator):
+    tracks = comparator.extra["tracks"]
+    metal = {}
+    for _, obj in comparator.design.items():
+        if type(obj).__name__ == "Rect" and obj.netname in tracks:
+            metal.setdefault((obj.layer[0], obj.netname), []).append(obj.xy)
+    for first, second in comparator_module.PAIRS:
+        spans = [[(int(xy[0][1]), int(xy[1][1])) for xy in metal[("Metal4", net)]] for net in (first, second)]
+        assert spans[0] == spans[1]
+        lefts = [sorted(int(xy[0][0]) for xy in metal[("Metal3", net)] if int(xy[0][0]) < 0) for net in (first, second)]
+        assert lefts[0] and set(lefts[0]) == set(lefts[1]) == {min(tracks[first], tracks[second])}
+
+
 # stack
 
 def test_part_nets_outside_the_map_stay_inside_the_part():
@@ -161,6 +192,7 @@ def test_channel_holds_ports_and_shared_nets(comparator):
     tracks = comparator.extra["tracks"]
     assert set(comparator.circuit.ports) <= set(tracks)
     assert {"DP", "DN", "TAIL", "LP", "LN", "X1", "X2", "LT"} <= set(tracks)
+    assert list(tracks) == comparator_module.CHANNEL
     assert len(set(tracks.values())) == len(tracks)
 
 

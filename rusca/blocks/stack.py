@@ -39,8 +39,9 @@ def circuit(name, ports, parts):
     return result
 
 
-def channel_nets(ports, parts):
-    """Nets that need a track: the block's ports and every net that joins two parts."""
+def channel_nets(ports, parts, order=()):
+    """Nets that need a track: the block's ports and every net that joins two parts, those in `order`
+    first and in its order."""
     count = {}
     for part in parts:
         for port in part.prim.circuit.ports:
@@ -49,12 +50,17 @@ def channel_nets(ports, parts):
     missing = [port for port in ports if port not in count]
     if missing:
         raise ValueError(f"ports {', '.join(missing)} reach no part")
-    return [net for net in ports] + sorted(net for net, number in count.items() if number > 1 and net not in ports)
+    nets = list(ports) + sorted(net for net, number in count.items() if number > 1 and net not in ports)
+    unknown = [net for net in order if net not in nets]
+    if unknown:
+        raise ValueError(f"the channel order names {', '.join(unknown)}, which need no track")
+    return list(order) + [net for net in nets if net not in order]
 
 
-def layout(name, ports, parts, grids, kit_name="sg13g2"):
+def layout(name, ports, parts, grids, kit_name="sg13g2", order=(), pairs=()):
     """Parts stacked bottom to top with their ring boxes' left edges lined up, and a Metal4 track for each
-    channel net left of them.
+    channel net left of them, the nets of `order` nearest the parts. The two nets of each of `pairs` get
+    tracks of the same height and stubs of the same length, so that both see the same wiring.
 
     Each part's bus of a channel net runs on as a Metal3 stub past the ring to its net's track, with a
     Via3 there. The parts' own pins are dropped, and each port gets a Metal4 pin at the foot of its track.
@@ -65,8 +71,9 @@ def layout(name, ports, parts, grids, kit_name="sg13g2"):
     r34 = grids["routing_34"]
     wire = int(r34.vwidth[0])
     track = int(r34.vgrid.range[1])
-    # room between the parts for implant, well and tie spaces
-    gap = -(-max(tech.nm(kit.rule(kit_name, "NW_e1")), tech.nm(1.0)) // 10) * 10
+    # room between the parts for implant, well, buried layer and tie spaces
+    rules = [tech.nm(kit.rule(kit_name, rule)) for rule in ("NW_e1", "NW_b", "NBL_b")]
+    gap = -(-max(*rules, tech.nm(1.0)) // 10) * 10
 
     # placement
     offsets = []
@@ -83,9 +90,13 @@ def layout(name, ports, parts, grids, kit_name="sg13g2"):
         draw.copy(part.prim.design, offset, f"{part.prefix}_", pins=False)
 
     # channel
-    nets = channel_nets(ports, parts)
+    nets = channel_nets(ports, parts, order)
     left_edge = -tech.nm(1.0)
     xs = {net: left_edge - (index + 1) * track for index, net in enumerate(nets)}
+    # The stubs of a pair reach the further of its two tracks, so both sides have the same stub length.
+    reach = dict(xs)
+    for first, second in pairs:
+        reach[first] = reach[second] = min(xs[first], xs[second])
     stubs = {net: [] for net in nets}
     for part, (dx, dy) in zip(parts, offsets):
         buses = part.prim.extra["buses"]
@@ -97,16 +108,19 @@ def layout(name, ports, parts, grids, kit_name="sg13g2"):
                 raise ValueError(f"{part.prefix} has no bus for {port}")
             y = buses[port][1] + dy
             start = part.prim.extra["left"] + dx
-            draw.wire("Metal3", (xs[net], y), (start, y), part.prim.extra["wire"], net)
+            draw.wire("Metal3", (reach[net], y), (start, y), part.prim.extra["wire"], net)
             draw.via("Metal3", "Metal4", (xs[net], y))
             stubs[net].append(y)
 
     # tracks, with the pins at their feet
     pin_length = 4 * track
+    spans = {net: (min(stubs[net]), max(max(stubs[net]), min(stubs[net]) + pin_length)) for net in nets}
+    for first, second in pairs:
+        both = (min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1]))
+        spans[first] = spans[second] = both
     for net in nets:
         x = xs[net]
-        low = min(stubs[net])
-        high = max(max(stubs[net]), low + pin_length)
+        low, high = spans[net]
         draw.wire("Metal4", (x, low), (x, high), wire, net)
         if net in ports:
             draw.pin("Metal4", (x - wire // 2, low, x + wire // 2, low + pin_length), net)
@@ -115,12 +129,12 @@ def layout(name, ports, parts, grids, kit_name="sg13g2"):
     return design, {"box": box, "offsets": offsets, "tracks": xs}
 
 
-def stack(name, ports, parts, grids, kit_name="sg13g2", **extra):
-    """The parts as one block cell with its flat circuit."""
+def stack(name, ports, parts, grids, kit_name="sg13g2", order=(), pairs=(), **extra):
+    """The parts as one block cell with its flat circuit; `order` ranks the channel's tracks from the parts outwards."""
     name = check_name(name)
     folders = {part.prim.templates for part in parts}
     if len(folders) != 1:
         raise ValueError(f"the parts of {name} come from {len(folders)} template folders, not one")
-    design, geometry = layout(name, ports, parts, grids, kit_name)
+    design, geometry = layout(name, ports, parts, grids, kit_name, order, pairs)
     return Primitive(name, design, circuit(name, ports, parts), folders.pop(), kit=kit_name,
                      extra={**geometry, **extra})

@@ -73,7 +73,7 @@ def _order(nets, preferred):
     return sorted(nets, key=lambda net: (preferred.index(net) if net in preferred else len(preferred), net))
 
 
-def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", order=None):
+def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", order=None, above_order=None):
     """laygo2 design of the row; returns the design and the box that holds every shape, in nm.
 
     Each finger is its own device, so no diffusion is shared and every finger sees the same
@@ -117,10 +117,10 @@ def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", 
         draw.via("Metal1", "Metal2", (x, gate_y))
         up.setdefault(finger.gate, []).append(x)
 
-    # buses, in the order of the ports
+    # buses, in the order of the ports unless the caller orders them, from the row outwards
     order = order or ports
     below = {net: -(index + 1) * bus_pitch for index, net in enumerate(_order(down, order))}
-    above = {net: height + (index + 1) * bus_pitch for index, net in enumerate(_order(up, order))}
+    above = {net: height + (index + 1) * bus_pitch for index, net in enumerate(_order(up, above_order or order))}
     right = (len(row.fingers) - 1) * pitch + width
     links = {net: right + (index + 1) * track for index, net in enumerate(_order(set(below) & set(above), ports))}
     left = -2 * bus_pitch
@@ -152,9 +152,13 @@ def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", 
     return design, {"box": box, "buses": buses, "left": left, "wire": wire, "pitch": pitch}
 
 
-def primitive(row, name, ports, grids, templates, kit_name="sg13g2", order=None, **extra):
-    """The row as a primitive whose extra holds its geometry, body and kind, for a guard ring to read."""
+def primitive(row, name, ports, grids, templates, kit_name="sg13g2", order=None, above_order=None, **extra):
+    """The row as a primitive whose extra holds its geometry, body and kind, for a guard ring to read.
+
+    `order` ranks the buses below the row and `above_order`, where given, those above it.
+    """
     finger, record = template(row, templates, kit_name)
-    design, geometry = layout(row, name, finger, record, ports, grids, kit_name, order=order)
+    design, geometry = layout(row, name, finger, record, ports, grids, kit_name, order=order,
+                              above_order=above_order)
     return Primitive(name, design, circuit(row, name, ports), templates, kit=kit_name,
                      extra={**geometry, "body": row.body, "kind": row.kind, "row": row, **extra})
