@@ -34,12 +34,12 @@ First review
      - A 16 um / 0.26 um pair at 50 uA has 0.6 to 0.9 mS, so the noise sits on its 0.35 mV limit at ff_hot.
      - wrong figure
      - Noise set by a drawn load capacitance or more pair current, budgeted at 0.28 mV at ff_hot.
-     - The pair is drawn at the plan's 16 um / 0.26 um a side (``diff_pair_4f_ptap``), and its tail mirror holds its ratio within 15 % at every corner (``mirror_ratio`` in ``signoff/prims.toml``), which bounds the noise penalty of a low tail. The noise and decision-time benches are not built yet: ``sar_core:spec:noise`` and ``sar_core:spec:decision_time``.
+     - ``comp_noise`` and ``comp_delay`` on the extracted comparator at seven corners in ``signoff run signoff/sar_core.toml``: 236.8 uV at ff_hot, the worst corner, against 350 uV, and 2.46 ns at ss_cold against 3 ns. The pair's gain is 3.28 at ff_hot and 4.12 at tt (Comparator, Sizing). The layout's wiring loads each output with 32 fF, so the drawn capacitor is one 1 um / 0.5 um device a side, which keeps the recovery from a full-scale decision inside half a cycle (Comparator, Sizing). The fault ``latch_tail_shrunk`` is caught by ``spec:decision_time``.
    * - R5
      - Pending rows for parts that did not exist turned into failures, and ``noise*`` hid ``noise_check``.
      - blocks sign-off
      - The project's list holds only rows under which something fails, and spec rows are named exactly.
-     - Every ``signoff run``. With the cap arrays in place, the prims rows for drc, lvs, pex, lef, faults and ``enclosure/*`` were removed, because nothing fails under them.
+     - Every ``signoff run``. With the cap arrays in place, the prims rows for drc, lvs, pex, lef, faults and ``enclosure/*`` were removed, because nothing fails under them. With the comparator in place, so were the sar_core rows for drc, lvs, pex, lef and faults, and every ``ROW/*`` row, whose rows fail whole while their bench is missing.
    * - R6
      - The planned benches and faults need about 340 core-minutes, 170 minutes on two cores.
      - blocks sign-off

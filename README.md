@@ -31,6 +31,8 @@ cdac.write("build")
 
 The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call (two for a transmission gate, whose ring sides follow from its fingers), and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view. When Magic fails on the LEF, its run folder is kept in `magic/` for reading.
 
+Blocks are written the same way. `blocks.comparator(g).write("build")` writes the comparator, and any of its sizes can be changed by name (`blocks.comparator(g, latch_tail=3)`, which is then named `comparator_lt3`).
+
 The rest of the flow is not built yet. Each part has its row in `signoff/pending`:
 
 | Not built yet | Pending row |
@@ -64,12 +66,13 @@ Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1
 | `tg_switch` | unit transmission gate, one 1 um / 0.13 um finger of each device, NMOS in a ptap ring and PMOS in an ntap ring | A, B, EN, ENB, VDD, VSS | 6.41 x 14.75 um |
 | `tg_switch_w70_f7` | MSB input gate, seven 10 um / 0.13 um fingers of each device | A, B, EN, ENB, VDD, VSS | 12.53 x 32.75 um |
 | `res_pair_ptap` | two 6 kOhm rppd loads of two 1 um x 11.4 um segments each in ABBA order, two dummies at each end, in a ptap ring | A1, A2, B1, B2, VSS | 18.65 x 20.38 um |
+| `comparator` | block: preamplifier (the pair, a 1 to 10 tail mirror, the 6 kOhm loads and a MOS capacitor a side), clocked latch with buffered outputs and a NAND SR latch, 13 ringed rows joined by a Metal4 channel | VDD, VSS, IBIAS, INP, INN, CLK_COMP, COMP, COMPB | 59.89 x 157.06 um |
 
-Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported. The design notes in `doc/` describe the array (Capacitor array), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), and the review of the plan (Design review).
+Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), and the review of the plan (Design review).
 
 ## Testbenches
 
-Each bench is an ngspice deck under `benches/` that `signoff` runs on the extracted cells, at the seven corners of the limits file unless its row takes mismatch samples. `make signoff` runs them all, and `signoff sim signoff/prims.toml BENCH` runs one while designing.
+Each bench is an ngspice deck under `benches/` that `signoff` runs on the extracted cells, at the seven corners of the limits file unless its row takes mismatch samples. `make signoff` runs them all, and `signoff sim signoff/prims.toml BENCH` (or `signoff/sar_core.toml` for the comparator's) runs one while designing.
 
 | Bench | Cells | Measures | Runs |
 |---|---|---|---|
@@ -81,14 +84,16 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `tg_ron_unit` | `tg_switch` | as `tg_ron` | seven corners |
 | `tg_leak` | `tg_switch` | off current with 1.1 V across, both polarities | seven corners |
 | `res_match` | `res_pair_ptap` | mean value of both loads at 50 uA, and their mismatch | seven corners, and 40 samples at tt |
+| `comp_noise` | `comparator` | .noise with CLK_COMP low, the preamplifier's output noise from 100 Hz to 100 GHz over its DC gain | seven corners |
+| `comp_delay` | `comparator` | CLK_COMP rising to COMP at -0.6 mV and +0.6 mV from 2.2 pF top plates, each after a full-scale decision of the other sign; the worse | seven corners |
 
-All eight together took 13 s of the spec check in `signoff run signoff/prims.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation) and of the gates and the loads (Transmission gate and load resistors). `tests/test_benches.py` runs the gate and load decks on ideal stand-ins in `tests/cases/benches/`.
+The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's two took 28 s in `signoff run signoff/sar_core.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), and of the comparator's operating point and noise (Comparator). `tests/test_benches.py` runs the gate, load and comparator decks on ideal stand-ins in `tests/cases/benches/`.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (none yet), `checks` (the guard-ring enclosure check), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
+| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
 | `benches/` | ngspice decks of the benches, and `benches/study/` for the sizing study |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `lef/` | committed LEF views, which `signoff` compares with the ones just built |
