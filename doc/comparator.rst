@@ -67,7 +67,7 @@ Layout
 
 The rows are stacked in one column with the left edges of their rings lined up: the tail mirror, the pair, the load capacitors, the loads, the latch tail, then the latch, buffer and NAND rows. A channel of Metal4 tracks left of the column joins the rows. Each row's Metal3 bus of a joined net runs on past the ring as a stub to its net's track, and the ports have their pins at the feet of their tracks. ``rusca.blocks.stack`` does this for any list of ringed primitives.
 
-The latch is only as good as its symmetry. The first layout put both sides of the latch in one row, and their buses lay at different distances from the row. In its extraction LN carried 31 fF more wiring than LP, and at tt the extracted comparator decided the -0.6 mV cycle as if it were positive. The latch, the buffers and the NAND latch are therefore drawn as half rows: the N half is the P half with every name swapped (DP and DN, X1 and X2, LP and LN and so on) and its buses in the same order. In the channel, every track beside a P-side net has its partner beside the N-side net, the two tracks of a pair span the same height, and both stubs of a pair reach the further of the two tracks. In the extraction of the final cell the pairs differ by at most 1.3 fF: DP 32.5 fF and DN 31.2 fF, LP 52.5 fF and LN 51.7 fF, X1 31.5 fF and X2 31.5 fF of wiring.
+The latch is only as good as its symmetry. The first layout put both sides of the latch in one row, and their buses lay at different distances from the row. In its extraction LN carried 31 fF more wiring than LP, and at tt the extracted comparator decided the -0.6 mV cycle as if it were positive. The latch, the buffers and the NAND latch are therefore drawn as half rows: the N half is the P half with every name swapped (DP and DN, X1 and X2, LP and LN and so on) and its buses in the same order. In the channel, every track beside a P-side net has its partner beside the N-side net, the two tracks of a pair span the same height, and both stubs of a pair reach the further of the two tracks. In the extraction of the final cell the pairs differ by at most 1.3 fF: DP 32.5 fF and DN 31.2 fF, LP 54.0 fF and LN 53.2 fF, X1 31.5 fF and X2 31.5 fF of wiring (``signoff extract signoff/sar_core.toml comparator``).
 
 The cell is 59.89 x 157.06 um (9406 um\ :sup:`2`) in ``signoff run signoff/sar_core.toml``, with 13 rings.
 
