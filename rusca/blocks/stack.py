@@ -6,7 +6,7 @@ import laygo2.object.database as database
 
 from .. import tech
 from ..netlist import Circuit
-from ..prims.drawing import Drawing
+from ..prims.drawing import Drawing, extent
 from ..prims.primitive import Primitive, check_name
 from ..tech import kit
 
@@ -21,12 +21,6 @@ class Part:
     def net(self, port):
         """The block's net of a port or inner net; nets the map leaves out stay inside the part."""
         return self.nets.get(port, f"{self.prefix}_{port}")
-
-
-def _extent(design):
-    """Lower and upper y of every rectangle and pin of a design, in nm."""
-    ys = [y for _, obj in design.items() if type(obj).__name__ in ("Rect", "Pin") for y in (obj.xy[0][1], obj.xy[1][1])]
-    return int(min(ys)), int(max(ys))
 
 
 def circuit(name, ports, parts):
@@ -80,7 +74,7 @@ def layout(name, ports, parts, grids, kit_name="sg13g2", order=(), pairs=()):
     top = 0
     right = 0
     for part in parts:
-        low, high = _extent(part.prim.design)
+        low, high = extent(part.prim.design)
         x1, y1, x2, y2 = part.prim.extra["box"]
         low, high = min(low, y1), max(high, y2)
         offset = (-x1, top - low + (gap if offsets else 0))

@@ -8,6 +8,12 @@ from laygo2.object.physical import Instance, Pin, Rect
 from .. import tech
 
 
+def extent(design):
+    """Lower and upper y of every rectangle and pin of a design, in nm."""
+    ys = [y for _, obj in design.items() if isinstance(obj, (Rect, Pin)) for y in (obj.xy[0][1], obj.xy[1][1])]
+    return int(min(ys)), int(max(ys))
+
+
 class Drawing:
     def __init__(self, design, prefix=""):
         self.design = design

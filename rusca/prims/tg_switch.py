@@ -8,7 +8,7 @@ from .. import tech
 from ..netlist import Circuit
 from ..tech import kit, pcell
 from . import mos_row
-from .drawing import Drawing
+from .drawing import Drawing, extent
 from .guard_ring import guard_ring, side_requests
 from .primitive import Primitive, check_name, variant_name
 
@@ -36,12 +36,6 @@ def row(kind, gate, body, width_um, length_um, fingers):
     role = kind[0].upper()
     return mos_row.Row(kind, width_um, length_um, tuple(mos_row.Finger(role, gate, "A", "B") for _ in range(fingers)),
                        body)
-
-
-def _extent(design):
-    """Lower and upper y of every rectangle and pin of a design, in nm."""
-    ys = [y for _, obj in design.items() if type(obj).__name__ in ("Rect", "Pin") for y in (obj.xy[0][1], obj.xy[1][1])]
-    return int(min(ys)), int(max(ys))
 
 
 def tg_switch(g, width=1.0, length=0.13, fingers=1, templates=None, name=None, kit_name="sg13g2"):
@@ -74,8 +68,8 @@ def tg_switch(g, width=1.0, length=0.13, fingers=1, templates=None, name=None, k
     # The PMOS ring's n-well keeps the tie space from the NMOS ring's diffusion.
     (lower, lower_geometry), (upper, upper_geometry) = halves
     well_space = tech.nm(kit.rule(kit_name, "NW_e1"))
-    _, lower_top = _extent(lower.design)
-    upper_bottom, _ = _extent(upper.design)
+    _, lower_top = extent(lower.design)
+    upper_bottom, _ = extent(upper.design)
     lift = -(-(lower_top + well_space - upper_bottom) // 10) * 10
 
     design = database.Design(name=name, libname=tech.LIBRARY)
