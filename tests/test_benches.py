@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from rusca.bench import probit
+
 ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
 STAND_INS = Path(__file__).parent / "cases" / "benches"
@@ -18,11 +20,15 @@ FIGURES = {
     "res_match": ("value_ohm", "mismatch_pct"),
     "comp_noise": ("noise_uV",),
     "comp_delay": ("tdec_ns",),
+    "comp_offset": ("offset_mV", "halvings", "bracket_uV"),
+    "comp_noise_tran": ("noise_uV",),
 }
 
 # kit devices that a deck places itself, as signoff supplies them at the typical corner
 MODELS = {
     "comp_delay": ["cornerMOSlv.lib mos_tt"],
+    "comp_offset": ["cornerMOSlv.lib mos_tt"],
+    "comp_noise_tran": ["cornerMOSlv.lib mos_tt"],
 }
 
 VDD = 1.2
@@ -70,8 +76,9 @@ def write_deck(deck, stand_in, values, models=()):
             raise BenchFailed(f"{deck.name} needs {{{match.group(1)}}}")
         return str(values[match.group(1)])
 
-    # Values also go in as .param, as signoff gives them, for the deck's expressions and the stand-in.
-    head = [title] + [f".param {name}={value}" for name, value in values.items()]
+    # Values also go in as .param, as signoff gives them, for the deck's expressions and the stand-in,
+    # and a fixed seed, as signoff gives one, for trrandom.
+    head = [title, ".option seed=11"] + [f".param {name}={value}" for name, value in values.items()]
     head += [f".lib {model}" for model in models]
     if stand_in is not None:
         head.append(f".include {stand_in.resolve()}")
@@ -254,10 +261,85 @@ def test_delay_stuck_compb_fails(delay_deck_passes, tmp_path):
         run_bench("comp_delay", "comp_compb_stuck.spice", tmp_path)
 
 
+# comparator offset by bisection
+
+# The stand-in decides 1 when INP - INN + input_offset > 0, so its threshold is -input_offset.
+@pytest.mark.parametrize("offset", [2.345e-3, -7.89e-3, 0.99e-3, -1.01e-3])
+def test_offset_finds_threshold_within_resolution(offset, tmp_path):
+    figures = run_bench("comp_offset", "comp_clocked.spice", tmp_path, **clocked(1e-9, 1e-9, offset=offset))
+    assert figures["offset_mV"] == pytest.approx(-1e3 * offset, abs=0.02)
+    assert figures["bracket_uV"] < 50
+
+
+def test_offset_stops_at_its_count(tmp_path):
+    figures = run_bench("comp_offset", "comp_clocked.spice", tmp_path, **clocked(1e-9, 1e-9, offset=0.5e-3))
+    assert figures["halvings"] == 10
+    assert figures["bracket_uV"] == pytest.approx(40000 / 2**10, rel=1e-3)
+    # two trials at the bracket's ends and one for each halving
+    output = (tmp_path / "run.log").read_text()
+    assert len(re.findall(r"(?m)^comp_end\s*=", output)) == 12
+
+
+# A threshold outside the 40 mV bracket leaves the same decision at both ends.
+@pytest.mark.parametrize("offset", [25e-3, -25e-3])
+def test_offset_refuses_bracket_without_threshold(offset, tmp_path):
+    with pytest.raises(BenchFailed, match="divide"):
+        run_bench("comp_offset", "comp_clocked.spice", tmp_path, **clocked(1e-9, 1e-9, offset=offset))
+
+
+def test_offset_stuck_outputs_fail(tmp_path):
+    with pytest.raises(BenchFailed, match="divide"):
+        run_bench("comp_offset", "comp_stuck.spice", tmp_path)
+
+
+# A decision slower than the 2.9 ns that the bench waits reads the output of no decision.
+def test_offset_undecided_trial_fails(tmp_path):
+    with pytest.raises(BenchFailed, match="divide"):
+        run_bench("comp_offset", "comp_clocked.spice", tmp_path, **clocked(3.5e-9, 3.5e-9, offset=1e-3))
+
+
+# comparator noise check: decisions under trnoise, fitted by rusca.bench.probit
+
+NOISY = dict(preamp_gain=4, output_cap=10e-15, decision_delay=1e-9)
+
+
+def noise_tran(folder, **values):
+    figures = run_bench("comp_noise_tran", "comp_noisy.spice", folder, **dict(NOISY, **values))
+    sigma, points = probit.read_log((folder / "run.log").read_text())
+    return figures, sigma, points
+
+
+def test_noise_tran_sigma_is_the_noise_figure(tmp_path):
+    figures, sigma, points = noise_tran(tmp_path, input_offset=0)
+    # the stand-in's .noise figure: sqrt(2 kT / C) over the gain
+    assert figures["noise_uV"] == pytest.approx(preamp_noise_uv(4, 10e-15), rel=0.02)
+    assert sigma == pytest.approx(figures["noise_uV"], rel=1e-4)
+    assert [point.total for point in points] == [200, 200, 200]
+    # The stand-in samples the trnoise value at the clock edge, so the fitted sigma is the trnoise rms.
+    # 600 decisions fit sigma to about 8 %, so 25 % is three of those.
+    assert probit.fit(points).sigma / sigma == pytest.approx(1.0, abs=0.25)
+    assert probit.main([str(tmp_path / "run.log")]) == 0
+
+
+def test_noise_tran_offset_shows_in_the_fit(tmp_path):
+    _, sigma, points = noise_tran(tmp_path, input_offset=-100e-6)
+    assert probit.fit(points).mean == pytest.approx(100.0, abs=0.3 * sigma)
+
+
+# An offset of ten sigma leaves every decision the same, so sigma is undecided.
+def test_noise_tran_without_spread_fails(tmp_path):
+    _, _, points = noise_tran(tmp_path, input_offset=10 * preamp_noise_uv(4, 10e-15) * 1e-6)
+    assert all(point.ones == point.total for point in points)
+    with pytest.raises(probit.ProbitError, match="undecided"):
+        probit.fit(points)
+    assert probit.main([str(tmp_path / "run.log")]) == 1
+
+
 GOOD_RUNS = {
     "tg_ron_unit": ("ron_worst_low.spice", {}),
     "comp_noise": ("comp_preamp.spice", dict(preamp_gain=4, output_cap=10e-15)),
     "comp_delay": ("comp_clocked.spice", clocked()),
+    "comp_offset": ("comp_clocked.spice", clocked(1e-9, 1e-9, offset=1e-3)),
 }
 
 
@@ -269,6 +351,7 @@ GOOD_RUNS = {
 @pytest.mark.parametrize("bench", [
     "comp_noise",
     "comp_delay",
+    "comp_offset",
     "tg_ron_unit",
 ])
 def test_garbled_output_fails(bench, garble, tmp_path):

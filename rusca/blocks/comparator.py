@@ -22,6 +22,8 @@ class Sizes:
     decision within half a cycle.
     """
     pair_fingers: int = 4
+    pair_w_um: float = 4.0
+    pair_l_um: float = 0.26
     load_ohm: float = 6000.0
     tail_ratio: int = 10
     cap_fingers: int = 1
@@ -41,7 +43,7 @@ class Sizes:
 
 
 # tags of the sizes in a variant's name
-TAGS = {"pair_fingers": "pf", "load_ohm": "r", "tail_ratio": "t", "cap_fingers": "cf", "cap_w_um": "cw",
+TAGS = {"pair_fingers": "pf", "pair_w_um": "pw", "pair_l_um": "pl", "load_ohm": "r", "tail_ratio": "t", "cap_fingers": "cf", "cap_w_um": "cw",
         "cap_l_um": "cl", "latch_w_um": "lw", "latch_l_um": "ll", "latch_input": "li", "latch_cross_n": "xn",
         "latch_cross_p": "xp", "latch_reset": "rs", "latch_tail": "lt", "latch_tail_w_um": "tw",
         "buffer_fingers": "bf", "sr_fingers": "sr", "sr_w_um": "sw"}
@@ -185,7 +187,8 @@ def comparator(g, sizes=None, templates=None, name=None, kit_name="sg13g2", **ch
     for label, layout_row, _, (below, above) in rows:
         bare[label] = mos_row.primitive(layout_row, f"{name}_{label}", _ports(layout_row), g, templates, kit_name,
                                         order=below, above_order=above)
-    bare["pair"] = prims.diff_pair(g, fingers=sizes.pair_fingers, templates=templates, kit_name=kit_name)
+    bare["pair"] = prims.diff_pair(g, fingers=sizes.pair_fingers, finger_w_um=sizes.pair_w_um, l_um=sizes.pair_l_um,
+                                   templates=templates, kit_name=kit_name)
     bare["tailmirror"] = prims.current_mirror(g, ratio=sizes.tail_ratio, kind="nmos", templates=templates,
                                               kit_name=kit_name)
     bare["loads"] = prims.res_pair(g, value=sizes.load_ohm, templates=templates, kit_name=kit_name)
