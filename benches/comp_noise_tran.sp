@@ -14,11 +14,13 @@ comp_noise_tran: comparator decisions on static inputs with transient noise size
 * between two values.
 *
 * The three inputs take turns, cycle by cycle, and the input and the noise change 200 ps after the
-* clock falls, so that the preamplifier settles through the reset half. The clock runs at 250 MHz,
-* not the SAR's 130 MHz, to shorten the run: 2 ns is ample for the decision and the reset at tt.
-.param period = 4n
+* clock falls, so that the preamplifier settles while the latch resets. The clock runs at 200 MHz, high
+* for 3 ns and low for 2 ns: a decision near the threshold has nearly the SAR's 3.85 ns to resolve, and
+* the run is two thirds as long as at the SAR's 130 MHz.
+.param period = 5n
+.param high = 3n
 .param edge = 100p
-.param change = {period / 2 + 200p}
+.param change = {high + 200p}
 .param step = 0
 .param na = 0
 .param clk_on = 0
@@ -27,11 +29,11 @@ vsup vdd 0 {vdd}
 ibias vdd bias_src 10u
 rbias bias_src ibias 50
 
-* clock, high in the first half of each cycle from the second on; held low for .noise
-vclk clk_src 0 pulse(0 {vdd * clk_on} {period} {edge} {edge} {period / 2 - edge} {period})
+* clock, high for the first 3 ns of each cycle from the second on; held low for .noise
+vclk clk_src 0 pulse(0 {vdd * clk_on} {period} {edge} {edge} {high - edge} {period})
 rclk clk_src clk 50
 
-* The input for the clock edge at k x period holds from half a cycle before it to half a cycle after,
+* The input for the clock edge at k x period holds from 1.8 ns before it to 3.2 ns after it,
 * and is -step, 0 and +step for k - 1 = 0, 1 and 2 modulo 3.
 vcm cm 0 0.6
 vdif dif mid1 dc 0 ac 1
@@ -84,10 +86,10 @@ reset
 
 * 601 clock edges; the decision of the first, from the operating point, is left out, which leaves
 * 200 at each input. A decision is read 150 ps before the clock falls, from the outputs put on a
-* 50 ps grid. The period, 4 ns, is written out below.
+* 50 ps grid. The period, 5 ns, and the high phase, 3 ns, are written out below.
 set count = 200
 set edges = 601
-let stop = 4e-9 * ($edges + 1)
+let stop = 5e-9 * ($edges + 1)
 set stop = "$&stop"
 echo "probit inputs 3 decisions $count sigma_uV $sigma"
 tran 50p $stop
@@ -96,7 +98,7 @@ let half = v(vdd)[0] / 2
 let k = 2
 while k le $edges
   let turn = (k - 1) - 3 * floor((k - 1) / 3) - 1
-  let index = floor((4e-9 * k + 2e-9 - 150e-12) / 50e-12 + 0.5)
+  let index = floor((5e-9 * k + 3e-9 - 150e-12) / 50e-12 + 0.5)
   let comp_k = v(comp)[index]
   let compb_k = v(compb)[index]
   let one = (comp_k gt half) * (compb_k lt half)

@@ -40,7 +40,7 @@ set steps = 10
 * output at a rail. Anything else divides by zero and voids the run.
 alterparam vos = $low
 reset
-tran 2p 3n 0 20p
+tran 20p 3n 0 50p
 meas tran comp_end find v(comp) at=3n
 meas tran compb_end find v(compb) at=3n
 let half = v(vdd)[0] / 2
@@ -48,7 +48,7 @@ let below = 1 / ((comp_end lt half) * (compb_end gt half))
 
 alterparam vos = $upper
 reset
-tran 2p 3n 0 20p
+tran 20p 3n 0 50p
 meas tran comp_end find v(comp) at=3n
 meas tran compb_end find v(compb) at=3n
 let half = v(vdd)[0] / 2
@@ -60,7 +60,7 @@ repeat $steps
   set middle = "$&middle"
   alterparam vos = $middle
   reset
-  tran 2p 3n 0 20p
+  tran 20p 3n 0 50p
   meas tran comp_end find v(comp) at=3n
   meas tran compb_end find v(compb) at=3n
   let half = v(vdd)[0] / 2

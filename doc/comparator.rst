@@ -42,7 +42,7 @@ The buffers are there because of memory. A NAND gate's input capacitance depends
    * - Devices
      - Size (``Sizes`` field)
    * - preamplifier pair
-     - 4 x 4 um / 0.26 um a side (``pair_fingers``)
+     - 4 x 4 um / 0.26 um a side (``pair_fingers``, ``pair_w_um``, ``pair_l_um``)
    * - tail mirror
      - 1 to 10, fingers of 10 um / 2 um (``tail_ratio``)
    * - loads
@@ -149,6 +149,86 @@ Noise
 
 The preamplifier's thermal noise at the input is 2 kT / C (1 + gamma gm R) / (gm R)\ :sup:`2`, with C the whole capacitance of one output. At tt the pair has gm = 0.847 mS and gamma = 0.81 (from the device's thermal noise current), R is 4.87 kOhm with the pair's output resistance, and the schematic's output node has 31.8 fF. The loads give 23 % of the noise power and the pair 77 %. ``benches/study/comp_hand.py`` computes 257 uV from these figures, against 261 uV for .noise of the schematic above the pair's flicker corner of 1.9 MHz and 263 uV from 100 Hz. The extracted cell adds 32 fF of wiring to each output, of which 6.5 fF lies between DP and DN and counts twice for the differential noise, so its noise is lower, 179 uV at tt. The plan's estimate of 0.6 mV at ff_hot without added capacitance left the wiring out.
 
+Noise check
+-----------
+
+The SNDR bench will model the comparator's noise as a random source at its input, because a transient run has no device noise. ``comp_noise_tran`` checks that model against the .noise figure on the extracted cell at tt. It first runs the .noise analysis of ``comp_noise`` and takes its figure, 178.9 uV. A Gaussian source of that sigma then sits in series with the differential input and takes a new value every clock cycle, 200 ps after the clock falls, so that the preamplifier settles through the reset half of the cycle. The three inputs, minus one sigma, zero and plus one sigma, take turns cycle by cycle, 200 decisions each, after one decision from the operating point that is left out. The clock runs at 200 MHz, high for 3 ns and low for 2 ns, and the decision is read 150 ps before the clock falls. A first version ran at 250 MHz with a 2 ns high phase, and with the study's smallest pair one of its 600 decisions near the threshold was still unresolved 1.85 ns after the clock edge, which the fit refuses. The SAR's own 130 MHz gives 3.85 ns but makes the run twice as long as at 250 MHz (6.0 against 3.2 CPU-minutes in runs of ``benches/study/run_deck.py``), so the bench keeps a short low phase and a high phase near the SAR's. The post script ``python -m rusca.bench.probit`` reads the decisions from the run's log, fits Phi((x - m) / s) to the fractions of ones by maximum likelihood, and prints s over the .noise figure as ``sigma_ratio``. It fails when sigma is undecided, which is when the inputs with some ones and those with some zeros overlap at one input or none, and on a missing, garbled or undecided line.
+
+The source is ngspice's ``trrandom`` of the Gaussian kind, not the ``trnoise`` that the plan names (rusca architecture, Verification). A probe deck of a trnoise source on a resistor drew different values in two runs under each of ``set rndseed``, ``setseed`` and ``.option seed``, while trrandom drew the same values under ``.option seed``, which ``signoff`` sets for every run. trrandom also holds its value through the cycle, so each decision sees exactly one value. The SNDR bench should use the same source.
+
+In ``signoff run signoff/sar_core.toml`` of commit 776590f the three inputs gave 62, 134 and 189 ones of 200, the fit gave a sigma of 174.3 uV and a mean of -87 uV, and ``sigma_ratio`` was 0.974, inside the row's 0.75 to 1.33. With 200 decisions at each input the fitted sigma scatters by about 8 % (one sigma), so the row's bounds lie more than three of those from 1. The same deck run by ``benches/study/run_deck.py``, which sets no seed, gave 1.021, and took 3.2 CPU-minutes.
+
+Offset
+------
+
+``comp_offset`` finds the input offset of one mismatch sample. The inputs are static, INP and INN at 0.6 V plus and minus half the differential input, each through 50 Ohm. A trial starts from the operating point with the clock low, so no earlier decision is left in the latch, raises the clock 100 ps later and reads COMP and COMPB 2.9 ns after that, before the clock falls. The bracket, -20 mV to 20 mV, is tried first at both ends, and COMP must be low at the lower end and high at the upper, each output at its rail; anything else divides by zero and voids the run. Ten halvings by ``alterparam`` and ``reset`` follow, and the figure is the midpoint of the last bracket, 39 uV wide, so it lies within 20 uV of the threshold. A run keeps its mismatch across ``alterparam`` and ``reset``. A positive figure means that INP must sit above INN for COMP to go high.
+
+Without mismatch the extracted cell's offset is -0.059 mV at tt (``benches/study/run_deck.py`` on ``signoff extract``'s netlist), the systematic part that the layout leaves. Over the 40 mismatch samples of ``signoff run signoff/sar_core.toml`` of commit 776590f the sigma is 3.76 mV, from -6.74 mV to 7.52 mV, against the 1 mV stretch row, which stays unmet. The same 40 samples by ``benches/study/run_deck.py --samples 40`` took 8.1 CPU-minutes, 12 s each: twelve trials, each an operating point and a 3 ns transient after a ``reset``. The whole sign-off run took 11.7 CPU-minutes, against 4.3 before these two benches.
+
+``benches/study/comp_offset_hand.py`` estimates the sigma from the kit's mismatch cards. The input pair's threshold term is 3.9 mV um / sqrt(W L) for one finger, over sqrt(2 / fingers) for the difference of two sides of four fingers: 2.70 mV. The pair's mobility, length and width terms add 0.20, 0.33 and 0.06 mV, 2.73 mV together. The loads' 0.524 % difference (Transmission gate and load resistors, Load resistors) times Id / gm adds 0.30 mV. The latch's threshold differences are 5.41 mV for its input pair, 7.65 mV for the NMOS and 4.31 mV for the PMOS cross-coupled pairs, 10.3 mV together if each counts at full weight, and 2.46 mV at the input over the preamplifier's gain of 4.19. The estimate is 3.69 mV, against 3.76 mV simulated. Full weight for the cross-coupled pairs is an upper estimate, and the 40-sample sigma itself scatters by about 11 %, so the agreement says that the parts are of the right size, not that the split between them is exact. The latch gives nearly half of the offset power, which is why a larger input pair alone does not reach 1 mV (see Input-pair study).
+
+Input-pair study
+----------------
+
+``benches/study/pair_study.py`` built each of four input pairs as the cell ``comparator`` in a separate checkout of commit 776590f, ran ``signoff run signoff/sar_core.toml --only drc,lvs,spec`` there, extracted the cell, and ran ``benches/study/comp_cin.sp`` on the extraction for the capacitance that one input adds to its top plate (differential drive at 10 MHz, CLK_COMP low). All four were DRC and LVS clean. The ``sigma_ratio`` column comes from ``benches/study/run_deck.py --seed 1`` of the final ``comp_noise_tran`` on each extraction, the seed that ``signoff`` uses, because the sign-off runs of the study used the 250 MHz first version, which refused the smallest pair and the 8 x 4 um / 0.52 um pair for one unresolved decision each. The hand estimate is ``comp_offset_hand.py`` for the same size: the pair's part, then the total with the loads and the latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, a side
+     - Gate area a side (um\ :sup:`2`)
+     - Offset sigma, 40 samples (mV)
+     - Hand estimate, pair / total (mV)
+     - Input capacitance at tt (fF)
+     - Worst noise (uV)
+     - Worst decision time (ns)
+     - ``sigma_ratio``
+     - Cell area (um\ :sup:`2`)
+   * - 2 x 4 um / 0.26 um
+     - 2.08
+     - 4.14
+     - 3.86 / 4.88
+     - 35.5
+     - 302.5, ff_hot
+     - 2.494, ss_cold
+     - 0.935
+     - 9406.5
+   * - 4 x 4 um / 0.26 um, kept
+     - 4.16
+     - 3.76
+     - 2.73 / 3.69
+     - 68.6
+     - 236.8, ff_hot
+     - 2.456, ss_cold
+     - 0.974
+     - 9406.5
+   * - 8 x 4 um / 0.52 um
+     - 16.6
+     - 2.13
+     - 1.36 / 2.64
+     - 179.0
+     - 198.4, ff_hot
+     - 2.499, ss_cold
+     - 1.000
+     - 9406.5
+   * - 8 x 5 um / 1.0 um
+     - 40.0
+     - 1.65
+     - 0.88 / 2.55
+     - 333.5
+     - 208.7, ff_hot
+     - no decision at ff_hot; 2.662 at ss_cold
+     - 1.018
+     - 9466.3
+
+The hand estimates lie within a factor of 1.6 of the simulated sigmas, from 0.98 times (the kept pair) to 1.55 times (the largest). They run high for the larger pairs because they count the latch's cross-coupled pairs at full weight, and the latch's part dominates there.
+
+The cell's area does not change with the first three pairs, because the pair's row stays narrower than the widest rows and keeps its 4 um fingers, so neither the cell's width nor its height moves; the 5 um fingers of the 40 um\ :sup:`2` pair add 1 um of height, 0.6 %. What changes is the pair's own area and its load on the top plates. An input of 68.6 fF takes 3.0 % of the differential signal from a 2.2 pF array, and 333.5 fF takes 13 %, which the comparator's noise and offset then see as a smaller input.
+
+We keep the 4 x 4 um / 0.26 um pair. The 2 x 4 um / 0.26 um pair has the least area and meets every binding row, but its noise at ff_hot is 302.5 uV, outside the 0.28 mV that the plan budgets to keep 20 % margin to the 350 uV limit (rusca architecture, Budgets; Design review, R4), while the kept pair has 236.8 uV. The two larger pairs halve and more than halve the offset, to 2.13 mV and 1.65 mV, and neither meets the 1 mV stretch row. The largest also fails ``decision_time`` at ff_hot: after the positive full-scale cycle the -0.6 mV cycle went the old way, because the wider devices load the preamplifier's outputs and slow their recovery, the memory described under Sizing.
+
+The stretch row is out of reach by the input pair alone. Even with the 40 um\ :sup:`2` pair, whose own part is 0.88 mV by hand, the simulated 1.65 mV leaves about 1.4 mV for the latch and the loads. Reaching 1 mV would also need the latch's share cut by about two and a half, by latch devices of several times their area, which slows the decision at ss_cold, or by more gain ahead of the latch, a second preamplifier stage at more power; either adds to the pair's 333 fF on each top plate. The offset of a SAR's comparator shifts every code edge alike and costs no linearity, so this project reports it and leaves the row unmet.
+
 Decision time
 -------------
 
@@ -225,7 +305,13 @@ Testbenches
    * - ``comp_delay``
      - ``tdec_ns``, and ``tdec_minus_ns`` and ``tdec_plus_ns`` beside it
      - seven corners
+   * - ``comp_noise_tran``
+     - ``sigma_ratio`` from its post script, and ``noise_uV``, ``gain_dc``, ``white_nV`` and ``bandwidth_MHz`` beside it
+     - tt
+   * - ``comp_offset``
+     - ``offset_mV``, and ``halvings`` and ``bracket_uV`` beside it
+     - 40 mismatch samples at tt
 
-Both benches together took 28 s of the spec check in ``signoff run signoff/sar_core.toml``.
+``comp_noise`` and ``comp_delay`` together took 28 s of the spec check in ``signoff run signoff/sar_core.toml`` of commit 722a7b7; with the other two the spec check of commit 776590f took 175 s.
 
-``tests/test_benches.py`` runs both decks on ideal stand-ins in ``tests/cases/benches/``: a preamplifier of known gain and kT/C noise on either side of the limit, clocked comparators with a known delay for each edge, and comparators that decide wrong, repeat their last decision, glitch, or leave an output stuck, each of which must void the run.
+``tests/test_benches.py`` runs the decks on ideal stand-ins in ``tests/cases/benches/``: a preamplifier of known gain and kT/C noise on either side of the limit, clocked comparators with a known delay for each edge, and comparators that decide wrong, repeat their last decision, glitch, or leave an output stuck, each of which must void the run. For ``comp_offset`` a clocked stand-in with a known offset is found to within 20 uV at both signs, and at 0.99 mV and -1.01 mV, either side of the stretch limit; the search makes two trials at the ends and ten halvings; a threshold outside the bracket at either side, outputs stuck, or a decision slower than the read each void the run. For ``comp_noise_tran`` a stand-in with the preamplifier's kT/C noise for .noise and an ideal clocked decision gives a fitted sigma within 25 % of the source's (three times the fit's scatter at 600 decisions; 1.08 with the tests' seed), shows a known offset as the fit's mean, and with an offset of ten sigma leaves every decision the same, which the fit refuses. ``tests/test_probit.py`` holds the fit to a known sigma from exact fractions (within 5 %) and from 600 sampled decisions, to a two-input case worked by hand, to the same sigma for the inputs in any order, and makes it refuse fractions of 0 or 1 everywhere, one mixed input between pure ones, a reversed sense, bad counts, and missing, garbled or undecided logs.

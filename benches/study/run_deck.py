@@ -42,9 +42,11 @@ def environment():
     return dict(os.environ, PDK_ROOT=str(KIT.parent), PDK=KIT.name, OMP_NUM_THREADS="1")
 
 
-def wrap(deck, cells, corner, seed):
+def wrap(deck, cells, corner, seed, mismatch=None):
+    """The deck with the corner's models; a seed alone turns mismatch on unless mismatch is False."""
     process, vdd, temp = CORNERS[corner]
-    suffix = "_mismatch" if seed is not None else ""
+    mismatch = seed is not None if mismatch is None else mismatch
+    suffix = "_mismatch" if mismatch else ""
     title, *body = Path(deck).read_text().splitlines()
     head = [
         title,
@@ -71,10 +73,10 @@ def ngspice(work, text):
     return result
 
 
-def run(deck, cells, corner, seed, folder):
+def run(deck, cells, corner, seed, folder, mismatch=None):
     name = corner if seed is None else f"{corner}_seed{seed}"
     work = Path(folder) / Path(deck).stem / name
-    result = ngspice(work, wrap(deck, cells, corner, seed))
+    result = ngspice(work, wrap(deck, cells, corner, seed, mismatch))
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
@@ -96,6 +98,7 @@ def main():
     parser.add_argument("--sample-corner", default="tt")
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--set", type=int, default=0, help="also give the sigma of each disjoint set of this many samples")
+    parser.add_argument("--seed", type=int, help="a seed for the corners' runs (trrandom), without mismatch")
     parser.add_argument("--jobs", type=int, default=7)
     args = parser.parse_args()
 
@@ -104,10 +107,11 @@ def main():
     if args.samples:
         jobs = [(args.sample_corner, args.first_seed + k) for k in range(args.samples)]
     else:
-        jobs = [(corner, None) for corner in args.corners.split(",")]
+        jobs = [(corner, args.seed) for corner in args.corners.split(",")]
 
+    mismatch = bool(args.samples)
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(args.deck, args.cells, *job, args.folder), jobs))
+        results = list(pool.map(lambda job: run(args.deck, args.cells, *job, args.folder, mismatch), jobs))
 
     for (corner, seed), figures in zip(jobs, results):
         label = corner if seed is None else f"{corner} seed {seed}"

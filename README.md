@@ -86,6 +86,8 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `res_match` | `res_pair_ptap` | mean value of both loads at 50 uA, and their mismatch | seven corners, and 40 samples at tt |
 | `comp_noise` | `comparator` | .noise with CLK_COMP low, the preamplifier's output noise from 100 Hz to 100 GHz over its DC gain | seven corners |
 | `comp_delay` | `comparator` | CLK_COMP rising to COMP at -0.6 mV and +0.6 mV from 2.2 pF top plates, each after a full-scale decision of the other sign; the worse | seven corners |
+| `comp_noise_tran` | `comparator` | the .noise figure, then 200 decisions at each of three static inputs (minus one .noise sigma, zero, plus one) under a Gaussian source of that sigma, a new value each cycle; the decision sigma of a probit fit (`python -m rusca.bench.probit`, its post script) over the .noise figure | tt |
+| `comp_offset` | `comparator` | input offset of one mismatch sample: a bracket of -20 mV to 20 mV checked at both ends, then ten halvings with alterparam, each trial from the operating point; the midpoint of the last 39 uV bracket | 40 samples at tt |
 
 The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's two took 28 s in `signoff run signoff/sar_core.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), and of the comparator's operating point and noise (Comparator). `tests/test_benches.py` runs the gate, load and comparator decks on ideal stand-ins in `tests/cases/benches/`.
 
@@ -93,7 +95,7 @@ The eight benches of the primitives together took 13 s of the spec check in `sig
 
 | Path | Holds |
 |---|---|
-| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
+| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `bench` (measurements after ngspice: the probit fit of the comparator's noise check), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
 | `benches/` | ngspice decks of the benches, and `benches/study/` for the sizing study |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `lef/` | committed LEF views, which `signoff` compares with the ones just built |
