@@ -156,16 +156,16 @@ The SNDR bench will model the comparator's noise as a random source at its input
 
 The source is ngspice's ``trrandom`` of the Gaussian kind, not the ``trnoise`` that the plan names (rusca architecture, Verification). A probe deck of a trnoise source on a resistor drew different values in two runs under each of ``set rndseed``, ``setseed`` and ``.option seed``, while trrandom drew the same values under ``.option seed``, which ``signoff`` sets for every run. trrandom also holds its value through the cycle, so each decision sees exactly one value. The SNDR bench should use the same source.
 
-In ``signoff run signoff/sar_core.toml`` of commit 776590f the three inputs gave 62, 134 and 189 ones of 200, the fit gave a sigma of 174.3 uV and a mean of -87 uV, and ``sigma_ratio`` was 0.974, inside the row's 0.75 to 1.33. With 200 decisions at each input the fitted sigma scatters by about 8 % (one sigma), so the row's bounds lie more than three of those from 1. The same deck run by ``benches/study/run_deck.py``, which sets no seed, gave 1.021, and took 3.2 CPU-minutes.
+In ``signoff run signoff/sar_core.toml`` of commit f4c3a0c the three inputs gave 62, 134 and 189 ones of 200, the fit gave a sigma of 174.3 uV and a mean of -87 uV, and ``sigma_ratio`` was 0.974, inside the row's 0.75 to 1.33. The 250 MHz first version gave the same counts in the run of commit 776590f. With 200 decisions at each input the fitted sigma scatters by about 8 % (one sigma), so the row's bounds lie more than three of those from 1. ``benches/study/run_deck.py --seed 1`` gives the same figure and took 3.6 CPU-minutes; without a seed trrandom draws other values, and one such run of the 250 MHz version gave 1.021.
 
 Offset
 ------
 
 ``comp_offset`` finds the input offset of one mismatch sample. The inputs are static, INP and INN at 0.6 V plus and minus half the differential input, each through 50 Ohm. A trial starts from the operating point with the clock low, so no earlier decision is left in the latch, raises the clock 100 ps later and reads COMP and COMPB 2.9 ns after that, before the clock falls. The bracket, -20 mV to 20 mV, is tried first at both ends, and COMP must be low at the lower end and high at the upper, each output at its rail; anything else divides by zero and voids the run. Ten halvings by ``alterparam`` and ``reset`` follow, and the figure is the midpoint of the last bracket, 39 uV wide, so it lies within 20 uV of the threshold. A run keeps its mismatch across ``alterparam`` and ``reset``. A positive figure means that INP must sit above INN for COMP to go high.
 
-Without mismatch the extracted cell's offset is -0.059 mV at tt (``benches/study/run_deck.py`` on ``signoff extract``'s netlist), the systematic part that the layout leaves. Over the 40 mismatch samples of ``signoff run signoff/sar_core.toml`` of commit 776590f the sigma is 3.76 mV, from -6.74 mV to 7.52 mV, against the 1 mV stretch row, which stays unmet. The same 40 samples by ``benches/study/run_deck.py --samples 40`` took 8.1 CPU-minutes, 12 s each: twelve trials, each an operating point and a 3 ns transient after a ``reset``. The whole sign-off run took 11.7 CPU-minutes, against 4.3 before these two benches.
+Without mismatch the extracted cell's offset is -0.059 mV at tt (``benches/study/run_deck.py`` on ``signoff extract``'s netlist), the systematic part that the layout leaves. Over the 40 mismatch samples of ``signoff run signoff/sar_core.toml`` of commit f4c3a0c the sigma is 3.77 mV, from -6.74 mV to 7.52 mV, against the 1 mV stretch row, which stays unmet. Commit 776590f, whose trials limited the step to 20 ps, gave 3.76 mV. A sample takes about 8.6 s (three samples by ``benches/study/run_deck.py``): twelve trials, each a ``reset``, an operating point and a 3 ns transient with its step limited to 50 ps; with 20 ps it took 12 s. The whole sign-off run of commit f4c3a0c took 11.6 CPU-minutes, against 4.3 before these two benches.
 
-``benches/study/comp_offset_hand.py`` estimates the sigma from the kit's mismatch cards. The input pair's threshold term is 3.9 mV um / sqrt(W L) for one finger, over sqrt(2 / fingers) for the difference of two sides of four fingers: 2.70 mV. The pair's mobility, length and width terms add 0.20, 0.33 and 0.06 mV, 2.73 mV together. The loads' 0.524 % difference (Transmission gate and load resistors, Load resistors) times Id / gm adds 0.30 mV. The latch's threshold differences are 5.41 mV for its input pair, 7.65 mV for the NMOS and 4.31 mV for the PMOS cross-coupled pairs, 10.3 mV together if each counts at full weight, and 2.46 mV at the input over the preamplifier's gain of 4.19. The estimate is 3.69 mV, against 3.76 mV simulated. Full weight for the cross-coupled pairs is an upper estimate, and the 40-sample sigma itself scatters by about 11 %, so the agreement says that the parts are of the right size, not that the split between them is exact. The latch gives nearly half of the offset power, which is why a larger input pair alone does not reach 1 mV (see Input-pair study).
+``benches/study/comp_offset_hand.py`` estimates the sigma from the kit's mismatch cards. The input pair's threshold term is 3.9 mV um / sqrt(W L) for one finger, over sqrt(2 / fingers) for the difference of two sides of four fingers: 2.70 mV. The pair's mobility, length and width terms add 0.20, 0.33 and 0.06 mV, 2.73 mV together. The loads' 0.524 % difference (Transmission gate and load resistors, Load resistors) times Id / gm adds 0.30 mV. The latch's threshold differences are 5.41 mV for its input pair, 7.65 mV for the NMOS and 4.31 mV for the PMOS cross-coupled pairs, 10.3 mV together if each counts at full weight, and 2.46 mV at the input over the preamplifier's gain of 4.19. The estimate is 3.69 mV, against 3.77 mV simulated. Full weight for the cross-coupled pairs is an upper estimate, and the 40-sample sigma itself scatters by about 11 %, so the agreement says that the parts are of the right size, not that the split between them is exact. The latch gives nearly half of the offset power, which is why a larger input pair alone does not reach 1 mV (see Input-pair study).
 
 Input-pair study
 ----------------

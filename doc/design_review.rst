@@ -59,7 +59,7 @@ First review
      - The kit's 3.9 mV um for sg13_lv_nmos gives the planned pair about 2.7 mV of offset sigma, against the 1 mV stretch row.
      - wrong figure (stretch)
      - The budget says about 3 mV, and a larger pair is a later study.
-     - ``comp_offset`` over 40 mismatch samples at tt on the extracted comparator: a sigma of 3.76 mV in ``signoff run signoff/sar_core.toml`` of commit 776590f, against 3.69 mV by hand from the mismatch cards (2.73 mV of it the pair's). The stretch row stays unmet. The input-pair study (Comparator, Input-pair study) ran four pairs: 8 x 4 um / 0.52 um gave 2.13 mV and 8 x 5 um / 1.0 um 1.65 mV with 333 fF on each top plate, and the latch's share keeps every pair above 1 mV. The 4 x 4 um / 0.26 um pair stays.
+     - ``comp_offset`` over 40 mismatch samples at tt on the extracted comparator: a sigma of 3.77 mV in ``signoff run signoff/sar_core.toml`` of commit f4c3a0c, against 3.69 mV by hand from the mismatch cards (2.73 mV of it the pair's). The stretch row stays unmet. The input-pair study (Comparator, Input-pair study) ran four pairs: 8 x 4 um / 0.52 um gave 2.13 mV and 8 x 5 um / 1.0 um 1.65 mV with 333 fF on each top plate, and the latch's share keeps every pair above 1 mV. The 4 x 4 um / 0.26 um pair stays.
    * - R10
      - Conventional switching of two 2.2 pF arrays costs about 45 uW at 10 MS/s, not 85 uW.
      - waste

@@ -89,7 +89,7 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `comp_noise_tran` | `comparator` | the .noise figure, then 200 decisions at each of three static inputs (minus one .noise sigma, zero, plus one) under a Gaussian source of that sigma, a new value each cycle; the decision sigma of a probit fit (`python -m rusca.bench.probit`, its post script) over the .noise figure | tt |
 | `comp_offset` | `comparator` | input offset of one mismatch sample: a bracket of -20 mV to 20 mV checked at both ends, then ten halvings with alterparam, each trial from the operating point; the midpoint of the last 39 uV bracket | 40 samples at tt |
 
-The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's two took 28 s in `signoff run signoff/sar_core.toml`. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), and of the comparator's operating point and noise (Comparator). `tests/test_benches.py` runs the gate, load and comparator decks on ideal stand-ins in `tests/cases/benches/`.
+The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), and of the comparator's operating point, noise, offset and input pair (Comparator). `tests/test_benches.py` runs the gate, load and comparator decks on ideal stand-ins in `tests/cases/benches/`.
 
 ## Layout of the repository
 
