@@ -227,7 +227,7 @@ The cell's area does not change with the first three pairs, because the pair's r
 
 We keep the 4 x 4 um / 0.26 um pair. The 2 x 4 um / 0.26 um pair has the least area and meets every binding row, but its noise at ff_hot is 302.5 uV, outside the 0.28 mV that the plan budgets to keep 20 % margin to the 350 uV limit (rusca architecture, Budgets; Design review, R4), while the kept pair has 236.8 uV. The two larger pairs halve and more than halve the offset, to 2.13 mV and 1.65 mV, and neither meets the 1 mV stretch row. The largest also fails ``decision_time`` at ff_hot: after the positive full-scale cycle the -0.6 mV cycle went the old way, because the wider devices load the preamplifier's outputs and slow their recovery, the memory described under Sizing.
 
-The stretch row is out of reach by the input pair alone. Even with the 40 um\ :sup:`2` pair, whose own part is 0.88 mV by hand, the simulated 1.65 mV leaves about 1.4 mV for the latch and the loads. Reaching 1 mV would also need the latch's share cut by about two and a half, by latch devices of several times their area, which slows the decision at ss_cold, or by more gain ahead of the latch, a second preamplifier stage at more power; either adds to the pair's 333 fF on each top plate. The offset of a SAR's comparator shifts every code edge alike and costs no linearity, so this project reports it and leaves the row unmet.
+The stretch row is out of reach by the input pair alone. Even with the 40 um\ :sup:`2` pair, whose own part is 0.88 mV by hand, the simulated 1.65 mV leaves about 1.4 mV for the latch and the loads. Beside that pair's 0.88 mV, 1 mV leaves 0.47 mV for the rest, so the latch's share would have to fall by about three, by latch devices of about nine times their area, which slows the decision at ss_cold, or by more gain ahead of the latch, a second preamplifier stage at more power; either adds to the pair's 333 fF on each top plate. The offset of a SAR's comparator shifts every code edge alike and costs no linearity, so this project reports it and leaves the row unmet.
 
 Decision time
 -------------

@@ -14,59 +14,16 @@ The offset is the root sum square of three parts, each a difference of two sides
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
-from run_deck import KIT, ngspice
+from offset_hand import mismatch_card, operating_point, pair_terms
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from rusca.blocks.comparator import Sizes  # noqa: E402
 
 # difference of the two load resistors, from res_hand.py (Transmission gate and load resistors, Load resistors)
 LOAD_DIFFERENCE = 0.00524
-SIDE_CURRENT = 50e-6
-
-
-def mismatch_card(kind):
-    text = (KIT / "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib").read_text()
-    card = {}
-    for key in ("delvto", "factuo", "dw", "dl"):
-        match = re.search(rf"sg13g2_lv_{kind}_{key}_mm\s*=\s*(\S+)", text)
-        if match is None:
-            raise SystemExit(f"no sg13g2_lv_{kind}_{key}_mm in the kit's mismatch card")
-        card[key] = float(match.group(1))
-    return card
-
-
-def operating_point(fingers, width, length, load, folder):
-    """gm/Id, dId/Id per m of L and of W, and the gain gm x (load || ro) of one side at 50 uA."""
-    device = f"w={width}u l={length}u ng=1 m={fingers}"
-    deck = f"""pair side at tt
-.lib cornerMOSlv.lib mos_tt
-vg g 0 0.6
-vd d 0 0.9
-xa d g s 0 sg13_lv_nmos {device}
-xl d g s 0 sg13_lv_nmos w={width}u l={length + 0.002}u ng=1 m={fingers}
-xw d g s 0 sg13_lv_nmos w={width + 0.004}u l={length}u ng=1 m={fingers}
-it s 0 {3 * SIDE_CURRENT}
-.control
-op
-let id = @n.xa.nsg13_lv_nmos[ids]
-let gmid = @n.xa.nsg13_lv_nmos[gm] / id
-let gain = @n.xa.nsg13_lv_nmos[gm] / (1 / {load} + @n.xa.nsg13_lv_nmos[gds])
-let per_l = (@n.xl.nsg13_lv_nmos[ids] / id - 1) / 2e-9
-let per_w = (@n.xw.nsg13_lv_nmos[ids] / id - 1) / 4e-9
-echo "R $&id $&gmid $&gain $&per_l $&per_w"
-.endc
-.end
-"""
-    work = Path(folder) / f"comp_offset_hand_{fingers}x{width}x{length}"
-    result = ngspice(work, deck)
-    rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("R ")]
-    if result.returncode != 0 or len(rows) != 1:
-        raise SystemExit(f"operating point failed, see {work / 'run.log'}")
-    return [float(value) for value in rows[0]]
 
 
 def pair_difference(coefficient, fingers, width, length):
@@ -76,15 +33,10 @@ def pair_difference(coefficient, fingers, width, length):
 
 def estimate(fingers, width, length, folder, sizes=Sizes()):
     nmos, pmos = mismatch_card("nmos"), mismatch_card("pmos")
-    current, gm_over_id, gain, per_length, per_width = operating_point(fingers, width, length, sizes.load_ohm, folder)
-    spread = math.sqrt(2 / fingers)
-    area = width * length
-    terms = {
-        "threshold": 1e3 * nmos["delvto"] / math.sqrt(area) * spread,
-        "mobility": 1e3 * nmos["factuo"] / math.sqrt(area) * spread / gm_over_id,
-        "length": 1e3 * abs(per_length) * nmos["dl"] * spread / gm_over_id,
-        "width": 1e3 * abs(per_width) * nmos["dw"] * spread / gm_over_id,
-    }
+    current, gm_over_id, gds_over_id, per_length, per_width = operating_point(folder, fingers, width, length)
+    # the preamplifier's gain gm x (R || ro)
+    gain = gm_over_id / (1 / (sizes.load_ohm * current) + gds_over_id)
+    terms = pair_terms(nmos, fingers, width, length, gm_over_id, per_length, per_width)
     pair = math.sqrt(sum(value**2 for value in terms.values()))
     load = 1e3 * LOAD_DIFFERENCE / gm_over_id
     latch_w, latch_l = sizes.latch_w_um, sizes.latch_l_um
