@@ -11,12 +11,13 @@ def cells(g, templates):
     pair = prims.diff_pair(g, fingers=4, dummies=2, pattern="ABBA", templates=templates)
     tail = prims.current_mirror(g, ratio=10, kind="nmos", templates=templates)
     source = prims.current_mirror(g, ratio=2, kind="pmos", templates=templates)
-    return [prims.cap_array(g, bits=4, templates=templates), prims.cap_array(g, bits=10, templates=templates),
+    array = prims.cap_array(g, bits=10, templates=templates)
+    return [prims.cap_array(g, bits=4, templates=templates), array,
             prims.guard_ring(pair, kind="ptap"), prims.guard_ring(tail, kind="ptap"),
             prims.guard_ring(source, kind="ntap"),
             prims.tg_switch(g, templates=templates), prims.tg_switch(g, width=70, fingers=7, templates=templates),
             prims.guard_ring(prims.res_pair(g, templates=templates), kind="ptap"),
-            blocks.comparator(g, templates=templates)]
+            blocks.comparator(g, templates=templates), blocks.cdac(g, array=array)]
 
 
 def main(argv=None):
@@ -27,7 +28,7 @@ def main(argv=None):
     g = tech.grids("sg13g2")
     for cell in cells(g, args.folder / "templates"):
         views = cell.write(args.folder)
-        print(f"{cell.name}: {views['gds']}")
+        print(f"{cell.name}: {views.get('gds', views['spice'])}")
     return 0
 
 

@@ -145,12 +145,16 @@ def write_gds(design, path, templates, kit_name="sg13g2", extra=None):
 def write_views(cell, folder):
     """Views of a primitive or block under `folder`: gds/, spice/, lef/ and, with a plan, plans/.
 
+    A cell that has no layout yet (its design is None) gets its SPICE netlist and plan alone.
+
     Every view is written into a staging folder beside them and moved into place only once all
     of them are written, so a failed write leaves the views of an earlier write as they were.
     Magic's run folder is kept in magic/ only when the LEF fails.
     """
     folder = Path(folder)
-    names = {"gds": f"{cell.name}.gds", "spice": f"{cell.name}.spice", "lef": f"{cell.name}.lef"}
+    names = {"spice": f"{cell.name}.spice"}
+    if cell.design is not None:
+        names.update(gds=f"{cell.name}.gds", lef=f"{cell.name}.lef")
     if cell.plan is not None:
         names["plans"] = f"{cell.name}.csv"
     try:
@@ -162,21 +166,22 @@ def write_views(cell, folder):
     staged = {kind: staging / name for kind, name in names.items()}
     placed = {kind: folder / kind / name for kind, name in names.items()}
     try:
-        write_gds(cell.design, staged["gds"], cell.templates, cell.kit)
         netlist.write_spice(cell.circuit, staged["spice"])
         if cell.plan is not None:
             staged["plans"].write_text(cell.plan.table())
-        try:
-            write_lef(staged["gds"], cell.name, staged["lef"], staging / "magic", ports=cell.circuit.ports,
-                      kit=cell.kit)
-        except RuntimeError as error:
-            if not (staging / "magic").is_dir():
-                raise
-            kept = folder / "magic" / cell.name
-            shutil.rmtree(kept, ignore_errors=True)
-            kept.parent.mkdir(exist_ok=True)
-            shutil.move(staging / "magic", kept)
-            raise ExportError(f"{error}\nMagic's run folder is kept in {kept}") from error
+        if cell.design is not None:
+            write_gds(cell.design, staged["gds"], cell.templates, cell.kit)
+            try:
+                write_lef(staged["gds"], cell.name, staged["lef"], staging / "magic", ports=cell.circuit.ports,
+                          kit=cell.kit)
+            except RuntimeError as error:
+                if not (staging / "magic").is_dir():
+                    raise
+                kept = folder / "magic" / cell.name
+                shutil.rmtree(kept, ignore_errors=True)
+                kept.parent.mkdir(exist_ok=True)
+                shutil.move(staging / "magic", kept)
+                raise ExportError(f"{error}\nMagic's run folder is kept in {kept}") from error
 
         for path in placed.values():
             path.parent.mkdir(exist_ok=True)

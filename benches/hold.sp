@@ -1,0 +1,78 @@
+hold: drift of the CDAC's differential top-plate voltage over the ten trials of a full-scale conversion
+
+* The input is at positive (pos = 1) or negative (pos = 0) full scale, and the bottom plates start from
+* the levels that the opposite full scale's conversion left. SAMPLE rises at 3 ns for 15.38 ns and
+* SAMPLE_TOP falls 0.3 ns before it. D takes the first trial's pattern (D9 alone) in the window's second
+* cycle, while the drivers are off, runs through the ten trials of the input's code (1023 or 0),
+* one every 7.69 ns from t3, and returns to the first trial's pattern for an eleventh cycle. Both reads are at the middle of a cycle, where the comparator decides: in the first trial and
+* in the return. Between them each trial's plate levels are held for one cycle.
+.param pos = 1
+.param high = {vdd}
+.param edge = 100p
+.param start = 3n
+.param window = 15.38n
+.param early = 0.3n
+.param cycle = 7.69n
+.param t3 = {start + window}
+
+vsup vdd 0 {vdd}
+vrefp vrefp_src 0 {vdd}
+vrefn vrefn_src 0 0
+vcm vcm_src 0 0.6
+rrefp vrefp_src vrefp 10
+rrefn vrefn_src vrefn 10
+rcm vcm_src vcm 10
+
+vinp inp_src 0 {vdd * pos}
+vinn inn_src 0 {vdd * (1 - pos)}
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+vsample sample 0 pulse(0 {vdd} {start} {edge} {edge} {window - edge} 1)
+vsample_top sample_top 0 pulse(0 {vdd} {start} {edge} {edge} {window - edge - early} 1)
+
+* a bit is low from the window's second cycle to its own trial, high in it, and then keeps the code's level
+vd9 d9 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} {high} {t3 + cycle} {high} {t3 + cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} {high})
+vd8 d8 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 1 * cycle} 0 {t3 + 1 * cycle + edge} {high} {t3 + 2 * cycle} {high} {t3 + 2 * cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} 0)
+vd7 d7 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 2 * cycle} 0 {t3 + 2 * cycle + edge} {high} {t3 + 3 * cycle} {high} {t3 + 3 * cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} 0)
+vd6 d6 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 3 * cycle} 0 {t3 + 3 * cycle + edge} {high} {t3 + 4 * cycle} {high} {t3 + 4 * cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} 0)
+vd5 d5 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 4 * cycle} 0 {t3 + 4 * cycle + edge} {high} {t3 + 5 * cycle} {high} {t3 + 5 * cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} 0)
+vd4 d4 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 5 * cycle} 0 {t3 + 5 * cycle + edge} {high} {t3 + 6 * cycle} {high} {t3 + 6 * cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} 0)
+vd3 d3 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 6 * cycle} 0 {t3 + 6 * cycle + edge} {high} {t3 + 7 * cycle} {high} {t3 + 7 * cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} 0)
+vd2 d2 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 7 * cycle} 0 {t3 + 7 * cycle + edge} {high} {t3 + 8 * cycle} {high} {t3 + 8 * cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} 0)
+vd1 d1 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 8 * cycle} 0 {t3 + 8 * cycle + edge} {high} {t3 + 9 * cycle} {high} {t3 + 9 * cycle + edge} {high * pos} {t3 + 10 * cycle} {high * pos} {t3 + 10 * cycle + edge} 0)
+vd0 d0 0 pwl(0 {high * (1 - pos)} {start + cycle} {high * (1 - pos)} {start + cycle + edge} 0 {t3 + 9 * cycle} 0 {t3 + 9 * cycle + edge} {high} {t3 + 10 * cycle} {high} {t3 + 10 * cycle + edge} 0)
+
+* the top plates float until SAMPLE_TOP rises; they start at VCM, where the last conversion left them
+.ic v(topp)=0.6 v(topn)=0.6
+
+xdut vdd 0 vrefp vrefn vcm inp inn sample sample_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 topp topn cdac
+
+.control
+* t3 is 18.38 ns: the first read is at t3 + 3.845 ns and the return's at t3 + 80.745 ns
+set levels = ( 1 0 )
+set names = ( pos neg )
+set worst = 0
+set index = 0
+foreach level $levels
+  let index = $index + 1
+  set index = "$&index"
+  alterparam pos = $level
+  reset
+  tran 10p 102.97n 0 50p
+  write hold_{$index}.raw
+  let lsb = 2 * v(vdd)[0] / 1024
+  let split = v(topn) - v(topp)
+  meas tran first find split at=22.225n
+  meas tran back find split at=99.125n
+  let drift = (back - first) / lsb
+  let size = abs(drift)
+  echo "first_$names[$index]_v = $&first"
+  echo "drift_$names[$index]_lsb = $&drift"
+  if size gt $worst
+    set worst = "$&size"
+  end
+end
+echo "drift_lsb = $worst"
+.endc
+.end
