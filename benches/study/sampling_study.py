@@ -88,9 +88,32 @@ def study(name, sizes, args):
     return rows
 
 
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "sf", "fs")
+
+
+def tables(path):
+    """reStructuredText tables of a study.csv: each row's figure at every corner, one table a figure."""
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    values = {(row["variant"], row["bench"], row["figure"], row["corner"]): float(row["value"]) for row in rows}
+    variants = list(dict.fromkeys(row["variant"] for row in rows))
+    lines = []
+    for bench, figure in (("settle", "error_lsb"), ("hold", "drift_lsb"), ("hold", "vmax_ratio")):
+        lines += ["", f".. list-table:: {bench}.{figure}", "   :header-rows: 1", "", "   * - variant"]
+        lines += [f"     - {corner}" for corner in CORNERS]
+        for variant in variants:
+            found = [values.get((variant, bench, figure, corner)) for corner in CORNERS]
+            if all(value is None for value in found):
+                continue
+            lines.append(f"   * - {variant}")
+            lines += [f"     - {value:.3g}" if value is not None else "     - not run" for value in found]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("variants", nargs="+", help="NAME:size=value,... (sizes of rusca.blocks.cdac.Sizes)")
+    parser.add_argument("variants", nargs="*", help="NAME:size=value,... (sizes of rusca.blocks.cdac.Sizes)")
+    parser.add_argument("--table", action="store_true", help="print OUT/study.csv as reStructuredText tables")
     parser.add_argument("--out", type=Path, default=Path("build/study"))
     parser.add_argument("--templates", type=Path, default=Path("build/templates"))
     parser.add_argument("--benches", nargs="+", default=["settle", "hold"], choices=sorted(FIGURES))
@@ -98,6 +121,11 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     args.out = args.out.resolve()
+    if args.table:
+        print(tables(args.out / "study.csv"), end="")
+        return 0
+    if not args.variants:
+        parser.error("give at least one variant, or --table")
 
     rows = []
     for text in args.variants:

@@ -124,12 +124,15 @@ class _Writer:
         self.mos(f"{name}_N", NMOS, y, a, "VSS", "VSS", n_um)
         self.mos(f"{name}_P", PMOS, y, a, "VDD", "VDD", p_um)
 
+    # In both gates the inner node of the stack is held at the rail while the input beside the rail
+    # keeps the stack off, so it never floats and no edge can push it beyond the rails.
     def nand(self, name, a, b, y):
         n, p = self.sizes.logic_n_um, self.sizes.logic_p_um
         self.mos(f"{name}_PA", PMOS, y, a, "VDD", "VDD", p)
         self.mos(f"{name}_PB", PMOS, y, b, "VDD", "VDD", p)
         self.mos(f"{name}_NA", NMOS, y, a, f"{y}_M", "VSS", n)
         self.mos(f"{name}_NB", NMOS, f"{y}_M", b, "VSS", "VSS", n)
+        self.mos(f"{name}_PM", PMOS, f"{y}_M", b, "VDD", "VDD", FINGER_MIN_UM)
 
     def nor(self, name, a, b, y):
         n, p = self.sizes.logic_n_um, self.sizes.logic_p_um
@@ -137,6 +140,7 @@ class _Writer:
         self.mos(f"{name}_PB", PMOS, y, b, f"{y}_M", "VDD", p)
         self.mos(f"{name}_NA", NMOS, y, a, "VSS", "VSS", n)
         self.mos(f"{name}_NB", NMOS, y, b, "VSS", "VSS", n)
+        self.mos(f"{name}_NM", NMOS, f"{y}_M", a, "VSS", "VSS", FINGER_MIN_UM)
 
 
 def bottom_net(side, group):
@@ -192,9 +196,7 @@ def circuit(array, sizes, name="cdac"):
                 up, down = ("VDD", "SB") if side == "P" else ("SS", "VSS")
             else:
                 # D = 1 puts the P group at VREFP and the N group at VREFN. The drivers follow the input
-                # gates' own controls, so they never drive a plate that an input gate still holds. D
-                # drives the stacks' devices beside the outputs, so an inner node that floats while
-                # SAMPLE is high is only pushed toward the rail it came from when D changes.
+                # gates' own controls, so they never drive a plate that an input gate still holds.
                 level = f"D{tag}" if side == "P" else f"DB{tag}"
                 put.nand(f"L{side}{tag}_U", level, "SB", up)
                 put.nor(f"L{side}{tag}_W", "SS", level, down)
