@@ -2,10 +2,11 @@ hold: drift of the CDAC's differential top-plate voltage over the ten trials of 
 
 * The input is at positive (pos = 1) or negative (pos = 0) full scale, and the bottom plates start from
 * the levels that the opposite full scale's conversion left. SAMPLE rises at 3 ns for 15.38 ns and
-* SAMPLE_TOP falls 0.3 ns before it. D takes the first trial's pattern (D9 alone) in the window's second
-* cycle, while the drivers are off, runs through the ten trials of the input's code (1023 or 0),
-* one every 7.69 ns from t3, and returns to the first trial's pattern for an eleventh cycle. Both reads are at the middle of a cycle, where the comparator decides: in the first trial and
-* in the return. Between them each trial's plate levels are held for one cycle.
+* SAMPLE_TOP falls 0.3 ns before it. D takes the first trial's pattern (D9 alone) in the window's
+* second cycle, while the drivers are off, runs through the ten trials of the input's code (1023 or
+* 0), one every 7.69 ns from t3, and returns to the first trial's pattern for an eleventh cycle. Both
+* reads are at the middle of a cycle, where the comparator decides: in the first trial and in the
+* return. Between them each trial's plate levels are held for one cycle.
 .param pos = 1
 .param high = {vdd}
 .param edge = 100p
@@ -52,7 +53,7 @@ xdut vdd 0 vrefp vrefn vcm inp inn sample sample_top d9 d8 d7 d6 d5 d4 d3 d2 d1 
 * t3 is 18.38 ns: the first read is at t3 + 3.845 ns and the return's at t3 + 80.745 ns
 set levels = ( 1 0 )
 set names = ( pos neg )
-set worst = 0
+set found = ( )
 set index = 0
 foreach level $levels
   let index = $index + 1
@@ -69,10 +70,15 @@ foreach level $levels
   let size = abs(drift)
   echo "first_$names[$index]_v = $&first"
   echo "drift_$names[$index]_lsb = $&drift"
-  if size gt $worst
-    set worst = "$&size"
-  end
+  set found = ( $found $&size )
 end
-echo "drift_lsb = $worst"
+
+* a polarity that failed adds nothing to the list, and then no figure is printed
+if $#found eq 2
+  let first = $found[1]
+  let second = $found[2]
+  let worst = first * (first ge second) + second * (second gt first)
+  echo "drift_lsb = $&worst"
+end
 .endc
 .end

@@ -45,12 +45,13 @@ xdut vdd 0 vrefp vrefn vcm inp inn sample sample_top d9 d8 d7 d6 d5 d4 d3 d2 d1 
 
 .control
 * The charge of a side is its units' charge, sum of w (v(top) - v(bottom)), in units of one unit
-* capacitor. The bootstrapped gate of the VCM switch has no DC level, so in the operating point the
-* settled top plates are taken at VCM, where the on switch holds them with no current flowing. It is read when SAMPLE starts to fall at 18.38 ns: the top plates are isolated by then,
-* so the charge no longer changes, and the bottom plates have not yet left the input.
+* capacitor. It is read when SAMPLE starts to fall at 18.38 ns: the top plates are isolated by then,
+* so the charge no longer changes, and the bottom plates have not yet left the input. The
+* bootstrapped gate of the VCM switch has no DC level, so in the operating point the settled top
+* plates are taken at VCM, where the on switch holds them with no current flowing.
 set steps = ( 1 0 )
 set names = ( fs mid )
-set worst = 0
+set found = ( )
 set index = 0
 foreach scale $steps
   let index = $index + 1
@@ -78,10 +79,15 @@ foreach scale $steps
   echo "settled_$names[$index]_v = $settled"
   echo "sampled_$names[$index]_v = $&sampled"
   echo "error_$names[$index]_lsb = $&error"
-  if error gt $worst
-    set worst = "$&error"
-  end
+  set found = ( $found $&error )
 end
-echo "error_lsb = $worst"
+
+* a step that failed adds nothing to the list, and then no figure is printed
+if $#found eq 2
+  let first = $found[1]
+  let second = $found[2]
+  let worst = first * (first ge second) + second * (second gt first)
+  echo "error_lsb = $&worst"
+end
 .endc
 .end

@@ -85,3 +85,41 @@ Second review
      - blocks sign-off
      - The ramp bench is sized from its count: two runs, times the edges it measures, times the conversions each edge needs, times the conversion time measured on the first build of the core. If one run would pass 15 minutes, the search is cut into separate simulations, one carry each, before the bench lands.
      - Not built yet: ``sar_core:spec:loop_check``, whose reason names this case.
+
+Review of the sampling network and the linearity plan
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Every input gate at a tenth of its width: the 1 um and 2 um gates become 0.1 um and 0.2 um, which the primitive refuses, so the fault's build stops and catches nothing.
+     - blocks sign-off
+     - The fault narrows the MSB group's gate alone, to seven 1 um fingers.
+     - Not built yet: the fault needs the CDAC's layout (``unbuilt:fault:sampling_switch_narrowed``). ``blocks.cdac`` takes the MSB gate's width from ``input_msb_um``, and ``tests/test_cdac.py`` checks the fingers of every group's gate.
+   * - R12
+     - A TopMetal1 bridge from the live sheet to the VSS ring makes Magic merge TOP and VSS in the LEF, so the build stops before LVS.
+     - blocks sign-off
+     - The bridge joins the P top plate to the P array's dummy bottom-plate net BPD, which is no port of the cdac cell. The top plates leave their arrays on TopMetal2.
+     - Not built yet: the fault needs the CDAC's layout (``unbuilt:fault:top_plate_dummy_short``). The schematic has BPD as an inner net of its own (``tests/test_cdac.py``).
+   * - R13
+     - Transmission gates on the top plates cannot meet both rows: near mid-rail at ss_cold they need several hundred um to settle, and at ff_hot that width leaks tens of LSB in the first trial.
+     - blocks sign-off
+     - A boosted NMOS VCM switch, chosen by a sampling study on the schematic, with a settle and a hold hand check and our own device voltage rows.
+     - STUDY
+   * - R14
+     - Tests of the DNL loop that expect the missing code at 512, and a mismatch-draw test at the 1.15 um unit alone, which cannot see the area law.
+     - wrong figure
+     - The tests expect codes 511, 255 and 767, and -0.5 LSB with one side short; the draw is also tested at a 7 um unit.
+     - Not built yet: the loop and the draw come with the dnl bench (``sar_core:spec:dnl``, ``sar_core:spec:inl``).
+   * - R15
+     - A functional transient of the 10-bit schematic in the unit tests takes about 3.5 core-minutes.
+     - waste
+     - The functional case runs on a CDAC built with the 4-bit array, for codes 0, 7, 8 and 15 and a swapped table.
+     - ``tests/test_cdac_function.py``, one ngspice run of four 4-bit instances in about 6 s of ngspice time. It passes with a 0.5 um VCM switch. With the 10-bit array's 6 um switch the levels fall short of the ideal DAC by more than 5 %, a listed miss (Capacitor DAC, Functional test).

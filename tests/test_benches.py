@@ -22,6 +22,8 @@ FIGURES = {
     "comp_delay": ("tdec_ns",),
     "comp_offset": ("offset_mV", "halvings", "bracket_uV"),
     "comp_noise_tran": ("noise_uV",),
+    "settle": ("error_lsb", "error_fs_lsb", "error_mid_lsb"),
+    "hold": ("drift_lsb", "drift_pos_lsb", "drift_neg_lsb"),
 }
 
 # kit devices that a deck places itself, as signoff supplies them at the typical corner
@@ -335,11 +337,126 @@ def test_noise_tran_without_spread_fails(tmp_path):
     assert probit.main([str(tmp_path / "run.log")]) == 1
 
 
+# CDAC settling and hold
+
+UNIT_OHM = 10e3
+UNIT_F = 2e-15
+SIDE_F = 1024 * UNIT_F
+B4_UNITS = 16
+LSB = 2 * VDD / 1024
+
+# the benches' resistor in each input, and the stand-in's top-plate switch
+SOURCE_OHM = 50
+TOP_OHM = 1
+
+# SAMPLE's rise to SAMPLE_TOP's fall, both at VDD/2, is the window less the 0.3 ns lead
+SAMPLED_S = 15.38e-9 - 0.3e-9
+
+# from the first trial's read to the return's, ten cycles of 7.69 ns
+HELD_S = 76.9e-9
+
+
+def cdac(b4_ohm=UNIT_OHM / B4_UNITS, b4_weak_ohm=None, leak_p=0, leak_n=0):
+    """Values for cdac_ideal.spice. B4's gate has b4_weak_ohm on the way to mid-scale and b4_ohm beyond."""
+    return dict(unit_ohm=UNIT_OHM, b4_strong_ohm=b4_ohm, b4_weak_ohm=b4_weak_ohm or b4_ohm,
+                top_ohm=TOP_OHM, leak_p=leak_p, leak_n=leak_n)
+
+
+def settle_error_lsb(ohm, step):
+    """B4's charge error on both sides after a step of step * VDD, where B4 settles through ohm."""
+    group = B4_UNITS * UNIT_F
+    tau = (ohm + SOURCE_OHM + TOP_OHM) * group
+    # The input resistor and the top switch carry the rest of the side's charge too. That holds B4
+    # back at the start and leaves the other plates off by B4's current at the end, each adding about
+    # (R_source + R_top) C_rest / tau, 4.7 % at 0.5 LSB.
+    shared = 2 * (SOURCE_OHM + TOP_OHM) * (SIDE_F - group) / tau
+    return B4_UNITS * step * math.exp(-SAMPLED_S / tau) * (1 + shared)
+
+
+def drift_lsb(leak):
+    return leak * HELD_S / SIDE_F / LSB
+
+
+def leak_for(drift):
+    return drift * LSB * SIDE_F / HELD_S
+
+
+# B4 at 133 kOhm and 135 kOhm, about 0.49 and 0.51 LSB at full scale
+@pytest.mark.parametrize("ohm", [133e3, 135e3])
+def test_settle_either_side_of_limit(ohm, tmp_path):
+    figures = run_bench("settle", "cdac_ideal.spice", tmp_path, **cdac(ohm))
+    full_scale = settle_error_lsb(ohm, 1.0)
+    assert figures["error_fs_lsb"] == pytest.approx(full_scale, rel=0.01)
+    assert figures["error_mid_lsb"] == pytest.approx(settle_error_lsb(ohm, 0.5), rel=0.01)
+    assert figures["error_lsb"] == figures["error_fs_lsb"]
+    assert (figures["error_lsb"] > 0.5) == (full_scale > 0.5)
+
+
+# A gate that is weak only on the way to mid-scale settles the full-scale step at full strength from
+# 3/4 of the way on, so the mid-scale step is the worse one.
+@pytest.mark.parametrize("values, full_scale, worse", [
+    pytest.param(cdac(150e3), settle_error_lsb(150e3, 1.0), "error_fs_lsb", id="full_scale"),
+    pytest.param(cdac(b4_weak_ohm=170e3), 0.0, "error_mid_lsb", id="mid_scale"),
+])
+def test_settle_picks_worse_step(values, full_scale, worse, tmp_path):
+    figures = run_bench("settle", "cdac_ideal.spice", tmp_path, **values)
+    assert figures["error_fs_lsb"] == pytest.approx(full_scale, rel=0.01, abs=0.001)
+    mid_scale = settle_error_lsb(values["b4_weak_ohm"], 0.5)
+    assert figures["error_mid_lsb"] == pytest.approx(mid_scale, rel=0.01)
+    assert figures["error_lsb"] == figures[worse]
+
+
+@pytest.mark.parametrize("stand_in", ["cdac_no_bpd.spice", "cdac_no_topp.spice"])
+def test_settle_missing_node_fails(stand_in, tmp_path):
+    with pytest.raises(BenchFailed, match="reported an error"):
+        run_bench("settle", stand_in, tmp_path, **cdac())
+
+
+@pytest.mark.parametrize("drift", [0.48, 0.52])
+def test_hold_either_side_of_limit(drift, tmp_path):
+    leak_p, leak_n = leak_for(drift), leak_for(drift / 2)
+    figures = run_bench("hold", "cdac_ideal.spice", tmp_path, **cdac(leak_p=leak_p, leak_n=leak_n))
+    # the P leak lifts TOPP, and TOPN - TOPP falls
+    assert figures["drift_pos_lsb"] == pytest.approx(-drift_lsb(leak_p), rel=0.01)
+    assert figures["drift_neg_lsb"] == pytest.approx(drift_lsb(leak_n), rel=0.01)
+    assert figures["drift_lsb"] == pytest.approx(drift, rel=0.01)
+    assert (figures["drift_lsb"] > 0.5) == (drift > 0.5)
+
+
+@pytest.mark.parametrize("leak_p, leak_n, worse", [
+    (30e-9, 20e-9, "drift_pos_lsb"),
+    (20e-9, 30e-9, "drift_neg_lsb"),
+])
+def test_hold_picks_worse_polarity(leak_p, leak_n, worse, tmp_path):
+    figures = run_bench("hold", "cdac_ideal.spice", tmp_path, **cdac(leak_p=leak_p, leak_n=leak_n))
+    assert figures["drift_lsb"] == abs(figures[worse])
+    assert figures["drift_lsb"] == pytest.approx(drift_lsb(30e-9), rel=0.01)
+
+
+def test_hold_without_top_plate_fails(tmp_path):
+    with pytest.raises(BenchFailed, match=FAILED_MEASURE):
+        run_bench("hold", "cdac_no_topp.spice", tmp_path, **cdac(leak_p=20e-9))
+
+
+# a run in which a step failed must print no worst figure, not a worst of the steps that remain
+@pytest.mark.parametrize("bench, stand_in", [
+    ("settle", "cdac_no_bpd.spice"),
+    ("hold", "cdac_no_topp.spice"),
+])
+def test_cdac_failed_run_prints_no_figure(bench, stand_in, tmp_path):
+    with pytest.raises(BenchFailed):
+        run_bench(bench, stand_in, tmp_path, **cdac())
+    output = (tmp_path / "run.log").read_text()
+    assert not re.search(rf"(?m)^{FIGURES[bench][0]}\s*=\s*[-+0-9.eE]+\s*$", output)
+
+
 GOOD_RUNS = {
     "tg_ron_unit": ("ron_worst_low.spice", {}),
     "comp_noise": ("comp_preamp.spice", dict(preamp_gain=4, output_cap=10e-15)),
     "comp_delay": ("comp_clocked.spice", clocked()),
     "comp_offset": ("comp_clocked.spice", clocked(1e-9, 1e-9, offset=1e-3)),
+    "settle": ("cdac_ideal.spice", cdac(135e3)),
+    "hold": ("cdac_ideal.spice", cdac(leak_p=20e-9, leak_n=10e-9)),
 }
 
 
@@ -353,6 +470,8 @@ GOOD_RUNS = {
     "comp_delay",
     "comp_offset",
     "tg_ron_unit",
+    "settle",
+    "hold",
 ])
 def test_garbled_output_fails(bench, garble, tmp_path):
     stand_in, values = GOOD_RUNS[bench]

@@ -31,13 +31,14 @@ cdac.write("build")
 
 The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call (two for a transmission gate, whose ring sides follow from its fingers), and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view. When Magic fails on the LEF, its run folder is kept in `magic/` for reading.
 
-Blocks are written the same way. `blocks.comparator(g).write("build")` writes the comparator, and any of its sizes can be changed by name (`blocks.comparator(g, latch_tail=3)`, which is then named `comparator_lt3`).
+Blocks are written the same way. `blocks.comparator(g).write("build")` writes the comparator, and any of its sizes can be changed by name (`blocks.comparator(g, latch_tail=3)`, which is then named `comparator_lt3`). `blocks.cdac(g, array=cdac).write("build")` writes the capacitor DAC around the array of the example. It has no layout yet, so it writes its SPICE netlist and plan alone.
 
 The rest of the flow is not built yet. Each part has its row in `signoff/pending`:
 
 | Not built yet | Pending row |
 |---|---|
 | `blocks.sar_core(g, cdac=cdac, comp="preamp_latch").write("build/sar_core")` | `unbuilt:block:sar_core` |
+| the layout of `blocks.cdac`, and its rows on the extracted cell | `sar_core:spec:settling`, `sar_core:spec:hold_drift` and the `device_voltage` rows |
 | `make mc N=200` | `unbuilt:feature:make_mc` |
 | `rusca-sheet build/sar_core` | `unbuilt:feature:datasheet` |
 
@@ -66,6 +67,7 @@ Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1
 | `tg_switch` | unit transmission gate, one 1 um / 0.13 um finger of each device, NMOS in a ptap ring and PMOS in an ntap ring | A, B, EN, ENB, VDD, VSS | 6.41 x 14.75 um |
 | `tg_switch_w70_f7` | MSB input gate, seven 10 um / 0.13 um fingers of each device | A, B, EN, ENB, VDD, VSS | 12.53 x 32.75 um |
 | `res_pair_ptap` | two 6 kOhm rppd loads of two 1 um x 11.4 um segments each in ABBA order, two dummies at each end, in a ptap ring | A1, A2, B1, B2, VSS | 18.65 x 20.38 um |
+| `cdac` | block, circuit only: both 10-bit arrays, an input transmission gate and a driver for every group, the gating of the drivers, and a 6 um NMOS VCM switch on each top plate with a shared bootstrap | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D9 ... D0, TOPP, TOPN | no layout yet |
 | `comparator` | block: preamplifier (the pair, a 1 to 10 tail mirror, the 6 kOhm loads and a MOS capacitor a side), clocked latch with buffered outputs and a NAND SR latch, 13 ringed rows joined by a Metal4 channel | VDD, VSS, IBIAS, INP, INN, CLK_COMP, COMP, COMPB | 59.89 x 157.06 um |
 
 Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), and the review of the plan (Design review).
