@@ -90,16 +90,16 @@ Each side is the array's circuit on its own nets: the top plate (TOPP or TOPN), 
      - 0.33
      - 0.33
 
-The input gates are proportional to their group, 70 um for the 512 units of the MSB (``input_msb_um``), so that every group settles with about the same time constant. Narrow gates are weaker for their width in this kit (Transmission gate and load resistors, Sizing), so the small groups take floors (``input_floors``): 1 um up to two units, 2 um up to eight and 4 um up to sixteen. At 2.19 um, its proportional width, B4 settled in about 2 ns at ss_cold against 0.8 ns for the wide groups, and the settle error of the whole side followed it. The drivers are proportional to the plan's 17 um PMOS and 7 um NMOS for the MSB, with the 0.33 um finger as their floor.
+The input gates are proportional to their group, 70 um for the 512 units of the MSB (``input_msb_um``), so that every group settles with about the same time constant. Narrow gates are weaker for their width in this kit (Transmission gate and load resistors, Sizing), so the small groups take floors (``input_floors``): 1 um up to two units, 2 um up to eight and 4 um up to sixteen. At its proportional 2.19 um, B4 had an R C of about 2 ns at ss_cold against 0.8 ns for the wide groups. The drivers are proportional to the plan's 17 um PMOS and 7 um NMOS for the MSB, with the 0.33 um finger as their floor.
 
-D[k] reaches each P group through a NAND (PMOS gate, with SB) and a NOR (NMOS gate, with SS), and each N group through the same gates from its complement DB[k]. SB and SS are the input gates' own controls, so a driver turns on only after its input gate has turned off. The dummy group's PMOS gate is tied to VDD on the P side and its NMOS gate to VSS on the N side, so the P dummy goes to VREFN and the N dummy to VREFP once SAMPLE falls. In each NAND and NOR, the inner node of the series stack is held at its rail by a 0.33 um device while SAMPLE is high. Without it, the node floated whenever the stack was off, and the falling edge of SB pushed it 0.14 V below VSS at tt.
+D[k] reaches each P group through a NAND (PMOS gate, with SB) and a NOR (NMOS gate, with SS), and each N group through the same gates from its complement DB[k]. SB and SS are the input gates' own controls, so a driver turns on only after its input gate has turned off. The dummy group's PMOS gate is tied to VDD on the P side and its NMOS gate to VSS on the N side, so the P dummy goes to VREFN and the N dummy to VREFP once SAMPLE falls. In each NAND and NOR, the inner node of the series stack is held at its rail by a 0.33 um device while SAMPLE is high. Without it the node floated whenever the stack was off, and in the study's run of commit 092abb3 the falling edge of SB pushed it 0.14 V below VSS at tt.
 
-The input gates turn on slowly and off fast. SB falls through a 2 um NMOS and rises through 16 um of PMOS, and SS rises through a 2 um PMOS and falls through 8 um of NMOS (``soft_w_um``, ``buffer_n_um``, ``buffer_p_um``). At full strength, a full-scale step moved the bottom plates in about 0.5 ns, far faster than the VCM switch can carry the array's charge. The top plates then swung by most of the step, TOPP to 1.65 V and TOPN to -0.01 V at tt, and the VCM switch saw 1.6 V from gate to drain. With the soft edges, SS reaches 90 % of VDD about 2.2 ns after SAMPLE rises at ss_cold.
+The input gates turn on slowly and off fast. SB falls through a 2 um NMOS and rises through 16 um of PMOS, and SS rises through a 2 um PMOS and falls through 8 um of NMOS (``soft_w_um``, ``buffer_n_um``, ``buffer_p_um``). SS then reaches 90 % of VDD 2.2 ns after SAMPLE rises at ss_cold. Gates that turn on at full strength move the bottom plates faster than the VCM switch can carry the array's charge, so the top plates swing by much of the step. In the study's variant with 8 um on both edges (``hard_start``), the P dummy's plate was pushed below VSS as the window opened, and its PMOS driver saw 1.22 VDD at ss_cold.
 
 Top-plate switch
 ~~~~~~~~~~~~~~~~
 
-Each top plate goes to VCM through one 6 um / 0.13 um sg13_lv_nmos, and both gates are the node BG of one bootstrap circuit (``top_switch = "boosted"``, ``vcm_w_um``). While SAMPLE_TOP is low, BG sits at VSS through an NMOS cascode whose upper gate is on VDD, and the bootstrap capacitor CBOOST charges to VDD between BT and BB. While SAMPLE_TOP is high, BYDN pulls the gate of BPASS down to BB, BPASS puts BT on BG, BBV lifts BB to VCM as BG rises, and BG settles at VCM + 0.79 VDD at ss_cold. The switch then has 311 Ohm at ss_cold, against 81 Ohm for the plan's 10 um device with its gate at the full VCM + VDD.
+Each top plate goes to VCM through one 6 um / 0.13 um sg13_lv_nmos, and both gates are the node BG of one bootstrap circuit (``top_switch = "boosted"``, ``vcm_w_um``). While SAMPLE_TOP is low, BG sits at VSS through an NMOS cascode whose upper gate is on VDD, and the bootstrap capacitor CBOOST charges to VDD between BT and BB. While SAMPLE_TOP is high, BYDN pulls the gate of BPASS down to BB, BPASS puts BT on BG, BBV lifts BB to VCM as BG rises, and BG settles at VCM + 0.79 VDD at ss_cold. The switch then has 311 Ohm at ss_cold, against 81 Ohm for the plan's 10 um device with its gate at the full VCM + VDD (``cdac_hand.py`` at commit f45c446).
 
 .. list-table:: Bootstrap devices
    :header-rows: 1
@@ -112,7 +112,7 @@ Each top plate goes to VCM through one 6 um / 0.13 um sg13_lv_nmos, and both gat
      - the bootstrap capacitor, BT over BB
    * - CANCHOR
      - cap_cmim 8 um x 8 um, BB to VSS (``anchor_cap_um``)
-     - holds BB while BT first charges BG; without it both plates fell 0.27 V below VSS at ss_cold
+     - holds BB while BT first charges BG; with a 1.15 um capacitor (``small_anchor``) both plates fell below VSS and BYDN saw 1.28 VDD at ss_cold
    * - BCHG, BPASS
      - PMOS 1 um, n-well on BT
      - charge BT from VDD while BG is low; pass BT to BG while SAMPLE_TOP is high
@@ -142,7 +142,109 @@ Both decks write their waveforms, and their post script ``python -m rusca.bench.
 Sampling study
 --------------
 
-RESULTS
+The study ran the settle and hold benches on the schematic of each candidate at all seven corners, with ``signoff sim --schematic`` through the configuration's ``cdac_spice`` entry:
+
+.. code-block:: sh
+
+   .venv/bin/python benches/study/sampling_study.py --out build/study -j 8 \
+       boosted_6: boosted_4:vcm_w_um=4 tg_20:top_switch=tg,vcm_w_um=20 ...
+   .venv/bin/python benches/study/sampling_study.py --out build/study --table
+
+Each variant keeps the defaults except the sizes that its name gives. The lines from ``boosted_6`` to ``tg_100`` ran at commit f45c446, and the last four at commit 3f63a0d, whose CDAC circuit is the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change from the defaults
+   * - boosted_6
+     - none: the chosen design
+   * - boosted_4, boosted_8
+     - VCM switch of 4 um or 8 um
+   * - stacked_8
+     - two 8 um boosted NMOS in series a side, the 10 um bootstrap capacitor
+   * - stacked_8c16, stacked_12c16
+     - two 8 um or 12 um boosted NMOS in series a side, a 16 um bootstrap capacitor
+   * - tg_20, tg_100
+     - a transmission gate of 20 um or 100 um (each device) on SAMPLE_TOP, no bootstrap
+   * - hard_start
+     - both edges of SB and SS at full strength (8 um)
+   * - small_anchor
+     - a 1.15 um anchor capacitor on BB
+   * - input_50, input_100
+     - the MSB's input gate at 50 um or 100 um, the other groups in proportion
+
+The tables give each variant's figure at every corner, the settle error and the hold drift in LSB and the largest device voltage over VDD. Both rows ask for 0.5 LSB, and we keep 20 % of it, so 0.4 LSB.
+
+.. csv-table:: settle.error_lsb
+   :header: variant, tt, ss_hot, ss_cold, ff_cold, ff_hot, sf, fs
+
+   boosted_6, 0.00447, 0.00996, 0.339, 0.00423, 0.00469, 0.00358, 0.00554
+   boosted_4, 0.0025, 0.163, 0.862, 0.00256, 0.0024, 0.00216, 0.00307
+   boosted_8, 0.00645, 0.00723, 0.247, 0.00592, 0.00718, 0.00512, 0.00796
+   stacked_8, 1.39, 107, 264, 0.0049, 0.00564, 3.58, 0.445
+   stacked_8c16, 0.0131, 0.064, 0.455, 0.0123, 0.0131, 0.0104, 0.0159
+   stacked_12c16, 0.0202, 0.0353, 0.462, 0.019, 0.0213, 0.0158, 0.0248
+   tg_20, 0.0115, 0.189, 32.6, 0.0148, 0.0222, 0.0128, 0.0101
+   tg_100, 0.194, 0.246, 1.47, 0.167, 0.251, 0.196, 0.164
+   hard_start, 0.00417, 0.00939, 0.277, 0.0039, 0.00438, 0.00333, 0.00521
+   small_anchor, 0.00475, 0.006, 0.206, 0.00451, 0.00479, 0.00373, 0.00594
+   input_50, 0.00639, 0.0124, 1.05, 0.00586, 0.00687, 0.0051, 0.00788
+   input_100, 0.00306, 0.00854, 0.159, 0.00315, 0.00356, 0.00248, 0.00383
+
+.. csv-table:: hold.drift_lsb
+   :header: variant, tt, ss_hot, ss_cold, ff_cold, ff_hot, sf, fs
+
+   boosted_6, 0.000853, 0.000948, 0.000474, 0.00892, 0.285, 0.00128, 0.00128
+   boosted_4, 0.000853, 0.000474, 0.000474, 0.0112, 0.167, 0.00128, 0.00171
+   boosted_8, 0.000853, 0.000948, 0.000474, 0.00853, 0.42, 0.00128, 0.00128
+   stacked_8, 0.00768, 0.0126, 0.000569, 0.00465, 0.164, 0.00427, 0.0107
+   stacked_8c16, 0.00683, 0.00711, 0.000474, 0.00465, 0.169, 0.00384, 0.00939
+   stacked_12c16, 0.0102, 0.00948, 0.000474, 0.00815, 0.232, 0.00512, 0.0145
+   tg_20, 0.00128, 0.0256, 0.000474, 0.00659, 0.896, 0.00213, 0.00384
+   tg_100, 0.00299, 0.0725, 0.000474, 0.0031, 1.34, 0.00341, 0.00512
+   hard_start, 0.000853, 0.000474, 0.0019, 0.0031, 0.285, 0.00128, 0.00128
+   small_anchor, 0.000853, 0.000474, 0.000474, 0.00892, 0.286, 0.00128, 0.00128
+   input_50, 0.000853, 0.000948, 0.0019, 0.00233, 0.296, 0.00384, 0.00171
+   input_100, 0.00128, 0.000474, 0.000948, 0.00349, 0.277, 0.00213, 0.00128
+
+.. csv-table:: settle.vmax_ratio
+   :header: variant, tt, ss_hot, ss_cold, ff_cold, ff_hot, sf, fs
+
+   boosted_6, 1.11, 1.16, 1.11, 1.07, 1.12, 1.14, 1.08
+   boosted_4, 1.24, 1.3, 1.25, 1.2, 1.26, 1.29, 1.21
+   boosted_8, 1.07, 1.08, 1.09, 1.07, 1.06, 1.08, 1.07
+   stacked_8, 1.09, 1.09, 1.11, 1.08, 1.07, 1.09, 1.08
+   stacked_8c16, 1.15, 1.18, 1.16, 1.14, 1.17, 1.17, 1.14
+   stacked_12c16, 1.14, 1.14, 1.17, 1.13, 1.12, 1.15, 1.13
+   tg_20, 1.02, 1.03, 1.04, 1.02, 1.02, 1.02, 1.02
+   tg_100, 1.04, 1.05, 1.04, 1.03, 1.03, 1.03, 1.04
+   hard_start, 1.08, 1.1, 1.08, 1.06, 1.09, 1.1, 1.07
+   small_anchor, 1.21, 1.22, 1.28, 1.18, 1.15, 1.21, 1.2
+   input_50, 1.11, 1.15, 1.11, 1.08, 1.13, 1.14, 1.09
+   input_100, 1.09, 1.15, 1.11, 1.06, 1.1, 1.13, 1.06
+
+.. csv-table:: hold.vmax_ratio
+   :header: variant, tt, ss_hot, ss_cold, ff_cold, ff_hot, sf, fs
+
+   boosted_6, 1.11, 1.16, 1.16, 1.09, 1.12, 1.14, 1.11
+   boosted_4, 1.24, 1.3, 1.25, 1.2, 1.26, 1.29, 1.21
+   boosted_8, 1.1, 1.11, 1.16, 1.09, 1.1, 1.12, 1.11
+   stacked_8, 1.1, 1.11, 1.17, 1.09, 1.1, 1.12, 1.12
+   stacked_8c16, 1.15, 1.18, 1.16, 1.14, 1.17, 1.17, 1.14
+   stacked_12c16, 1.14, 1.14, 1.17, 1.13, 1.12, 1.15, 1.13
+   tg_20, 1.1, 1.11, 1.16, 1.12, 1.1, 1.11, 1.1
+   tg_100, 1.08, 1.11, 1.16, 1.07, 1.08, 1.09, 1.09
+   hard_start, 1.17, 1.18, 1.22, 1.15, 1.1, 1.16, 1.17
+   small_anchor, 1.21, 1.22, 1.28, 1.18, 1.15, 1.21, 1.2
+   input_50, 1.11, 1.15, 1.16, 1.1, 1.13, 1.14, 1.12
+   input_100, 1.09, 1.15, 1.16, 1.07, 1.1, 1.13, 1.1
+
+The transmission gate cannot meet both rows, as the design review expected (R13). At 20 um it leaves 32.6 LSB at ss_cold and already leaks 0.90 LSB at ff_hot; at 100 um it still leaves 1.47 LSB and leaks 1.34 LSB. A wider gate settles better and leaks more, and the gate's own capacitance on the top plate grows with it. A 400 um gate was started on an earlier state of the circuit and stopped after more than 14 CPU-minutes in one run, so it is not in the tables.
+
+The boosted NMOS meets both rows from 6 um. At 4 um the mid-scale step leaves 0.862 LSB at ss_cold, and at 8 um the first trial leaks 0.42 LSB at ff_hot, inside the row but with less than 20 % to spare. Two boosted devices in series leak less, 0.169 LSB at 8 um, but they double the load on BG. With the default capacitor the boost collapses and the top plates never settle at the slow corners, and with a 16 um capacitor, 2.6 times the area, the step still leaves 0.455 LSB at ss_cold. The plan's 70 um MSB input gate is about right: 50 um leaves 1.05 LSB and 100 um 0.159 LSB.
+
+The defaults are therefore one 6 um boosted NMOS a side with the plan's input gates and no equaliser: 0.339 LSB at ss_cold for settling and 0.285 LSB at ff_hot for hold drift. An equaliser was not tried, because the single switch already leaves 30 % of the hold row and an equaliser's leakage in the first trial moves charge between the two plates directly.
 
 Hand checks
 -----------
@@ -168,33 +270,71 @@ The hold check sums the off VCM switch's current over the ten trials of codes 10
      - 416 Ohm
      - 1.96 ns
      - 0.71 LSB
-     - SIM4S
+     - 0.862 LSB
      - 105 nA
      - 0.155 LSB
-     - SIM4H
+     - 0.167 LSB
    * - 6 um
      - 311 Ohm
      - 1.71 ns
      - 0.26 LSB
-     - SIM6S
+     - 0.339 LSB
      - 179 nA
      - 0.266 LSB
-     - SIM6H
+     - 0.285 LSB
    * - 8 um
      - 266 Ohm
      - 1.60 ns
      - 0.16 LSB
-     - SIM8S
+     - 0.247 LSB
      - 267 nA
      - 0.394 LSB
-     - SIM8H
+     - 0.420 LSB
 
-The whole side's input gates have 344 Ohm at 0.54 V at ss_cold, and BG reaches VCM + 0.79 VDD with the 6 um switch. The hand settle error runs below the simulation by up to a factor of 1.5, because a single loop leaves out the groups that settle slower than the rest: ``cdac_hand.py`` gives each group's R C at ss_cold, 0.79 ns for the MSB and 1.37 ns for B5. The hold sum is within 10 % of the simulation. Each check would catch a factor of 2 or a wrong sign.
+The whole side's input gates have 344 Ohm at 0.54 V at ss_cold, and BG reaches VCM + 0.79 VDD with the 6 um switch. The hand settle error runs 1.2 to 1.6 times below the simulation, because a single loop leaves out the groups that settle slower than the rest: ``cdac_hand.py`` gives each group's R C at ss_cold, 0.79 ns for the MSB and 1.37 ns for B5. That is close enough to catch a factor of 2 in the simulated error at 4 um and 6 um, but not a simulated error too small by 2 at 8 um. The hold sum is within 7 % of the simulation at every width, with the same sign for each polarity (drift_pos_lsb -0.266 by hand and -0.266 simulated at 6 um, drift_neg_lsb +0.266 and +0.285), so it would catch a factor of 2 or a swapped sign.
 
 Device voltages
 ---------------
 
-VOLTAGES
+No variant keeps every device within 1.1 VDD at every corner, so the two ``device_voltage`` rows stand open in ``signoff/pending`` with a 'tool:' reason: ``signoff`` judges no voltage across devices, and our post script stands in for it. The worst runs of the chosen design, from the study of commit f45c446:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settle
+     - Hold
+     - Worst device
+   * - tt
+     - 1.106
+     - 1.106
+     - VCM switch (N side), gate to drain, 1.24 ns after the window opens
+   * - ss_hot
+     - 1.158
+     - 1.158
+     - the same, 1.81 ns after the window opens
+   * - ss_cold
+     - 1.114
+     - 1.157
+     - in hold, the NMOS driver of B0 (N side), gate to source, as VREFN bounces at the return to the first trial's pattern
+   * - ff_cold
+     - 1.072
+     - 1.087
+     - in hold, the NMOS driver of B7 (N side), gate to drain, as the second trial starts
+   * - ff_hot
+     - 1.123
+     - 1.123
+     - VCM switch, gate to drain, as the window opens
+   * - sf
+     - 1.145
+     - 1.145
+     - VCM switch, gate to drain, as the window opens
+   * - fs
+     - 1.082
+     - 1.107
+     - in hold, the PMOS driver of B5 (P side), gate to drain, as the second trial starts
+
+Three effects remain. As the window opens, the bottom plates move faster than the 6 um switch can hold the top plates at VCM, and the low plate's dip adds to BG's lift above VCM across the switch's gate and drain. The soft edges of the input gates are a trade. With full-strength edges (``hard_start``) the settle runs stay within 1.10 VDD and settle to 0.277 LSB at ss_cold, but the hold runs reach 1.22 VDD there, because the P dummy's plate is pushed below VSS as the window opens. When a trial switches many groups at once, the 10 Ohm of VREFN lets it bounce, and in the hold bench's return to the first trial's pattern, where nine groups switch together, B0's NMOS driver saw 1.157 VDD from gate to source at ss_cold. And as a trial starts, the top plate's step pushes the groups that hold their level a little past their reference, 1.09 VDD at ff_cold. The layout issue keeps these rows open, and the reference's bounce belongs to the reference's own decoupling.
 
 Functional test
 ---------------

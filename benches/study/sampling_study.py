@@ -92,21 +92,21 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "sf", "fs")
 
 
 def tables(path):
-    """reStructuredText tables of a study.csv: each row's figure at every corner, one table a figure."""
+    """reStructuredText tables of a study.csv: each variant's figure at every corner, one table a figure,
+    drifts as magnitudes."""
     with path.open() as handle:
         rows = list(csv.DictReader(handle))
     values = {(row["variant"], row["bench"], row["figure"], row["corner"]): float(row["value"]) for row in rows}
     variants = list(dict.fromkeys(row["variant"] for row in rows))
     lines = []
-    for bench, figure in (("settle", "error_lsb"), ("hold", "drift_lsb"), ("hold", "vmax_ratio")):
-        lines += ["", f".. list-table:: {bench}.{figure}", "   :header-rows: 1", "", "   * - variant"]
-        lines += [f"     - {corner}" for corner in CORNERS]
+    for bench, figure in (("settle", "error_lsb"), ("hold", "drift_lsb"), ("settle", "vmax_ratio"),
+                          ("hold", "vmax_ratio")):
+        lines += ["", f".. csv-table:: {bench}.{figure}", f"   :header: variant, {', '.join(CORNERS)}", ""]
         for variant in variants:
             found = [values.get((variant, bench, figure, corner)) for corner in CORNERS]
-            if all(value is None for value in found):
-                continue
-            lines.append(f"   * - {variant}")
-            lines += [f"     - {value:.3g}" if value is not None else "     - not run" for value in found]
+            if any(value is not None for value in found):
+                cells = ["not run" if value is None else f"{abs(value):.3g}" for value in found]
+                lines.append(f"   {variant}, {', '.join(cells)}")
     return "\n".join(lines) + "\n"
 
 

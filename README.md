@@ -70,7 +70,7 @@ Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1
 | `cdac` | block, circuit only: both 10-bit arrays, an input transmission gate and a driver for every group, the gating of the drivers, and a 6 um NMOS VCM switch on each top plate with a shared bootstrap | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D9 ... D0, TOPP, TOPN | no layout yet |
 | `comparator` | block: preamplifier (the pair, a 1 to 10 tail mirror, the 6 kOhm loads and a MOS capacitor a side), clocked latch with buffered outputs and a NAND SR latch, 13 ringed rows joined by a Metal4 channel | VDD, VSS, IBIAS, INP, INN, CLK_COMP, COMP, COMPB | 59.89 x 157.06 um |
 
-Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), and the review of the plan (Design review).
+Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the CDAC around it (Capacitor DAC), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), and the review of the plan (Design review).
 
 ## Testbenches
 
@@ -90,14 +90,16 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `comp_delay` | `comparator` | CLK_COMP rising to COMP at -0.6 mV and +0.6 mV from 2.2 pF top plates, each after a full-scale decision of the other sign; the worse | seven corners |
 | `comp_noise_tran` | `comparator` | the .noise figure, then 200 decisions at each of three static inputs (minus one .noise sigma, zero, plus one) under a Gaussian source of that sigma, a new value each cycle; the decision sigma of a probit fit (`python -m rusca.bench.probit`, its post script) over the .noise figure | tt |
 | `comp_offset` | `comparator` | input offset of one mismatch sample: a bracket of -20 mV to 20 mV checked at both ends, then ten halvings with alterparam, each trial from the operating point; the midpoint of the last 39 uV bracket | 40 samples at tt |
+| `settle` | `cdac` (schematic until its layout) | differential charge on the arrays when SAMPLE starts to fall, against the settled charge, for a full-scale step and a step from code 0 to mid-scale; the worse, in LSB. Its post script `python -m rusca.bench.device_voltage` gives the largest voltage across any two terminals of any transistor over VDD | seven corners |
+| `hold` | `cdac` (schematic until its layout) | change of the differential top-plate voltage between the first trial and a return to its pattern after the ten trials of a full-scale conversion, the worse sign, in LSB; the same post script | seven corners |
 
-The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), and of the comparator's operating point, noise, offset and input pair (Comparator). `tests/test_benches.py` runs the gate, load and comparator decks on ideal stand-ins in `tests/cases/benches/`.
+The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), and the CDAC's sampling study and hand checks (Capacitor DAC). `tests/test_benches.py` runs the gate, load, comparator and CDAC decks on ideal stand-ins in `tests/cases/benches/`.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `bench` (measurements after ngspice: the probit fit of the comparator's noise check), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
+| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, the CDAC, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `bench` (measurements after ngspice: the probit fit of the comparator's noise check, and the device voltages of the CDAC's runs), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
 | `benches/` | ngspice decks of the benches, and `benches/study/` for the sizing study |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `lef/` | committed LEF views, which `signoff` compares with the ones just built |
