@@ -93,7 +93,11 @@ def run_bench(bench, stand_in, folder, vdd=VDD, **values):
     deck = BENCHES / f"{bench}.sp"
     cell = STAND_INS / stand_in if stand_in else None
     (folder / "run.sp").write_text(write_deck(deck, cell, dict(values, vdd=vdd), MODELS.get(bench, ())))
+    return read_figures(run_ngspice(folder), FIGURES[bench])
 
+
+def run_ngspice(folder):
+    """Runs folder/run.sp with the kit's .spiceinit on one thread; its output, or BenchFailed."""
     init = (KIT / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n"
     (folder / ".spiceinit").write_text(init)
     environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK=KIT.name, OMP_NUM_THREADS="1")
@@ -114,7 +118,7 @@ def run_bench(bench, stand_in, folder, vdd=VDD, **values):
 
     if result.returncode != 0:
         raise BenchFailed(f"ngspice exited with {result.returncode}:\n{output}")
-    return read_figures(output, FIGURES[bench])
+    return output
 
 
 # on-resistance

@@ -1,7 +1,5 @@
 import csv
-import os
 import re
-import subprocess
 from collections import namedtuple
 from pathlib import Path
 
@@ -9,7 +7,7 @@ import pytest
 
 from rusca import prims
 from rusca.blocks.cdac import cdac
-from test_benches import KIT, BenchFailed, read_figures, write_deck
+from test_benches import BenchFailed, read_figures, run_ngspice, write_deck
 
 CASES = Path(__file__).parent / "cases" / "cdac"
 CELL = "cdac_4b"
@@ -138,19 +136,6 @@ def code_block(code, rows):
 
 def figure_names():
     return [f"top{side}_{code}_{row.trial}" for code in CODES for row in TABLE[code] for side in "pn"]
-
-
-def run_ngspice(folder):
-    init = (KIT / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n"
-    (folder / ".spiceinit").write_text(init)
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK=KIT.name, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise BenchFailed(f"ngspice exited with {result.returncode}:\n{output}")
-    return output
 
 
 class Transient:
