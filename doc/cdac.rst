@@ -90,7 +90,7 @@ Each side is the array's circuit on its own nets: the top plate (TOPP or TOPN), 
      - 0.33
      - 0.33
 
-The input gates are proportional to their group, 70 um for the 512 units of the MSB (``input_msb_um``), so that every group settles with about the same time constant. Narrow gates are weaker for their width in this kit (Transmission gate and load resistors, Sizing), so the small groups take floors (``input_floors``): 1 um up to two units, 2 um up to eight and 4 um up to sixteen. At its proportional 2.19 um, B4 had an R C of about 2 ns at ss_cold against 0.8 ns for the wide groups. The drivers are proportional to the plan's 17 um PMOS and 7 um NMOS for the MSB, with the 0.33 um finger as their floor.
+The input gates are proportional to their group, 70 um for the 512 units of the MSB (``input_msb_um``), so that every group settles with about the same time constant. Narrow gates are weaker for their width in this kit (Transmission gate and load resistors, Sizing), so the small groups take floors (``input_floors``): 1 um up to two units, 2 um up to eight and 4 um up to sixteen. With the 4 um floor, B4's gate and units have an R C of 0.80 ns at ss_cold, the MSB's 0.79 ns (``cdac_hand.py`` at commit f45c446). The drivers are proportional to the plan's 17 um PMOS and 7 um NMOS for the MSB, with the 0.33 um finger as their floor.
 
 D[k] reaches each P group through a NAND (PMOS gate, with SB) and a NOR (NMOS gate, with SS), and each N group through the same gates from its complement DB[k]. SB and SS are the input gates' own controls, so a driver turns on only after its input gate has turned off. The dummy group's PMOS gate is tied to VDD on the P side and its NMOS gate to VSS on the N side, so the P dummy goes to VREFN and the N dummy to VREFP once SAMPLE falls. In each NAND and NOR, the inner node of the series stack is held at its rail by a 0.33 um device while SAMPLE is high. Without it the node floated whenever the stack was off, and in the study's run of commit 092abb3 the falling edge of SB pushed it 0.14 V below VSS at tt.
 
@@ -174,7 +174,7 @@ Each variant keeps the defaults except the sizes that its name gives. The lines 
    * - input_50, input_100
      - the MSB's input gate at 50 um or 100 um, the other groups in proportion
 
-The tables give each variant's figure at every corner, the settle error and the hold drift in LSB and the largest device voltage over VDD. Both rows ask for 0.5 LSB, and we keep 20 % of it, so 0.4 LSB.
+The tables below are the output of ``--table`` on the study's ``study.csv``, pasted as written. They give each variant's figure at every corner, the settle error and the hold drift in LSB and the largest device voltage over VDD. Both rows ask for 0.5 LSB, and we keep 20 % of it, so 0.4 LSB.
 
 .. csv-table:: settle.error_lsb
    :header: variant, tt, ss_hot, ss_cold, ff_cold, ff_hot, sf, fs
