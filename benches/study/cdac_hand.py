@@ -12,7 +12,7 @@ from run_deck import CORNERS, ngspice
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from rusca.blocks.cdac import NMOS, PMOS, Sizes, _top_switches, _Writer, input_width_um, split  # noqa: E402
+from rusca.blocks.cdac import NMOS, PMOS, Sizes, _controls, _top_switches, _Writer, input_width_um, split  # noqa: E402
 from rusca.netlist import Circuit, to_spice  # noqa: E402
 from rusca.prims.cap_array import plan  # noqa: E402
 from rusca.sizing import unit_capacitor  # noqa: E402
@@ -133,15 +133,10 @@ def boost(sizes, units, corner, folder):
     _, vdd, _ = CORNERS[corner]
     cell = Circuit("boost", ["VDD", "VSS", "VCM", "SAMPLE", "SAMPLE_TOP", "TOPP", "TOPN", "MID", "BG", "SS", "SB"])
     put = _Writer(cell, sizes)
-    put.inverter("ISTB", "SAMPLE_TOP", "STB", sizes.logic_n_um, sizes.logic_p_um)
+    _controls(put, sizes)
     _top_switches(put, sizes)
 
-    # the input gates' controls, loaded by every input gate of both sides with its channel at MID
-    put.inverter("ISBF", "SAMPLE", "SBF", sizes.logic_n_um, sizes.logic_p_um)
-    put.mos("ISB_N", NMOS, "SB", "SAMPLE", "VSS", "VSS", sizes.soft_w_um, sizes.soft_l_um)
-    put.mos("ISB_P", PMOS, "SB", "SAMPLE", "VDD", "VDD", sizes.buffer_p_um)
-    put.mos("ISS_N", NMOS, "SS", "SBF", "VSS", "VSS", sizes.buffer_n_um)
-    put.mos("ISS_P", PMOS, "SS", "SBF", "VDD", "VDD", sizes.soft_w_um, sizes.soft_l_um)
+    # the controls loaded by every input gate of both sides, each with its channel at MID
     for side in "PN":
         for group, count in units.items():
             width = input_width_um(count, sizes)

@@ -167,16 +167,7 @@ def circuit(array, sizes, name="cdac"):
         for device in array.circuit.devices:
             result.add(f"{side}{device.name}", device.model, [nets[net] for net in device.nets], **device.params)
 
-    put.inverter("ISBF", "SAMPLE", "SBF", sizes.logic_n_um, sizes.logic_p_um)
-    put.inverter("ISTB", "SAMPLE_TOP", "STB", sizes.logic_n_um, sizes.logic_p_um)
-
-    # The input gates turn on slowly and off fast. A full-scale step through gates at full strength
-    # moves the bottom plates faster than the VCM switch can follow, and the top plates then swing by
-    # most of the step, which puts more than VDD across the VCM switch's gate and drain.
-    put.mos("ISB_N", NMOS, "SB", "SAMPLE", "VSS", "VSS", sizes.soft_w_um, sizes.soft_l_um)
-    put.mos("ISB_P", PMOS, "SB", "SAMPLE", "VDD", "VDD", sizes.buffer_p_um)
-    put.mos("ISS_N", NMOS, "SS", "SBF", "VSS", "VSS", sizes.buffer_n_um)
-    put.mos("ISS_P", PMOS, "SS", "SBF", "VDD", "VDD", sizes.soft_w_um, sizes.soft_l_um)
+    _controls(put, sizes)
 
     for group in array.plan.groups():
         count = units[group]
@@ -205,6 +196,20 @@ def circuit(array, sizes, name="cdac"):
 
     _top_switches(put, sizes)
     return result
+
+
+def _controls(put, sizes):
+    """SB and SS, the input gates' controls, and STB, SAMPLE_TOP's complement."""
+    put.inverter("ISBF", "SAMPLE", "SBF", sizes.logic_n_um, sizes.logic_p_um)
+    put.inverter("ISTB", "SAMPLE_TOP", "STB", sizes.logic_n_um, sizes.logic_p_um)
+
+    # The input gates turn on slowly and off fast. A full-scale step through gates at full strength
+    # moves the bottom plates faster than the VCM switch can follow, and the top plates then swing by
+    # most of the step, which puts more than VDD across the VCM switch's gate and drain.
+    put.mos("ISB_N", NMOS, "SB", "SAMPLE", "VSS", "VSS", sizes.soft_w_um, sizes.soft_l_um)
+    put.mos("ISB_P", PMOS, "SB", "SAMPLE", "VDD", "VDD", sizes.buffer_p_um)
+    put.mos("ISS_N", NMOS, "SS", "SBF", "VSS", "VSS", sizes.buffer_n_um)
+    put.mos("ISS_P", PMOS, "SS", "SBF", "VDD", "VDD", sizes.soft_w_um, sizes.soft_l_um)
 
 
 def _top_switches(put, sizes):
