@@ -8,10 +8,13 @@ sequence). Its layout comes with the next block of work, so `cdac(...)` returns 
 import math
 from dataclasses import asdict, dataclass, fields
 
+from pathlib import Path
+
 from .. import tech
 from ..netlist import Circuit
 from ..prims.cap_array import RING_NET, TOP_NET
 from ..prims.primitive import Primitive, check_name
+from . import cdac_layout
 
 NMOS, PMOS = tech.MOS_MODELS["nmos"], tech.MOS_MODELS["pmos"]
 TOP_SWITCHES = ("boosted", "stacked", "tg")
@@ -248,7 +251,7 @@ def _top_switches(put, sizes):
 
 
 def cdac(g, array, sizes=None, name="cdac", kit_name="sg13g2", **changes):
-    """The CDAC of the SAR core on the plan of `array`, a `prims.cap_array`; its circuit for now.
+    """The CDAC of the SAR core on the plan of `array`, a `prims.cap_array`, drawn around two copies of it.
 
     Ports: VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D[bits-1] ... D0, TOPP, TOPN.
     Sizes are changed by name: `blocks.cdac(g, array=cdac_array, vcm_w_um=6)`.
@@ -262,5 +265,7 @@ def cdac(g, array, sizes=None, name="cdac", kit_name="sg13g2", **changes):
         sizes = Sizes(**{**asdict(sizes), **changes})
     _check(sizes)
     name = check_name(name)
-    return Primitive(name, None, circuit(array, sizes, name), array.templates, plan=array.plan, kit=kit_name,
-                     extra={"sizes": sizes, "array": array.name, "kind": "cdac"})
+    design, drawn, geometry = cdac_layout.draw(name, circuit(array, sizes, name), array, g, Path(array.templates),
+                                               kit_name)
+    return Primitive(name, design, drawn, array.templates, plan=array.plan, kit=kit_name,
+                     extra={"sizes": sizes, "array": array.name, "kind": "cdac", **geometry})

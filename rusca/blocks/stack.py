@@ -120,7 +120,7 @@ def layout(name, ports, parts, grids, kit_name="sg13g2", order=(), pairs=()):
             draw.pin("Metal4", (x - wire // 2, low, x + wire // 2, low + pin_length), net)
 
     box = (min(xs.values()) - track // 2, 0, right, top)
-    return design, {"box": box, "offsets": offsets, "tracks": xs}
+    return design, {"box": box, "offsets": offsets, "tracks": xs, "spans": spans}
 
 
 def stack(name, ports, parts, grids, kit_name="sg13g2", order=(), pairs=(), **extra):

@@ -13,10 +13,13 @@ from .primitive import Primitive
 
 @dataclass(frozen=True)
 class Finger:
+    """One transistor of a row; its width and length are the row's unless given."""
     role: str
     gate: str
     source: str
     drain: str
+    width_um: float = None
+    length_um: float = None
 
 
 @dataclass(frozen=True)
@@ -28,13 +31,26 @@ class Row:
     body: str
 
 
+def size(row, finger):
+    """Width and length of a finger in um."""
+    width = row.width_um if finger.width_um is None else finger.width_um
+    length = row.length_um if finger.length_um is None else finger.length_um
+    return width, length
+
+
+def sizes(row):
+    """Every width and length of the row's fingers, each once, in the order they first appear."""
+    return list(dict.fromkeys(size(row, finger) for finger in row.fingers))
+
+
 def circuit(row, name, ports):
     """One kit transistor a finger, in the order of the row, named by place and role."""
     model = tech.MOS_MODELS[row.kind]
     result = Circuit(name, ports)
     for index, finger in enumerate(row.fingers):
+        width, length = size(row, finger)
         result.add(f"F{index}_{finger.role}", model, [finger.drain, finger.gate, finger.source, row.body],
-                   w=f"{row.width_um:g}u", l=f"{row.length_um:g}u", ng=1, m=1)
+                   w=f"{width:g}u", l=f"{length:g}u", ng=1, m=1)
     return result
 
 
@@ -54,19 +70,37 @@ def least_width_um(kit_name="sg13g2"):
     return -(-least // 10) * 10 / 1000
 
 
+def _request(kind, width_um, length_um, kit_name):
+    least = least_width_um(kit_name)
+    if isinstance(width_um, (int, float)) and not isinstance(width_um, bool) and width_um < least:
+        raise ValueError(f"finger width {width_um} um is below the {least:g} um that the strips' Metal1 area "
+                         "and the Metal2 pads of the row need")
+    return tech.mos_request(kind, width_um, length_um, kit_name)
+
+
 def request(row, kit_name="sg13g2"):
     """The PCell request of the row's finger, refused before klayout runs if the row can't route it."""
-    least = least_width_um(kit_name)
-    if isinstance(row.width_um, (int, float)) and not isinstance(row.width_um, bool) and row.width_um < least:
-        raise ValueError(f"finger width {row.width_um} um is below the {least:g} um that the strips' Metal1 area "
-                         "and the Metal2 pads of the row need")
-    return tech.mos_request(row.kind, row.width_um, row.length_um, kit_name)
+    return _request(row.kind, row.width_um, row.length_um, kit_name)
+
+
+def requests(row, kit_name="sg13g2"):
+    """The PCell requests of every finger size in the row."""
+    return [_request(row.kind, width, length, kit_name) for width, length in sizes(row)]
 
 
 def template(row, templates, kit_name="sg13g2"):
     finger = request(row, kit_name)
     pcell.make([finger], templates, kit_name)
     return tech.mos_template(finger, templates, kit_name)
+
+
+def finger_templates(row, templates, kit_name="sg13g2"):
+    """{(width, length): (template, record)} for every finger size of the row."""
+    found = {}
+    for (width, length), finger in zip(sizes(row), requests(row, kit_name)):
+        pcell.make([finger], templates, kit_name)
+        found[(width, length)] = tech.mos_template(finger, templates, kit_name)
+    return found
 
 
 def _order(nets, preferred):
@@ -80,12 +114,18 @@ def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", 
     surroundings. Sources and drains go down on Metal2 to Metal3 buses below the row, gates up to
     buses above it; a net with buses on both sides is joined by a Metal2 link right of the row.
     Every bus starts at the same left edge, where its pin is, so that a ring can strap the body bus.
+    `finger_template` is the template of the row's one finger size with its `record`, or, for a row
+    of several sizes, the map that `finger_templates` gives, with `record` None.
     """
     design = database.Design(name=name, libname=tech.LIBRARY)
     draw = Drawing(design)
-    pins = finger_template.pins()
-    width, height = (int(value) for value in finger_template.size())
-    source, drain, gate = (pins[key].xy for key in ("S", "D", "G"))
+    if isinstance(finger_template, dict):
+        made = finger_template
+    else:
+        made = {size(row, finger): (finger_template, record) for finger in row.fingers}
+    missing = [item for item in sizes(row) if item not in made]
+    if missing:
+        raise ValueError(f"{name} has no finger template for {missing[0][0]:g} um / {missing[0][1]:g} um")
 
     r12 = grids["routing_12"]
     r23 = grids["routing_23"]
@@ -93,29 +133,51 @@ def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", 
     via_half = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal1", "Metal2")[1:])
     bus_pitch = int(r23.hgrid.range[1])
     track = int(r12.vgrid.range[1])
-
-    # finger pitch from diffusion space and the Metal2 pads of neighbouring strips
-    activ = [shape["box"] for shape in record["shapes"] if tuple(shape["layer"]) == kit.layer(kit_name, "Activ.drawing")]
-    activ_width = max(box[2] for box in activ) - min(box[0] for box in activ)
     metal_space = tech.metal_rules(kit_name, "Metal2")[1]
-    pitch = max(activ_width + tech.nm(kit.rule(kit_name, "Act_b")),
-                int(drain[0][0] + drain[1][0] - source[0][0] - source[1][0]) // 2 + 2 * via_half + metal_space)
+    activ_layer = kit.layer(kit_name, "Activ.drawing")
+
+    # finger pitch from diffusion space and the Metal2 pads of neighbouring strips, the widest size's
+    shapes = {}
+    pitch = 0
+    for key, (template_here, record_here) in made.items():
+        pins = template_here.pins()
+        source, drain, gate = (pins[pin].xy for pin in ("S", "D", "G"))
+        activ = [shape["box"] for shape in record_here["shapes"] if tuple(shape["layer"]) == activ_layer]
+        activ_width = max(box[2] for box in activ) - min(box[0] for box in activ)
+        pitch = max(pitch, activ_width + tech.nm(kit.rule(kit_name, "Act_b")),
+                    int(drain[0][0] + drain[1][0] - source[0][0] - source[1][0]) // 2 + 2 * via_half + metal_space)
+        shapes[key] = (template_here, source, drain, gate, [int(value) for value in template_here.size()])
     pitch = -(-pitch // 10) * 10
+    height = max(item[4][1] for item in shapes.values())
 
     # fingers, and Via1 on each strip and gate pad
     down, up = {}, {}
-    strip_y = int(source[0][1]) + via_half
-    gate_y = int(gate[0][1] + gate[1][1]) // 2
     for index, finger in enumerate(row.fingers):
+        template_here, source, drain, gate, (width, _) = shapes[size(row, finger)]
         x0 = index * pitch
-        draw.place(finger_template, (x0, 0), name=f"F{index}")
+        strip_y = int(source[0][1]) + via_half
+        draw.place(template_here, (x0, 0), name=f"F{index}")
         for box, net in ((source, finger.source), (drain, finger.drain)):
             x = x0 + int(box[0][0] + box[1][0]) // 2
             draw.via("Metal1", "Metal2", (x, strip_y))
-            down.setdefault(net, []).append(x)
+            down.setdefault(net, []).append((x, strip_y))
         x = x0 + int(gate[0][0] + gate[1][0]) // 2
+        gate_y = int(gate[0][1] + gate[1][1]) // 2
         draw.via("Metal1", "Metal2", (x, gate_y))
-        up.setdefault(finger.gate, []).append(x)
+        up.setdefault(finger.gate, []).append((x, gate_y))
+
+    # Fingers of different lengths leave notches in the implant between them, so a row of several
+    # sizes gets one implant box over all its fingers.
+    if len(made) > 1:
+        for layer in ("pSD", "nSD"):
+            number = kit.layer(kit_name, f"{layer}.drawing")
+            boxes = [(index * pitch + box[0], box[1], index * pitch + box[2], box[3])
+                     for index, finger in enumerate(row.fingers)
+                     for shape in made[size(row, finger)][1]["shapes"] if tuple(shape["layer"]) == number
+                     for box in [shape["box"]]]
+            if boxes:
+                draw.rect(layer, (min(box[0] for box in boxes), min(box[1] for box in boxes),
+                                  max(box[2] for box in boxes), max(box[3] for box in boxes)))
 
     # buses, in the order of the ports unless the caller orders them, from the row outwards
     order = order or ports
@@ -125,12 +187,12 @@ def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", 
     links = {net: right + (index + 1) * track for index, net in enumerate(_order(set(below) & set(above), ports))}
     left = -2 * bus_pitch
 
-    for buses, starts, reach in ((below, down, strip_y), (above, up, gate_y)):
+    for buses, starts in ((below, down), (above, up)):
         for net, y in buses.items():
-            for x in starts[net]:
+            for x, reach in starts[net]:
                 draw.wire("Metal2", (x, reach), (x, y), wire, net)
                 draw.via("Metal2", "Metal3", (x, y))
-            end = max(starts[net] + ([links[net]] if net in links else []))
+            end = max([x for x, _ in starts[net]] + ([links[net]] if net in links else []))
             draw.wire("Metal3", (left, y), (end, y), wire, net)
     for net, x in links.items():
         draw.via("Metal2", "Metal3", (x, below[net]))
@@ -157,8 +219,7 @@ def primitive(row, name, ports, grids, templates, kit_name="sg13g2", order=None,
 
     `order` ranks the buses below the row and `above_order`, where given, those above it.
     """
-    finger, record = template(row, templates, kit_name)
-    design, geometry = layout(row, name, finger, record, ports, grids, kit_name, order=order,
-                              above_order=above_order)
+    design, geometry = layout(row, name, finger_templates(row, templates, kit_name), None, ports, grids, kit_name,
+                              order=order, above_order=above_order)
     return Primitive(name, design, circuit(row, name, ports), templates, kit=kit_name,
                      extra={**geometry, "body": row.body, "kind": row.kind, "row": row, **extra})

@@ -17,7 +17,7 @@ DBU_UM = 0.001
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
-        ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1"}
+        ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1", ("TopMetal1", "TopMetal2"): "TopVia2"}
 LIBRARY = "rusca_sg13g2"
 
 # PCell templates, relative to the folder a build runs in
@@ -43,6 +43,8 @@ def metal_rules(name, metal):
         width, space = kit.rule(name, "Mn_a"), kit.rule(name, "Mn_b")
     elif metal == "TopMetal1":
         width, space = kit.rule(name, "TM1_a"), kit.rule(name, "TM1_b")
+    elif metal == "TopMetal2":
+        width, space = kit.rule(name, "TM2_a"), kit.rule(name, "TM2_b")
     else:
         raise KitError(f"no rules for metal {metal}")
     return nm(width), nm(space)
@@ -51,9 +53,9 @@ def metal_rules(name, metal):
 def via_rules(name, lower, upper):
     """Cut size and the end-cap enclosure by each metal, in nm."""
     cut = VIAS[(lower, upper)]
-    if cut == "TopVia1":
-        size = nm(kit.rule(name, "TV1_a"))
-        return size, nm(kit.rule(name, "TV1_c")), nm(kit.rule(name, "TV1_d"))
+    if cut in ("TopVia1", "TopVia2"):
+        prefix = "TV1" if cut == "TopVia1" else "TV2"
+        return tuple(nm(kit.rule(name, f"{prefix}_{key}")) for key in ("a", "c", "d"))
     first = cut == "Via1"
     size = nm(kit.rule(name, "V1_a" if first else "Vn_a"))
     lower_enclosure = nm(kit.rule(name, "V1_c1" if first else "Vn_c1"))

@@ -1,0 +1,401 @@
+"""Floorplan and wiring of the CDAC: each array over the rows of its own side, the shared rows between them."""
+
+import copy
+from dataclasses import dataclass
+
+import laygo2.object.database as database
+import numpy as np
+from laygo2.object.physical import Instance, Pin, Rect
+
+from .. import tech
+from ..netlist import Circuit
+from ..prims import mos_row
+from ..prims.drawing import Drawing
+from ..prims.guard_ring import guard_ring, side_requests
+from ..prims.primitive import Primitive
+from ..tech import kit, pcell
+from .stack import Part, channel_nets, stack
+
+RINGS = {"nmos": "ptap", "pmos": "ntap"}
+KINDS = {model: kind for kind, model in tech.MOS_MODELS.items()}
+
+# laygo2 transforms after a mirror about a vertical line
+MIRRORED = {"R0": "MY", "MY": "R0", "R90": "MXY", "MXY": "R90"}
+
+# Rows of a side from the bottom up. Rings of different n-well nets never stand next to each other,
+# because the p-well between them must be wider than the stack's gap (NW.b1).
+SIDE_ROWS = [("pmos", "VREFP", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD", "front"),
+             ("nmos", "VSS", "logic"), ("pmos", "VDD", "logic")]
+SHARED_ROWS = [("pmos", "BT", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD", "front")]
+
+
+def region(name):
+    """P or N for a device of one side's groups (input gates, drivers and their gating), S for the rest."""
+    if name[0] in "GRL" and name[1] in "PN":
+        return name[1]
+    return "S"
+
+
+def _rank(name):
+    """Fingers of the MSB group first, the dummy group last."""
+    tag = name[2:].split("_")[0]
+    return (0, -int(tag)) if tag.isdigit() else (1, 0)
+
+
+def rows(devices):
+    """{(region, kind, body, category): [device, ...]} for every transistor, in drawing order."""
+    found = {}
+    for device in devices:
+        if device.model not in KINDS:
+            continue
+        where = region(device.name)
+        category = "logic" if where != "S" and device.name[0] == "L" else "front"
+        key = (where, KINDS[device.model], device.nets[3], category)
+        found.setdefault(key, []).append(device)
+    for key, members in found.items():
+        if key[0] != "S":
+            members.sort(key=lambda device: (_rank(device.name), device.name))
+    return found
+
+
+def _um(text):
+    return float(str(text).rstrip("u"))
+
+
+def layout_row(kind, body, members):
+    """A transistor row of the devices, one finger each, with a dummy on the body at each end."""
+    fingers = [mos_row.Finger("M", device.nets[1], device.nets[2], device.nets[0], _um(device.params["w"]),
+                              _um(device.params["l"])) for device in members]
+    width = max(min(finger.width_um for finger in fingers), mos_row.least_width_um())
+    length = fingers[0].length_um
+    dummy = mos_row.Finger("D", body, body, body, width, length)
+    return mos_row.Row(kind, width, length, tuple([dummy] + fingers + [dummy]), body)
+
+
+def row_nets(layout_row):
+    nets = []
+    for finger in layout_row.fingers:
+        for net in (finger.gate, finger.source, finger.drain):
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+@dataclass
+class Cap:
+    """A cap_cmim of the block drawn on its own, with its plates brought out on Metal3."""
+    name: str
+    top: str
+    bottom: str
+    side_um: float
+
+
+def cap_part(cap, grids, templates, kit_name="sg13g2"):
+    """The capacitor as a stack part: bottom plate out through a Metal5 tab, top plate through a
+    TopMetal1 tab and a TopVia1 beside the plate, each down to a Metal3 bus at the left edge."""
+    request = tech.cmim_request(cap.side_um)
+    pcell.make([request], templates, kit_name)
+    template, record = tech.cmim_template(cap.side_um, templates, kit_name)
+    design = database.Design(name=f"cap_{cap.name}", libname=tech.LIBRARY)
+    draw = Drawing(design)
+    draw.place(template, (0, 0), name=cap.name)
+    width = int(template.size()[0])
+    top_box = template.pins()["PLUS"].xy
+    bus_pitch = int(grids["routing_23"].hgrid.range[1])
+    wire = int(grids["routing_34"].vwidth[0])
+    left = -2 * bus_pitch
+
+    # bottom plate: a Metal5 tab to the left of the plate's lower end
+    m5_half = tech.via_shapes(kit_name, "Metal4", "Metal5")[1][1][2]
+    tv1 = tech.via_shapes(kit_name, "Metal5", "TopMetal1")
+    tv1_m5, tv1_tm1 = tv1[1][1][2], tv1[2][1][2]
+    space = tech.nm(kit.rule(kit_name, "Mn_e"))
+    bottom_x = -space - 2 * tv1_m5
+    bottom_y = m5_half
+    draw.rect("Metal5", (bottom_x - m5_half, 0, 0, 2 * m5_half), cap.bottom)
+    draw.via("Metal4", "Metal5", (bottom_x, bottom_y))
+    draw.via("Metal3", "Metal4", (bottom_x, bottom_y))
+
+    # top plate: a TopMetal1 tab over a Metal5 island clear of the bottom plate
+    top_x = -space - tv1_m5
+    top_y = int(top_box[1][1]) - tv1_tm1
+    draw.rect("TopMetal1", (top_x - tv1_tm1, top_y - tv1_tm1, int(top_box[0][0]) + tv1_tm1, top_y + tv1_tm1), cap.top)
+    draw.via("Metal5", "TopMetal1", (top_x, top_y))
+    draw.via("Metal4", "Metal5", (top_x, top_y))
+    draw.via("Metal3", "Metal4", (top_x, top_y))
+
+    # Metal4 between the stacked vias, long enough for its least area
+    pad = 2 * m5_half
+    for x, y in ((bottom_x, bottom_y), (top_x, top_y)):
+        draw.rect("Metal4", (x - m5_half, y - m5_half, x + m5_half, y - m5_half + tech.area_side(kit_name, "Metal4", pad)))
+
+    buses = {cap.bottom: ("below", bottom_y), cap.top: ("below", top_y)}
+    for net, (_, y) in buses.items():
+        end = bottom_x if net == cap.bottom else top_x
+        draw.wire("Metal3", (left, y), (end, y), wire, net)
+    circuit = Circuit(f"cap_{cap.name}", [cap.top, cap.bottom])
+    circuit.add(cap.name, "cap_cmim", [cap.top, cap.bottom], w=f"{cap.side_um:g}u", l=f"{cap.side_um:g}u", m=1)
+    box = (left - bus_pitch // 2, 0, width, width)
+    return Primitive(f"cap_{cap.name}", design, circuit, templates, kit=kit_name,
+                     extra={"box": box, "buses": buses, "left": left, "wire": wire})
+
+
+def ringed_rows(name, keys, found, grids, templates, kit_name):
+    """Every row of `keys` that holds devices, each in a ring of its kind: [(label, primitive)]."""
+    made = []
+    for where, kind, body, category in keys:
+        members = found.get((where, kind, body, category))
+        if not members:
+            continue
+        label = f"{where}_{kind}_{body}_{category}".lower()
+        made.append((label, layout_row(kind, body, members)))
+    pcell.make([request for _, row in made for request in mos_row.requests(row, kit_name)], templates, kit_name)
+    bare = [(label, mos_row.primitive(row, f"{name}_{label}", row_nets(row), grids, templates, kit_name))
+            for label, row in made]
+    pcell.make([request for _, prim in bare for request in side_requests(prim, RINGS[prim.extra["kind"]])],
+               templates, kit_name)
+    return [(label, guard_ring(prim, kind=RINGS[prim.extra["kind"]])) for label, prim in bare]
+
+
+def mirrored(obj, axis):
+    """A copy of a laygo2 object mirrored about the vertical line x = axis."""
+    moved = copy.deepcopy(obj)
+    xy = np.asarray(obj.xy)
+    if isinstance(obj, Instance):
+        moved.xy = np.array([2 * axis - xy[0], xy[1]])
+        if obj.transform not in MIRRORED:
+            raise ValueError(f"{obj.name} has transform {obj.transform}, which the CDAC can't mirror")
+        moved.transform = MIRRORED[obj.transform]
+    else:
+        moved.xy = np.array([[2 * axis - xy[1][0], xy[0][1]], [2 * axis - xy[0][0], xy[1][1]]])
+    return moved
+
+
+def bounds(design):
+    """Lower left and upper right of every rectangle and pin, in nm."""
+    boxes = [np.sort(np.asarray(obj.xy), axis=0) for _, obj in design.items() if isinstance(obj, (Rect, Pin))]
+    return (min(int(box[0][0]) for box in boxes), min(int(box[0][1]) for box in boxes),
+            max(int(box[1][0]) for box in boxes), max(int(box[1][1]) for box in boxes))
+
+
+class Sheet:
+    """The block's design, with objects added by offset and, for the P side, mirrored."""
+
+    def __init__(self, name):
+        self.design = database.Design(name=name, libname=tech.LIBRARY)
+        self.draw = Drawing(self.design, prefix="cdac_")
+
+    def add(self, design, offset, prefix, mirror=False):
+        for name, obj in design.items():
+            if isinstance(obj, Pin):
+                continue
+            moved = mirrored(obj, 0) if mirror else copy.deepcopy(obj)
+            moved.xy = np.asarray(moved.xy) + np.array(offset)
+            moved.name = f"{prefix}{name}"
+            self.design.append(moved)
+
+
+def half(name, side, array, found, grids, templates, kit_name, outside):
+    """The array of one side over the rows of its groups, drawn for the N side (rows to the right of
+    their channel); the P side is its mirror image. Returns (design, geometry)."""
+    parts = ringed_rows(f"{name}_{side.lower()}", [(side, *key) for key in SIDE_ROWS], found, grids, templates,
+                        kit_name)
+    nets = {net for _, prim in parts for net in prim.circuit.ports}
+    ports = sorted(nets & outside)
+    plates = [net for net in ports if net.startswith(f"B{side}")]
+    plates.sort(key=lambda net: array.plan.groups().index(f"B{net[2:]}"))
+    wanted = channel_nets(ports, [Part(label, prim, {net: net for net in prim.circuit.ports}) for label, prim in parts])
+    order = [net for net in wanted if net not in plates] + plates[::-1]
+    body = stack(f"{name}_{side.lower()}", ports, [Part(label, prim, {net: net for net in prim.circuit.ports})
+                                                   for label, prim in parts], grids, kit_name, order=order)
+    tracks, spans = body.extra["tracks"], body.extra["spans"]
+    track = int(grids["routing_34"].vgrid.range[1])
+    wire = int(grids["routing_34"].vwidth[0])
+
+    design = database.Design(name=f"{name}_{side.lower()}_half", libname=tech.LIBRARY)
+    draw = Drawing(design, prefix="half_")
+    draw.copy(body.design, (0, 0), "rows_", pins=False)
+
+    # the array over the rows, its bus pins just right of the plate tracks
+    pins = {obj.netname: np.sort(np.asarray(obj.xy), axis=0) for _, obj in array.design.items()
+            if isinstance(obj, Pin)}
+    x1, y1, x2, y2 = bounds(array.design)
+    stack_top = body.extra["box"][3]
+    dx = max(tracks[net] for net in plates) + 2 * track - int(pins[array.plan.groups()[0]][0][0])
+    dy = stack_top + tech.nm(2.0) - y1
+    draw.copy(array.design, (dx, dy), "array_", pins=False)
+
+    # plates from their tracks up to the array's buses
+    for net in plates:
+        group = f"B{net[2:]}"
+        box = pins[group]
+        y = int(box[0][1] + box[1][1]) // 2 + dy
+        x = tracks[net]
+        draw.wire("Metal4", (x, spans[net][1]), (x, y), wire, net)
+        draw.via("Metal3", "Metal4", (x, y))
+        draw.wire("Metal3", (x, y), (int(box[1][0]) + dx, y), wire, net)
+
+    geometry = {"tracks": tracks, "spans": spans, "ports": [net for net in ports if net not in plates],
+                "array": (x1 + dx, y1 + dy, x2 + dx, y2 + dy), "array_offset": (dx, dy),
+                "box": (min(body.extra["box"][0], x1 + dx), body.extra["box"][1], max(body.extra["box"][2], x2 + dx),
+                        y2 + dy),
+                "parts": parts}
+    return design, geometry
+
+
+def _users(circuit):
+    """{net: regions that use it}; the arrays' capacitors are regions AP and AN."""
+    found = {}
+    for device in circuit.devices:
+        if device.model in KINDS:
+            where = region(device.name)
+        elif device.name[0] in "PN":
+            where = f"A{device.name[0]}"
+        else:
+            where = "S"
+        for net in device.nets:
+            found.setdefault(net, set()).add(where)
+    return found
+
+
+def _sheet_rect(design):
+    """The live top-plate sheet of an array: its largest TopMetal1 rectangle on TOP."""
+    boxes = [np.sort(np.asarray(obj.xy), axis=0) for _, obj in design.items()
+             if isinstance(obj, Rect) and obj.layer[0] == "TopMetal1" and obj.netname == "TOP"]
+    return max(boxes, key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+
+
+def _ring_foot(design):
+    """A point on the ring's lower Metal5 side, between the last column and the corner, for the VSS drop."""
+    frames = [np.sort(np.asarray(obj.xy), axis=0) for _, obj in design.items()
+              if isinstance(obj, Rect) and obj.layer[0] == "Metal5" and obj.netname == "VSS"]
+    lowest = min(frames, key=lambda box: (box[0][1], -(box[1][0] - box[0][0])))
+    return int(lowest[1][0]) - tech.nm(0.5), int(lowest[0][1]) + tech.nm(0.3)
+
+
+def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
+    """The CDAC's design, and its circuit with the rows' dummies added; the P side mirrors the N side."""
+    found = rows(circuit.devices)
+    users = _users(circuit)
+    ports = list(circuit.ports)
+
+    def outside(where):
+        return set(ports) | {net for net, places in users.items() if places - {where}}
+
+    drawn = {(side, *key) for side in "PN" for key in SIDE_ROWS} | {("S", *key) for key in SHARED_ROWS}
+    stray = sorted(set(found) - drawn)
+    if stray:
+        raise ValueError(f"the CDAC's layout has no row for the {stray[0][1]} devices on {stray[0][2]} of region "
+                         f"{stray[0][0]}")
+
+    track = int(grids["routing_34"].vgrid.range[1])
+    wire = int(grids["routing_34"].vwidth[0])
+    bus_pitch = int(grids["routing_23"].hgrid.range[1])
+    halves = {side: half(name, side, array, found, grids, templates, kit_name, outside(side)) for side in "PN"}
+
+    # shared rows, the bootstrap capacitors and the top-plate switches, between the halves
+    shared = ringed_rows(f"{name}_s", [("S", *key) for key in SHARED_ROWS], found, grids, templates, kit_name)
+    caps = [Cap(device.name, device.nets[0], device.nets[1], _um(device.params["w"])) for device in circuit.devices
+            if device.model == "cap_cmim" and region(device.name) == "S" and device.name[0] not in "PN"]
+    shared += [(cap.name.lower(), cap_part(cap, grids, templates, kit_name)) for cap in caps]
+    parts = [Part(label, prim, {net: net for net in prim.circuit.ports}) for label, prim in shared]
+    nets = {net for _, prim in shared for net in prim.circuit.ports}
+    middle_ports = sorted(nets & outside("S"))
+    wanted = channel_nets(middle_ports, parts)
+    order = ["TOPN"] + [net for net in wanted if net not in ("TOPP", "TOPN")] + ["TOPP"]
+    middle = stack(f"{name}_s", middle_ports, parts, grids, kit_name, order=order)
+
+    # placement: N half right of the gap, P half its mirror left of it, the shared stack in the gap
+    clear = tech.nm(3.0)
+    mx1, my1, mx2, my2 = middle.extra["box"]
+    gap = -(-(mx2 - mx1 + 2 * clear) // 20) * 20
+    sheet = Sheet(name)
+    frames = {}
+    for side, (design, geometry) in halves.items():
+        x1 = geometry["box"][0]
+        if side == "N":
+            offset = gap // 2 - x1
+            sheet.add(design, (offset, 0), "n_")
+            frames[side] = (lambda x, offset=offset: x + offset)
+        else:
+            offset = x1 - gap // 2
+            sheet.add(design, (offset, 0), "p_", mirror=True)
+            frames[side] = (lambda x, offset=offset: -x + offset)
+    middle_dx = -gap // 2 + clear - mx1
+    sheet.add(middle.design, (middle_dx, 0), "s_")
+    draw_ = sheet.draw
+
+    # top plates out over each ring on TopMetal2, down beside the gap's centre to the switches' tracks
+    tm2 = tech.metal_rules(kit_name, "TopMetal2")[0]
+    reach = tech.nm(3.0)
+    spans, tracks = middle.extra["spans"], middle.extra["tracks"]
+    top_of_middle = my2
+    exits = {}
+    for index, (side, net) in enumerate((("P", "TOPP"), ("N", "TOPN"))):
+        design, geometry = halves[side]
+        dx, dy = geometry["array_offset"]
+        box = _sheet_rect(array.design)
+        y = int(box[0][1] + box[1][1]) // 2 + dy
+        inside = int(box[0][0]) + dx + tech.nm(1.0)
+        start = frames[side](inside)
+        end = -reach if side == "P" else reach
+        draw_.via("TopMetal1", "TopMetal2", (start, y))
+        draw_.wire("TopMetal2", (start, y), (end, y), tm2, net)
+        for lower, upper in (("TopMetal1", "TopMetal2"), ("Metal5", "TopMetal1"), ("Metal4", "Metal5")):
+            draw_.via(lower, upper, (end, y))
+        jog = top_of_middle + tech.nm(1.5) + index * tech.nm(1.0)
+        x = tracks[net] + middle_dx
+        draw_.wire("Metal4", (end, y), (end, jog), wire, net)
+        draw_.via("Metal3", "Metal4", (end, jog))
+        draw_.wire("Metal3", (x, jog), (end, jog), wire, net)
+        draw_.via("Metal3", "Metal4", (x, jog))
+        draw_.wire("Metal4", (x, spans[net][1]), (x, jog), wire, net)
+        exits[net] = (end, y)
+        if abs(x - end) < 2 * track:
+            raise ValueError(f"{net}'s track at {x} nm runs into the drop from its exit")
+
+    # every track that leaves its stack, and each array ring's VSS, down to a line of the field below
+    drops = {}
+    for side, (design, geometry) in halves.items():
+        for net in geometry["ports"]:
+            drops.setdefault(net, []).append((frames[side](geometry["tracks"][net]), geometry["spans"][net][0]))
+        dx, dy = geometry["array_offset"]
+        foot_x, foot_y = _ring_foot(array.design)
+        x = frames[side](foot_x + dx)
+        draw_.via("Metal4", "Metal5", (x, foot_y + dy))
+        drops.setdefault("VSS", []).append((x, foot_y + dy))
+    for net in middle_ports:
+        if net not in ("TOPP", "TOPN"):
+            drops.setdefault(net, []).append((tracks[net] + middle_dx, spans[net][0]))
+    field = [net for net in ports if net in drops] + sorted(net for net in drops if net not in ports)
+    missing = [net for net in ports if net not in drops and net not in exits]
+    if missing:
+        raise ValueError(f"ports {', '.join(missing)} reach no track of the CDAC")
+    xs = [x for points in drops.values() for x, _ in points]
+    if len(set(xs)) != len(xs):
+        raise ValueError("two drops of the CDAC's field share a track")
+    left = min(min(xs), min(bounds(sheet.design)[0], 0)) - 2 * track
+    top = -tech.nm(2.0)
+    lines = {net: top - index * bus_pitch for index, net in enumerate(field)}
+    for net, points in drops.items():
+        y = lines[net]
+        for x, low in points:
+            draw_.wire("Metal4", (x, y), (x, low), wire, net)
+            draw_.via("Metal3", "Metal4", (x, y))
+        start = left if net in ports else min(x for x, _ in points)
+        draw_.wire("Metal3", (start, y), (max(x for x, _ in points), y), wire, net)
+        if net in ports:
+            draw_.pin("Metal3", (left, y - wire // 2, left + 2 * track, y + wire // 2), net)
+    for net, (x, y) in exits.items():
+        draw_.pin("TopMetal2", (x - tm2 // 2, y - tm2 // 2, x + tm2 // 2, y + tm2 // 2), net)
+
+    # the drawn circuit: the block's devices and every row's dummies
+    result = Circuit(circuit.name, list(circuit.ports), list(circuit.devices))
+    rings = [(label, prim) for side in "PN" for label, prim in halves[side][1]["parts"]] + shared
+    for label, prim in rings:
+        for device in prim.circuit.devices:
+            if device.name.endswith("_D"):
+                result.add(f"{label.upper()}_{device.name}", device.model, device.nets, **device.params)
+    return sheet.design, result, {"box": bounds(sheet.design), "gap": gap, "exits": exits,
+                                  "halves": {side: geometry["box"] for side, (_, geometry) in halves.items()},
+                                  "middle": (mx1 + middle_dx, my1, mx2 + middle_dx, my2)}
