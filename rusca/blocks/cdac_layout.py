@@ -10,7 +10,7 @@ from laygo2.object.physical import Instance, Pin, Rect
 from .. import tech
 from ..netlist import Circuit
 from ..prims import mos_row
-from ..prims.drawing import Drawing
+from ..prims.drawing import Drawing, extent
 from ..prims.guard_ring import guard_ring, side_requests
 from ..prims.primitive import Primitive
 from ..tech import kit, pcell
@@ -195,52 +195,123 @@ class Sheet:
             self.design.append(moved)
 
 
-def half(name, side, array, found, grids, templates, kit_name, outside):
-    """The array of one side over the rows of its groups, drawn for the N side (rows to the right of
-    their channel); the P side is its mirror image. Returns (design, geometry)."""
-    parts = ringed_rows(f"{name}_{side.lower()}", [(side, *key) for key in SIDE_ROWS], found, grids, templates,
-                        kit_name)
-    nets = {net for _, prim in parts for net in prim.circuit.ports}
-    ports = sorted(nets & outside)
-    plates = [net for net in ports if net.startswith(f"B{side}")]
-    plates.sort(key=lambda net: array.plan.groups().index(f"B{net[2:]}"))
-    wanted = channel_nets(ports, [Part(label, prim, {net: net for net in prim.circuit.ports}) for label, prim in parts])
-    order = [net for net in wanted if net not in plates] + plates[::-1]
-    body = stack(f"{name}_{side.lower()}", ports, [Part(label, prim, {net: net for net in prim.circuit.ports})
-                                                   for label, prim in parts], grids, kit_name, order=order)
-    tracks, spans = body.extra["tracks"], body.extra["spans"]
+def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidden):
+    """Ringed rows stacked bottom to top, each net that leaves a row on a Metal4 spine across them.
+
+    `fixed` gives some nets their spine's x; the others get the free track nearest the middle of
+    their terminals, never within a track of an x in `forbidden`. Returns (design, geometry).
+    """
     track = int(grids["routing_34"].vgrid.range[1])
     wire = int(grids["routing_34"].vwidth[0])
+    made = []
+    for key in keys:
+        members = found.get(key)
+        if members:
+            made.append((f"{key[0]}_{key[1]}_{key[2]}_{key[3]}".lower(), layout_row(key[1], key[2], members)))
+    pcell.make([request for _, row in made for request in mos_row.requests(row, kit_name)], templates, kit_name)
+    sizes = {label: mos_row.finger_templates(row, templates, kit_name) for label, row in made}
 
-    design = database.Design(name=f"{name}_{side.lower()}_half", libname=tech.LIBRARY)
-    draw = Drawing(design, prefix="half_")
-    draw.copy(body.design, (0, 0), "rows_", pins=False)
+    # where each net's terminals are, and how many buses it has
+    where, places = {}, {}
+    for label, row in made:
+        for net, xs in mos_row.terminals(row, sizes[label], label, kit_name).items():
+            where.setdefault(net, []).extend(xs)
+        for nets in ({finger.source for finger in row.fingers} | {finger.drain for finger in row.fingers},
+                     {finger.gate for finger in row.fingers}):
+            for net in nets:
+                places[net] = places.get(net, 0) + 1
+    spined = sorted(net for net in where if places[net] > 1 or net in ports or net in fixed)
 
-    # the array over the rows, its bus pins just right of the plate tracks
+    # spines, nearest free track to the middle of each net's terminals
+    spines = dict(fixed)
+    taken = set(spines.values())
+    lowest = max(spines.values(), default=-track) + track
+    for net in sorted((net for net in spined if net not in spines), key=lambda item: sorted(where[item])[len(where[item]) // 2]):
+        xs = sorted(where[net])
+        target = max(lowest, xs[len(xs) // 2] // track * track)
+        for step in range(10000):
+            x = target + (step + 1) // 2 * track * (1 if step % 2 else -1)
+            if x >= lowest and x not in taken and all(abs(x - other) > track for other in forbidden):
+                break
+        spines[net] = x
+        taken.add(x)
+
+    # rows in their rings, bottom to top
+    design = database.Design(name=name, libname=tech.LIBRARY)
+    draw = Drawing(design, prefix="column_")
+    rules = [tech.nm(kit.rule(kit_name, rule)) for rule in ("NW_e1", "NW_b", "NBL_b")]
+    gap = -(-max(*rules, tech.nm(1.0)) // 10) * 10
+    top, parts, ys = 0, [], {}
+    for label, row in made:
+        nets = row_nets(row)
+        body, geometry = mos_row.spine_layout(row, f"{name}_{label}", sizes[label], grids,
+                                              {net: spines[net] for net in nets if net in spines}, kit_name)
+        bare = Primitive(f"{name}_{label}", body, mos_row.circuit(row, f"{name}_{label}", nets), templates,
+                         kit=kit_name, extra=geometry)
+        pcell.make(side_requests(bare, RINGS[row.kind]), templates, kit_name)
+        ringed = guard_ring(bare, kind=RINGS[row.kind])
+        low = min(extent(ringed.design)[0], ringed.extra["box"][1])
+        high = max(extent(ringed.design)[1], ringed.extra["box"][3])
+        dy = top - low + (gap if parts else 0)
+        draw.copy(ringed.design, (0, dy), f"{label}_", pins=False)
+        for net, values in geometry["places"].items():
+            ys.setdefault(net, []).extend(value + dy for value in values)
+        parts.append((label, ringed))
+        top = dy + high
+
+    spans = {}
+    for net, x in spines.items():
+        low, high = min(ys[net]), max(ys[net])
+        if high > low:
+            draw.wire("Metal4", (x, low), (x, high), wire, net)
+        spans[net] = (low, high)
+    boxes = [ringed.extra["box"] for _, ringed in parts]
+    box = (min([box[0] for box in boxes] + [x - track for x in spines.values()]), 0,
+           max([box[2] for box in boxes] + [x + track for x in spines.values()]), top)
+    return design, {"tracks": spines, "spans": spans, "box": box, "parts": parts}
+
+
+def half(name, side, array, found, grids, templates, kit_name, outside):
+    """The array of one side over the rows of its groups, drawn for the N side; the P side is its
+    mirror image. The plates' spines stand left of the rows, under the array's bus pins. Returns
+    (design, geometry)."""
+    track = int(grids["routing_34"].vgrid.range[1])
+    wire = int(grids["routing_34"].vwidth[0])
+    keys = [(side, *key) for key in SIDE_ROWS]
+    nets = {net for key in keys for device in found.get(key, []) for net in device.nets}
+    ports = nets & outside
+    plates = [f"B{side}{group[1:]}" for group in array.plan.groups()]
+    fixed = {net: -(index + 2) * track for index, net in enumerate(plates)}
+
+    # the array over the rows, its bus pins just right of the plates' spines
     pins = {obj.netname: np.sort(np.asarray(obj.xy), axis=0) for _, obj in array.design.items()
             if isinstance(obj, Pin)}
     x1, y1, x2, y2 = bounds(array.design)
-    stack_top = body.extra["box"][3]
-    dx = max(tracks[net] for net in plates) + 2 * track - int(pins[array.plan.groups()[0]][0][0])
-    dy = stack_top + tech.nm(2.0) - y1
+    dx = max(fixed.values()) + 2 * track - int(pins[array.plan.groups()[0]][0][0])
+    foot = _ring_foot(array.design)[0] + dx
+    body, geometry = column(f"{name}_{side.lower()}", keys, found, grids, templates, kit_name, ports, fixed, [foot])
+    tracks, spans = geometry["tracks"], geometry["spans"]
+
+    design = database.Design(name=f"{name}_{side.lower()}_half", libname=tech.LIBRARY)
+    draw = Drawing(design, prefix="half_")
+    draw.copy(body, (0, 0), "rows_", pins=False)
+    dy = geometry["box"][3] + tech.nm(2.0) - y1
     draw.copy(array.design, (dx, dy), "array_", pins=False)
 
-    # plates from their tracks up to the array's buses
+    # plates from their spines up to the array's buses
     for net in plates:
-        group = f"B{net[2:]}"
-        box = pins[group]
+        box = pins[f"B{net[2:]}"]
         y = int(box[0][1] + box[1][1]) // 2 + dy
         x = tracks[net]
         draw.wire("Metal4", (x, spans[net][1]), (x, y), wire, net)
         draw.via("Metal3", "Metal4", (x, y))
         draw.wire("Metal3", (x, y), (int(box[1][0]) + dx, y), wire, net)
 
-    geometry = {"tracks": tracks, "spans": spans, "ports": [net for net in ports if net not in plates],
-                "array": (x1 + dx, y1 + dy, x2 + dx, y2 + dy), "array_offset": (dx, dy),
-                "box": (min(body.extra["box"][0], x1 + dx), body.extra["box"][1], max(body.extra["box"][2], x2 + dx),
-                        y2 + dy),
-                "parts": parts}
-    return design, geometry
+    column_box = geometry["box"]
+    return design, {"tracks": tracks, "spans": spans, "ports": sorted(net for net in ports if net not in plates),
+                    "array": (x1 + dx, y1 + dy, x2 + dx, y2 + dy), "array_offset": (dx, dy),
+                    "box": (min(column_box[0], x1 + dx), column_box[1], max(column_box[2], x2 + dx), y2 + dy),
+                    "parts": geometry["parts"]}
 
 
 def _users(circuit):
@@ -310,16 +381,22 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
     mx1, my1, mx2, my2 = middle.extra["box"]
     gap = -(-(mx2 - mx1 + 2 * clear) // 20) * 20
     sheet = Sheet(name)
+
+    # The halves stand high enough that the top plates' exits pass over the shared stack.
+    box = _sheet_rect(array.design)
+    centre = int(box[0][1] + box[1][1]) // 2
+    lowest = min(centre + geometry["array_offset"][1] for _, geometry in halves.values())
+    lift = max(0, my2 + tech.nm(5.0) - lowest) // 10 * 10 + (10 if max(0, my2 + tech.nm(5.0) - lowest) % 10 else 0)
     frames = {}
     for side, (design, geometry) in halves.items():
         x1 = geometry["box"][0]
         if side == "N":
             offset = gap // 2 - x1
-            sheet.add(design, (offset, 0), "n_")
+            sheet.add(design, (offset, lift), "n_")
             frames[side] = (lambda x, offset=offset: x + offset)
         else:
             offset = x1 - gap // 2
-            sheet.add(design, (offset, 0), "p_", mirror=True)
+            sheet.add(design, (offset, lift), "p_", mirror=True)
             frames[side] = (lambda x, offset=offset: -x + offset)
     middle_dx = -gap // 2 + clear - mx1
     sheet.add(middle.design, (middle_dx, 0), "s_")
@@ -334,8 +411,7 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
     for index, (side, net) in enumerate((("P", "TOPP"), ("N", "TOPN"))):
         design, geometry = halves[side]
         dx, dy = geometry["array_offset"]
-        box = _sheet_rect(array.design)
-        y = int(box[0][1] + box[1][1]) // 2 + dy
+        y = centre + dy + lift
         inside = int(box[0][0]) + dx + tech.nm(1.0)
         start = frames[side](inside)
         end = -reach if side == "P" else reach
@@ -358,12 +434,12 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
     drops = {}
     for side, (design, geometry) in halves.items():
         for net in geometry["ports"]:
-            drops.setdefault(net, []).append((frames[side](geometry["tracks"][net]), geometry["spans"][net][0]))
+            drops.setdefault(net, []).append((frames[side](geometry["tracks"][net]), geometry["spans"][net][0] + lift))
         dx, dy = geometry["array_offset"]
         foot_x, foot_y = _ring_foot(array.design)
         x = frames[side](foot_x + dx)
-        draw_.via("Metal4", "Metal5", (x, foot_y + dy))
-        drops.setdefault("VSS", []).append((x, foot_y + dy))
+        draw_.via("Metal4", "Metal5", (x, foot_y + dy + lift))
+        drops.setdefault("VSS", []).append((x, foot_y + dy + lift))
     for net in middle_ports:
         if net not in ("TOPP", "TOPN"):
             drops.setdefault(net, []).append((tracks[net] + middle_dx, spans[net][0]))

@@ -107,32 +107,16 @@ def _order(nets, preferred):
     return sorted(nets, key=lambda net: (preferred.index(net) if net in preferred else len(preferred), net))
 
 
-def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", order=None, above_order=None):
-    """laygo2 design of the row; returns the design and the box that holds every shape, in nm.
+def place_fingers(draw, row, made, name, kit_name="sg13g2"):
+    """Every finger of the row with a Via1 on its strips and gate pad, at one pitch.
 
-    Each finger is its own device, so no diffusion is shared and every finger sees the same
-    surroundings. Sources and drains go down on Metal2 to Metal3 buses below the row, gates up to
-    buses above it; a net with buses on both sides is joined by a Metal2 link right of the row.
-    Every bus starts at the same left edge, where its pin is, so that a ring can strap the body bus.
-    `finger_template` is the template of the row's one finger size with its `record`, or, for a row
-    of several sizes, the map that `finger_templates` gives, with `record` None.
+    Returns the pitch, the height of the tallest finger, the width of the last one, and the Via1
+    points {net: [(x, y)]} of the sources and drains and of the gates.
     """
-    design = database.Design(name=name, libname=tech.LIBRARY)
-    draw = Drawing(design)
-    if isinstance(finger_template, dict):
-        made = finger_template
-    else:
-        made = {size(row, finger): (finger_template, record) for finger in row.fingers}
     missing = [item for item in sizes(row) if item not in made]
     if missing:
         raise ValueError(f"{name} has no finger template for {missing[0][0]:g} um / {missing[0][1]:g} um")
-
-    r12 = grids["routing_12"]
-    r23 = grids["routing_23"]
-    wire = int(r23.vwidth[0])
     via_half = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal1", "Metal2")[1:])
-    bus_pitch = int(r23.hgrid.range[1])
-    track = int(r12.vgrid.range[1])
     metal_space = tech.metal_rules(kit_name, "Metal2")[1]
     activ_layer = kit.layer(kit_name, "Activ.drawing")
 
@@ -179,6 +163,32 @@ def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", 
                 draw.rect(layer, (min(box[0] for box in boxes), min(box[1] for box in boxes),
                                   max(box[2] for box in boxes), max(box[3] for box in boxes)))
 
+    return pitch, height, width, down, up
+
+
+def layout(row, name, finger_template, record, ports, grids, kit_name="sg13g2", order=None, above_order=None):
+    """laygo2 design of the row; returns the design and the box that holds every shape, in nm.
+
+    Each finger is its own device, so no diffusion is shared and every finger sees the same
+    surroundings. Sources and drains go down on Metal2 to Metal3 buses below the row, gates up to
+    buses above it; a net with buses on both sides is joined by a Metal2 link right of the row.
+    Every bus starts at the same left edge, where its pin is, so that a ring can strap the body bus.
+    `finger_template` is the template of the row's one finger size with its `record`, or, for a row
+    of several sizes, the map that `finger_templates` gives, with `record` None.
+    """
+    design = database.Design(name=name, libname=tech.LIBRARY)
+    draw = Drawing(design)
+    if isinstance(finger_template, dict):
+        made = finger_template
+    else:
+        made = {size(row, finger): (finger_template, record) for finger in row.fingers}
+    pitch, height, width, down, up = place_fingers(draw, row, made, name, kit_name)
+    r12 = grids["routing_12"]
+    r23 = grids["routing_23"]
+    wire = int(r23.vwidth[0])
+    bus_pitch = int(r23.hgrid.range[1])
+    track = int(r12.vgrid.range[1])
+
     # buses, in the order of the ports unless the caller orders them, from the row outwards
     order = order or ports
     below = {net: -(index + 1) * bus_pitch for index, net in enumerate(_order(down, order))}
@@ -223,3 +233,81 @@ def primitive(row, name, ports, grids, templates, kit_name="sg13g2", order=None,
                               order=order, above_order=above_order)
     return Primitive(name, design, circuit(row, name, ports), templates, kit=kit_name,
                      extra={**geometry, "body": row.body, "kind": row.kind, "row": row, **extra})
+
+
+def spine_layout(row, name, made, grids, spines, kit_name="sg13g2"):
+    """laygo2 design of the row for a column whose nets run across its rows on Metal4 spines.
+
+    Each bus spans its net's terminals and the net's spine, and buses that don't overlap share a
+    track. `spines` maps a net to its spine's x, where the row puts a Via3 on each of the net's
+    buses; a net without a spine keeps to its bus. Returns the design and the geometry that a guard
+    ring and the column read.
+    """
+    design = database.Design(name=name, libname=tech.LIBRARY)
+    draw = Drawing(design)
+    pitch, height, width, down, up = place_fingers(draw, row, made, name, kit_name)
+    r23 = grids["routing_23"]
+    bus_pitch = int(r23.hgrid.range[1])
+    space = tech.metal_rules(kit_name, "Metal3")[1]
+    pad = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal2", "Metal3")[1:])
+    # A spine's Via3 can stand close to a terminal's Via2 on one bus, so buses are as wide as the
+    # vias' pads and no notch forms between them.
+    wire = 2 * pad
+    least = tech.area_side(kit_name, "Metal3", wire)
+
+    def pack(points):
+        """{net: (track, first x, last x)}, tracks counted from the row outwards."""
+        spans = {}
+        for net, terminals in points.items():
+            xs = [x for x, _ in terminals] + ([spines[net]] if net in spines else [])
+            first, last = min(xs), max(xs)
+            spans[net] = (first, max(last, first + least))
+        ends, placed = [], {}
+        for net in sorted(spans, key=lambda item: (spans[item][0], item)):
+            first, last = spans[net]
+            for index, end in enumerate(ends):
+                if first - end >= 2 * pad + 2 * space:
+                    ends[index] = last
+                    placed[net] = (index, first, last)
+                    break
+            else:
+                ends.append(last)
+                placed[net] = (len(ends) - 1, first, last)
+        return placed
+
+    below = {net: (-(index + 1) * bus_pitch, first, last) for net, (index, first, last) in pack(down).items()}
+    above = {net: (height + (index + 1) * bus_pitch, first, last) for net, (index, first, last) in pack(up).items()}
+    for buses, starts in ((below, down), (above, up)):
+        for net, (y, first, last) in buses.items():
+            for x, reach in starts[net]:
+                draw.wire("Metal2", (x, reach), (x, y), wire, net)
+                draw.via("Metal2", "Metal3", (x, y))
+            draw.wire("Metal3", (first, y), (last, y), wire, net)
+            if net in spines:
+                draw.via("Metal3", "Metal4", (spines[net], y))
+
+    right = (len(row.fingers) - 1) * pitch + width
+    xs = [value for buses in (below, above) for _, first, last in buses.values() for value in (first, last)]
+    box = (min(xs + [0]) - bus_pitch // 2, min([y for y, _, _ in below.values()] + [0]) - bus_pitch // 2,
+           max(xs + [right]) + bus_pitch // 2, max([y for y, _, _ in above.values()] + [height]) + bus_pitch // 2)
+    buses = {net: ("below", y) for net, (y, _, _) in below.items()}
+    buses.update({net: ("above", y) for net, (y, _, _) in above.items() if net not in buses})
+    places = {}
+    for group in (below, above):
+        for net, (y, _, _) in group.items():
+            places.setdefault(net, []).append(y)
+    body = below.get(row.body) or above.get(row.body)
+    left = body[1] if body else 0
+    return design, {"box": box, "buses": buses, "places": places, "left": left, "wire": wire, "pitch": pitch,
+                    "body": row.body, "kind": row.kind, "row": row}
+
+
+def terminals(row, made, name, kit_name="sg13g2"):
+    """{net: [x]} of every Via1 of the row, drawn on a scratch design."""
+    scratch = Drawing(database.Design(name=f"{name}_scratch", libname=tech.LIBRARY))
+    _, _, _, down, up = place_fingers(scratch, row, made, name, kit_name)
+    found = {}
+    for points in (down, up):
+        for net, items in points.items():
+            found.setdefault(net, []).extend(x for x, _ in items)
+    return found
