@@ -1,8 +1,10 @@
+import klayout.db as kdb
 import pytest
 
 from rusca import blocks, prims
 from rusca.blocks.cdac import split
 from rusca.blocks.cdac import Sizes
+from rusca.tech import kit
 
 UNITS = {"B9": 512, "B8": 256, "B7": 128, "B6": 64, "B5": 32, "B4": 16, "B3": 8, "B2": 4, "B1": 2, "B0": 1, "BD": 1}
 
@@ -146,12 +148,20 @@ def test_four_bit_array_gives_four_trial_inputs(grids, cmim_folder):
     assert width(named(circuit, "GP3_N")) == 2.0
 
 
-def test_write_gives_the_netlist_and_plan(grids, array, tmp_path):
-    views = blocks.cdac(grids, array=array).write(tmp_path)
-    assert set(views) == {"spice", "plans"}
-    text = views["spice"].read_text()
-    assert text.splitlines()[1].startswith(".subckt cdac VDD VSS VREFP")
-    assert not (tmp_path / "gds").exists()
+def test_write_gives_every_view_with_the_top_plates_pinned_on_topmetal2(grids, cmim_folder, tmp_path):
+    small = prims.cap_array(grids, bits=4, templates=cmim_folder)
+    views = blocks.cdac(grids, array=small).write(tmp_path)
+    assert set(views) == {"spice", "plans", "gds", "lef"}
+    assert all(path.is_file() for path in views.values())
+    assert views["spice"].read_text().splitlines()[1].startswith(".subckt cdac VDD VSS VREFP")
+
+    layout = kdb.Layout()
+    layout.read(str(views["gds"]))
+    top = layout.cell("cdac")
+    pins = [shape.box for shape in top.shapes(layout.layer(*kit.layer("sg13g2", "TopMetal2.pin"))).each()]
+    labels = {shape.text_string for shape in top.shapes(layout.layer(*kit.layer("sg13g2", "TopMetal2.text"))).each()
+              if any(box.contains(shape.text_pos) for box in pins)}
+    assert {"TOPP", "TOPN"} <= labels
 
 
 @pytest.mark.parametrize("changes, message", [

@@ -265,7 +265,26 @@ def cdac(g, array, sizes=None, name="cdac", kit_name="sg13g2", **changes):
         sizes = Sizes(**{**asdict(sizes), **changes})
     _check(sizes)
     name = check_name(name)
-    design, drawn, geometry = cdac_layout.draw(name, circuit(array, sizes, name), array, g, Path(array.templates),
-                                               kit_name)
-    return Primitive(name, design, drawn, array.templates, plan=array.plan, kit=kit_name,
-                     extra={"sizes": sizes, "array": array.name, "kind": "cdac", **geometry})
+    bare = circuit(array, sizes, name)
+    block = Cdac(name, None, cdac_layout.with_dummies(bare), array.templates, plan=array.plan, kit=kit_name,
+                 extra={"sizes": sizes, "array": array.name, "kind": "cdac"})
+    block.drawing = lambda: cdac_layout.draw(name, bare, array, g, Path(array.templates), kit_name)
+    return block
+
+
+class Cdac(Primitive):
+    """A primitive whose layout is drawn when it is first asked for, because the 10-bit block takes
+    most of a minute and its circuit is wanted far more often."""
+
+    drawing = None
+
+    @property
+    def design(self):
+        if self._design is None and self.drawing is not None:
+            self._design, geometry = self.drawing()
+            self.extra.update(geometry)
+        return self._design
+
+    @design.setter
+    def design(self, value):
+        self._design = value

@@ -26,7 +26,13 @@ MIRRORED = {"R0": "MY", "MY": "R0", "R90": "MXY", "MXY": "R90"}
 # because the p-well between them must be wider than the stack's gap (NW.b1).
 SIDE_ROWS = [("pmos", "VREFP", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD", "front"),
              ("nmos", "VSS", "logic"), ("pmos", "VDD", "logic")]
-SHARED_ROWS = [("pmos", "BT", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD", "front")]
+# The top-plate switches get a row of their own at the top of the shared column, below the exits,
+# so that no control net runs beside the top plates.
+SHARED_ROWS = [("pmos", "BT", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD", "front"), ("pmos", "VDD", "top"),
+               ("nmos", "VSS", "top")]
+
+# dummies between the P and N top-plate switches, which keep the two plates' spines apart
+TOP_SPACERS = 4
 
 
 def region(name):
@@ -50,6 +56,8 @@ def rows(devices):
             continue
         where = region(device.name)
         category = "logic" if where != "S" and device.name[0] == "L" else "front"
+        if where == "S" and device.name[0] == "T":
+            category = "top"
         key = (where, KINDS[device.model], device.nets[3], category)
         found.setdefault(key, []).append(device)
     for key, members in found.items():
@@ -62,13 +70,22 @@ def _um(text):
     return float(str(text).rstrip("u"))
 
 
-def layout_row(kind, body, members):
-    """A transistor row of the devices, one finger each, with a dummy on the body at each end."""
+def layout_row(kind, body, members, category="front"):
+    """A transistor row of the devices, one finger each, with a dummy on the body at each end.
+
+    In the top-plate switches' row the N side's devices follow the P side's after a few dummies,
+    with source and drain swapped, so that the row is a mirror image about its middle.
+    """
     fingers = [mos_row.Finger("M", device.nets[1], device.nets[2], device.nets[0], _um(device.params["w"]),
                               _um(device.params["l"])) for device in members]
     width = max(min(finger.width_um for finger in fingers), mos_row.least_width_um())
     length = fingers[0].length_um
     dummy = mos_row.Finger("D", body, body, body, width, length)
+    if category == "top":
+        first = [finger for finger, device in zip(fingers, members) if device.name[1] == "P"]
+        second = [mos_row.Finger("M", finger.gate, finger.drain, finger.source, finger.width_um, finger.length_um)
+                  for finger, device in zip(fingers, members) if device.name[1] != "P"]
+        fingers = first + [dummy] * TOP_SPACERS + second[::-1]
     return mos_row.Row(kind, width, length, tuple([dummy] + fingers + [dummy]), body)
 
 
@@ -90,54 +107,60 @@ class Cap:
     side_um: float
 
 
-def cap_part(cap, grids, templates, kit_name="sg13g2"):
-    """The capacitor as a stack part: bottom plate out through a Metal5 tab, top plate through a
-    TopMetal1 tab and a TopVia1 beside the plate, each down to a Metal3 bus at the left edge."""
-    request = tech.cmim_request(cap.side_um)
-    pcell.make([request], templates, kit_name)
-    template, record = tech.cmim_template(cap.side_um, templates, kit_name)
+def cap_points(cap, templates, kit_name="sg13g2"):
+    """Where the capacitor's plates come down to Metal3, beside its plate: {net: (x, y)}, and its side in nm."""
+    pcell.make([tech.cmim_request(cap.side_um)], templates, kit_name)
+    template, _ = tech.cmim_template(cap.side_um, templates, kit_name)
+    tv1 = tech.via_shapes(kit_name, "Metal5", "TopMetal1")
+    m5_half = tech.via_shapes(kit_name, "Metal4", "Metal5")[1][1][2]
+    space = tech.nm(kit.rule(kit_name, "Mn_e"))
+    top_box = template.pins()["PLUS"].xy
+    points = {cap.bottom: (-space - 2 * tv1[1][1][2], m5_half),
+              cap.top: (-space - tv1[1][1][2], int(top_box[1][1]) - tv1[2][1][2])}
+    return points, int(template.size()[0]), template
+
+
+def cap_part(cap, grids, templates, spines, kit_name="sg13g2"):
+    """The capacitor as a part of a column: the bottom plate out through a Metal5 tab, the top plate
+    through a TopMetal1 tab and a TopVia1 beside the plate, each down to a Metal3 bus that runs to
+    its net's spine."""
+    points, width, template = cap_points(cap, templates, kit_name)
     design = database.Design(name=f"cap_{cap.name}", libname=tech.LIBRARY)
     draw = Drawing(design)
     draw.place(template, (0, 0), name=cap.name)
-    width = int(template.size()[0])
     top_box = template.pins()["PLUS"].xy
-    bus_pitch = int(grids["routing_23"].hgrid.range[1])
-    wire = int(grids["routing_34"].vwidth[0])
-    left = -2 * bus_pitch
-
-    # bottom plate: a Metal5 tab to the left of the plate's lower end
     m5_half = tech.via_shapes(kit_name, "Metal4", "Metal5")[1][1][2]
-    tv1 = tech.via_shapes(kit_name, "Metal5", "TopMetal1")
-    tv1_m5, tv1_tm1 = tv1[1][1][2], tv1[2][1][2]
-    space = tech.nm(kit.rule(kit_name, "Mn_e"))
-    bottom_x = -space - 2 * tv1_m5
-    bottom_y = m5_half
+    tv1_tm1 = tech.via_shapes(kit_name, "Metal5", "TopMetal1")[2][1][2]
+    pad = max(box[2] for _, box in tech.via_shapes(kit_name, "Metal2", "Metal3")[1:])
+    least = tech.area_side(kit_name, "Metal3", 2 * pad)
+
+    bottom_x, bottom_y = points[cap.bottom]
     draw.rect("Metal5", (bottom_x - m5_half, 0, 0, 2 * m5_half), cap.bottom)
     draw.via("Metal4", "Metal5", (bottom_x, bottom_y))
-    draw.via("Metal3", "Metal4", (bottom_x, bottom_y))
-
-    # top plate: a TopMetal1 tab over a Metal5 island clear of the bottom plate
-    top_x = -space - tv1_m5
-    top_y = int(top_box[1][1]) - tv1_tm1
+    top_x, top_y = points[cap.top]
     draw.rect("TopMetal1", (top_x - tv1_tm1, top_y - tv1_tm1, int(top_box[0][0]) + tv1_tm1, top_y + tv1_tm1), cap.top)
     draw.via("Metal5", "TopMetal1", (top_x, top_y))
     draw.via("Metal4", "Metal5", (top_x, top_y))
-    draw.via("Metal3", "Metal4", (top_x, top_y))
 
-    # Metal4 between the stacked vias, long enough for its least area
-    pad = 2 * m5_half
-    for x, y in ((bottom_x, bottom_y), (top_x, top_y)):
-        draw.rect("Metal4", (x - m5_half, y - m5_half, x + m5_half, y - m5_half + tech.area_side(kit_name, "Metal4", pad)))
-
-    buses = {cap.bottom: ("below", bottom_y), cap.top: ("below", top_y)}
-    for net, (_, y) in buses.items():
-        end = bottom_x if net == cap.bottom else top_x
-        draw.wire("Metal3", (left, y), (end, y), wire, net)
+    # Metal4 between the stacked vias, long enough for its least area, and the buses to the spines
+    places, xs = {}, [0, width]
+    for net, (x, y) in points.items():
+        draw.via("Metal3", "Metal4", (x, y))
+        draw.rect("Metal4", (x - m5_half, y - m5_half, x + m5_half,
+                             y - m5_half + tech.area_side(kit_name, "Metal4", 2 * m5_half)))
+        spine = spines.get(net, x)
+        first, last = min(x, spine), max(x, spine)
+        last = max(last, first + least)
+        draw.wire("Metal3", (first, y), (last, y), 2 * pad, net)
+        if spine != x:
+            draw.via("Metal3", "Metal4", (spine, y))
+        places[net] = [y]
+        xs += [first - pad, last + pad]
     circuit = Circuit(f"cap_{cap.name}", [cap.top, cap.bottom])
     circuit.add(cap.name, "cap_cmim", [cap.top, cap.bottom], w=f"{cap.side_um:g}u", l=f"{cap.side_um:g}u", m=1)
-    box = (left - bus_pitch // 2, 0, width, width)
+    box = (min(xs) - pad, 0, max(xs) + pad, width)
     return Primitive(f"cap_{cap.name}", design, circuit, templates, kit=kit_name,
-                     extra={"box": box, "buses": buses, "left": left, "wire": wire})
+                     extra={"box": box, "places": places})
 
 
 def ringed_rows(name, keys, found, grids, templates, kit_name):
@@ -195,11 +218,13 @@ class Sheet:
             self.design.append(moved)
 
 
-def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidden):
-    """Ringed rows stacked bottom to top, each net that leaves a row on a Metal4 spine across them.
+def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidden, caps=(), isolated=()):
+    """Capacitors, then ringed rows, stacked bottom to top, each net that leaves a row on a Metal4
+    spine across them.
 
     `fixed` gives some nets their spine's x; the others get the free track nearest the middle of
-    their terminals, never within a track of an x in `forbidden`. Returns (design, geometry).
+    their terminals, never within a track of an x in `forbidden`. No other spine comes within two
+    tracks of the spine of a net in `isolated`. Returns (design, geometry).
     """
     track = int(grids["routing_34"].vgrid.range[1])
     wire = int(grids["routing_34"].vwidth[0])
@@ -207,7 +232,7 @@ def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidde
     for key in keys:
         members = found.get(key)
         if members:
-            made.append((f"{key[0]}_{key[1]}_{key[2]}_{key[3]}".lower(), layout_row(key[1], key[2], members)))
+            made.append((f"{key[0]}_{key[1]}_{key[2]}_{key[3]}".lower(), layout_row(key[1], key[2], members, key[3])))
     pcell.make([request for _, row in made for request in mos_row.requests(row, kit_name)], templates, kit_name)
     sizes = {label: mos_row.finger_templates(row, templates, kit_name) for label, row in made}
 
@@ -220,19 +245,29 @@ def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidde
                      {finger.gate for finger in row.fingers}):
             for net in nets:
                 places[net] = places.get(net, 0) + 1
+    for cap in caps:
+        for net, (x, _) in cap_points(cap, templates, kit_name)[0].items():
+            where.setdefault(net, []).append(x)
+            places[net] = places.get(net, 0) + 1
     spined = sorted(net for net in where if places[net] > 1 or net in ports or net in fixed)
 
     # spines, nearest free track to the middle of each net's terminals
     spines = dict(fixed)
     taken = set(spines.values())
     lowest = max(spines.values(), default=-track) + track
-    for net in sorted((net for net in spined if net not in spines), key=lambda item: sorted(where[item])[len(where[item]) // 2]):
-        xs = sorted(where[net])
-        target = max(lowest, xs[len(xs) // 2] // track * track)
-        for step in range(10000):
-            x = target + (step + 1) // 2 * track * (1 if step % 2 else -1)
-            if x >= lowest and x not in taken and all(abs(x - other) > track for other in forbidden):
-                break
+    middle = {net: sorted(where[net])[len(where[net]) // 2] for net in spined}
+    for net in sorted((net for net in spined if net not in spines),
+                      key=lambda item: (item not in isolated, middle[item])):
+        target = max(lowest, middle[net] // track * track)
+
+        def clear(x):
+            if x < lowest or x in taken or any(abs(x - other) <= track for other in forbidden):
+                return False
+            return all(abs(x - other) >= 3 * track for item, other in spines.items()
+                       if item in isolated or net in isolated)
+
+        x = next(x for step in range(10000) for x in [target + (step + 1) // 2 * track * (1 if step % 2 else -1)]
+                 if clear(x))
         spines[net] = x
         taken.add(x)
 
@@ -242,6 +277,14 @@ def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidde
     rules = [tech.nm(kit.rule(kit_name, rule)) for rule in ("NW_e1", "NW_b", "NBL_b")]
     gap = -(-max(*rules, tech.nm(1.0)) // 10) * 10
     top, parts, ys = 0, [], {}
+    for cap in caps:
+        part = cap_part(cap, grids, templates, spines, kit_name)
+        dy = top + (gap if parts else 0)
+        draw.copy(part.design, (0, dy), f"{cap.name.lower()}_", pins=False)
+        for net, values in part.extra["places"].items():
+            ys.setdefault(net, []).extend(value + dy for value in values)
+        parts.append((cap.name.lower(), part))
+        top = dy + part.extra["box"][3]
     for label, row in made:
         nets = row_nets(row)
         body, geometry = mos_row.spine_layout(row, f"{name}_{label}", sizes[label], grids,
@@ -344,8 +387,21 @@ def _ring_foot(design):
     return int(lowest[1][0]) - tech.nm(0.5), int(lowest[0][1]) + tech.nm(0.3)
 
 
+def with_dummies(circuit):
+    """The circuit with the dummy finger at each end of every transistor row, as the layout draws them."""
+    result = Circuit(circuit.name, list(circuit.ports), list(circuit.devices))
+    for (where, kind, body, category), members in rows(circuit.devices).items():
+        row = layout_row(kind, body, members, category)
+        label = f"{where}_{kind}_{body}_{category}".upper()
+        dummies = [finger for finger in row.fingers if finger.role == "D"]
+        for index, finger in enumerate(dummies):
+            result.add(f"{label}_D{index}", tech.MOS_MODELS[kind], [finger.drain, finger.gate, finger.source, body],
+                       w=f"{finger.width_um:g}u", l=f"{finger.length_um:g}u", ng=1, m=1)
+    return result
+
+
 def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
-    """The CDAC's design, and its circuit with the rows' dummies added; the P side mirrors the N side."""
+    """The CDAC's design and its geometry; the P side mirrors the N side."""
     found = rows(circuit.devices)
     users = _users(circuit)
     ports = list(circuit.ports)
@@ -364,29 +420,31 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
     bus_pitch = int(grids["routing_23"].hgrid.range[1])
     halves = {side: half(name, side, array, found, grids, templates, kit_name, outside(side)) for side in "PN"}
 
-    # shared rows, the bootstrap capacitors and the top-plate switches, between the halves
-    shared = ringed_rows(f"{name}_s", [("S", *key) for key in SHARED_ROWS], found, grids, templates, kit_name)
+    # The shared column holds the bootstrap capacitors, the controls and the bootstrap, and at its
+    # top the top-plate switches, whose spines stand symmetric about the gap's centre.
     caps = [Cap(device.name, device.nets[0], device.nets[1], _um(device.params["w"])) for device in circuit.devices
             if device.model == "cap_cmim" and region(device.name) == "S" and device.name[0] not in "PN"]
-    shared += [(cap.name.lower(), cap_part(cap, grids, templates, kit_name)) for cap in caps]
-    parts = [Part(label, prim, {net: net for net in prim.circuit.ports}) for label, prim in shared]
-    nets = {net for _, prim in shared for net in prim.circuit.ports}
-    middle_ports = sorted(nets & outside("S"))
-    wanted = channel_nets(middle_ports, parts)
-    order = ["TOPN"] + [net for net in wanted if net not in ("TOPP", "TOPN")] + ["TOPP"]
-    middle = stack(f"{name}_s", middle_ports, parts, grids, kit_name, order=order)
-
-    # placement: N half right of the gap, P half its mirror left of it, the shared stack in the gap
+    keys = [("S", *key) for key in SHARED_ROWS]
+    nets = {net for key in keys for device in found.get(key, []) for net in device.nets}
+    nets |= {net for cap in caps for net in (cap.top, cap.bottom)}
+    middle_ports = nets & outside("S")
+    body, middle = column(f"{name}_s", keys, found, grids, templates, kit_name, middle_ports, {}, [], caps,
+                          isolated=("TOPP", "TOPN"))
+    spans, tracks = middle["spans"], middle["tracks"]
+    if tracks["TOPP"] >= tracks["TOPN"]:
+        raise ValueError("the P top plate's spine must stand left of the N one's")
+    middle_dx = -(tracks["TOPP"] + tracks["TOPN"]) // 2
+    mx1, my1, mx2, my2 = middle["box"]
     clear = tech.nm(3.0)
-    mx1, my1, mx2, my2 = middle.extra["box"]
-    gap = -(-(mx2 - mx1 + 2 * clear) // 20) * 20
+    gap = 2 * (max(mx2 + middle_dx, -(mx1 + middle_dx)) + clear)
+    gap = -(-gap // 20) * 20
     sheet = Sheet(name)
 
-    # The halves stand high enough that the top plates' exits pass over the shared stack.
+    # The halves stand high enough that the top plates' exits pass over the shared column.
     box = _sheet_rect(array.design)
     centre = int(box[0][1] + box[1][1]) // 2
     lowest = min(centre + geometry["array_offset"][1] for _, geometry in halves.values())
-    lift = max(0, my2 + tech.nm(5.0) - lowest) // 10 * 10 + (10 if max(0, my2 + tech.nm(5.0) - lowest) % 10 else 0)
+    lift = -(-max(0, my2 + tech.nm(5.0) - lowest) // 10) * 10
     frames = {}
     for side, (design, geometry) in halves.items():
         x1 = geometry["box"][0]
@@ -398,37 +456,24 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
             offset = x1 - gap // 2
             sheet.add(design, (offset, lift), "p_", mirror=True)
             frames[side] = (lambda x, offset=offset: -x + offset)
-    middle_dx = -gap // 2 + clear - mx1
-    sheet.add(middle.design, (middle_dx, 0), "s_")
+    sheet.add(body, (middle_dx, 0), "s_")
     draw_ = sheet.draw
 
-    # top plates out over each ring on TopMetal2, down beside the gap's centre to the switches' tracks
+    # top plates out over each ring on TopMetal2, down their spines to the switches
     tm2 = tech.metal_rules(kit_name, "TopMetal2")[0]
-    reach = tech.nm(3.0)
-    spans, tracks = middle.extra["spans"], middle.extra["tracks"]
-    top_of_middle = my2
     exits = {}
-    for index, (side, net) in enumerate((("P", "TOPP"), ("N", "TOPN"))):
+    for side, net in (("P", "TOPP"), ("N", "TOPN")):
         design, geometry = halves[side]
         dx, dy = geometry["array_offset"]
         y = centre + dy + lift
-        inside = int(box[0][0]) + dx + tech.nm(1.0)
-        start = frames[side](inside)
-        end = -reach if side == "P" else reach
+        start = frames[side](int(box[0][0]) + dx + tech.nm(1.0))
+        end = tracks[net] + middle_dx
         draw_.via("TopMetal1", "TopMetal2", (start, y))
         draw_.wire("TopMetal2", (start, y), (end, y), tm2, net)
         for lower, upper in (("TopMetal1", "TopMetal2"), ("Metal5", "TopMetal1"), ("Metal4", "Metal5")):
             draw_.via(lower, upper, (end, y))
-        jog = top_of_middle + tech.nm(1.5) + index * tech.nm(1.0)
-        x = tracks[net] + middle_dx
-        draw_.wire("Metal4", (end, y), (end, jog), wire, net)
-        draw_.via("Metal3", "Metal4", (end, jog))
-        draw_.wire("Metal3", (x, jog), (end, jog), wire, net)
-        draw_.via("Metal3", "Metal4", (x, jog))
-        draw_.wire("Metal4", (x, spans[net][1]), (x, jog), wire, net)
+        draw_.wire("Metal4", (end, spans[net][1]), (end, y), wire, net)
         exits[net] = (end, y)
-        if abs(x - end) < 2 * track:
-            raise ValueError(f"{net}'s track at {x} nm runs into the drop from its exit")
 
     # every track that leaves its stack, and each array ring's VSS, down to a line of the field below
     drops = {}
@@ -440,7 +485,7 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
         x = frames[side](foot_x + dx)
         draw_.via("Metal4", "Metal5", (x, foot_y + dy + lift))
         drops.setdefault("VSS", []).append((x, foot_y + dy + lift))
-    for net in middle_ports:
+    for net in sorted(middle_ports):
         if net not in ("TOPP", "TOPN"):
             drops.setdefault(net, []).append((tracks[net] + middle_dx, spans[net][0]))
     field = [net for net in ports if net in drops] + sorted(net for net in drops if net not in ports)
@@ -465,13 +510,6 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
     for net, (x, y) in exits.items():
         draw_.pin("TopMetal2", (x - tm2 // 2, y - tm2 // 2, x + tm2 // 2, y + tm2 // 2), net)
 
-    # the drawn circuit: the block's devices and every row's dummies
-    result = Circuit(circuit.name, list(circuit.ports), list(circuit.devices))
-    rings = [(label, prim) for side in "PN" for label, prim in halves[side][1]["parts"]] + shared
-    for label, prim in rings:
-        for device in prim.circuit.devices:
-            if device.name.endswith("_D"):
-                result.add(f"{label.upper()}_{device.name}", device.model, device.nets, **device.params)
-    return sheet.design, result, {"box": bounds(sheet.design), "gap": gap, "exits": exits,
+    return sheet.design, {"box": bounds(sheet.design), "gap": gap, "exits": exits,
                                   "halves": {side: geometry["box"] for side, (_, geometry) in halves.items()},
-                                  "middle": (mx1 + middle_dx, my1, mx2 + middle_dx, my2)}
+                                  "middle": (mx1 + middle_dx, my1, mx2 + middle_dx, my2), "lift": lift}
