@@ -1,9 +1,4 @@
-"""Capacitor DAC: both arrays with their input gates, drivers, top-plate switches and control logic.
-
-The circuit follows the plan (rusca architecture, Capacitor DAC, Switches and drivers, Switching
-sequence). Its layout comes with the next block of work, so `cdac(...)` returns the circuit alone and
-`write()` puts only the SPICE netlist and the plan under the folder.
-"""
+"""Capacitor DAC: both arrays with their input gates, drivers, top-plate switches and control logic."""
 
 import math
 from dataclasses import asdict, dataclass, fields
@@ -34,26 +29,26 @@ class Sizes:
     top_switch picks the top-plate switch to VCM: "boosted" is an NMOS whose gate the bootstrap
     capacitor lifts toward VCM + VDD while SAMPLE_TOP is high, "stacked" is two such NMOS in series, and
     "tg" is a transmission gate on SAMPLE_TOP, the baseline of the sampling study. The defaults are the
-    study's choice ("Capacitor DAC", Sampling study).
+    study's choice, resized on the extracted cell ("Capacitor DAC", Sizes after extraction).
     """
     top_switch: str = "boosted"
-    vcm_w_um: float = 6.0
+    vcm_w_um: float = 8.0
     vcm_l_um: float = 0.13
-    input_msb_um: float = 70.0
-    input_floors: str = "2:1 8:2 16:4"
+    input_msb_um: float = 80.0
+    input_floors: str = "2:1 8:2 16:4 32:6"
     input_l_um: float = 0.13
     driver_p_msb_um: float = 17.0
     driver_n_msb_um: float = 7.0
-    boost_cap_um: float = 10.0
+    boost_cap_um: float = 16.0
     anchor_cap_um: float = 8.0
-    boost_w_um: float = 1.0
+    boost_w_um: float = 2.0
     keeper_l_um: float = 0.5
     cascode_w_um: float = 2.0
     logic_n_um: float = 1.0
     logic_p_um: float = 2.0
     buffer_n_um: float = 8.0
     buffer_p_um: float = 16.0
-    soft_w_um: float = 2.0
+    soft_w_um: float = 4.0
     soft_l_um: float = 0.13
 
 
