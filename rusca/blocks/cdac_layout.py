@@ -22,10 +22,10 @@ KINDS = {model: kind for kind, model in tech.MOS_MODELS.items()}
 # laygo2 transforms after a mirror about a vertical line
 MIRRORED = {"R0": "MY", "MY": "R0", "R90": "MXY", "MXY": "R90"}
 
-# Rows of a side from the bottom up. Rings of different n-well nets never stand next to each other,
-# because the p-well between them must be wider than the stack's gap (NW.b1).
-SIDE_ROWS = [("pmos", "VREFP", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD", "front"),
-             ("nmos", "VSS", "logic"), ("pmos", "VDD", "logic")]
+# Rows of a side from the bottom up, each group's input gate, driver and gating side by side. Rings
+# of different n-well nets never stand next to each other, because the p-well between them must be
+# wider than the column's gap (NW.b1).
+SIDE_ROWS = [("pmos", "VREFP", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD", "front")]
 # The top-plate switches get a row of their own at the top of the shared column, below the exits,
 # so that no control net runs beside the top plates.
 SHARED_ROWS = [("pmos", "BT", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD", "front"), ("pmos", "VDD", "top"),
@@ -55,7 +55,7 @@ def rows(devices):
         if device.model not in KINDS:
             continue
         where = region(device.name)
-        category = "logic" if where != "S" and device.name[0] == "L" else "front"
+        category = "front"
         if where == "S" and device.name[0] == "T":
             category = "top"
         key = (where, KINDS[device.model], device.nets[3], category)
@@ -314,10 +314,10 @@ def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidde
     return design, {"tracks": spines, "spans": spans, "box": box, "parts": parts}
 
 
-def half(name, side, array, found, grids, templates, kit_name, outside):
+def half(name, side, array, found, grids, templates, kit_name, outside, base=None):
     """The array of one side over the rows of its groups, drawn for the N side; the P side is its
-    mirror image. The plates' spines stand left of the rows, under the array's bus pins. Returns
-    (design, geometry)."""
+    mirror image. The plates' spines stand left of the rows, under the array's bus pins. The array's
+    lowest shape stands at `base`, or 2 um over the rows. Returns (design, geometry)."""
     track = int(grids["routing_34"].vgrid.range[1])
     wire = int(grids["routing_34"].vwidth[0])
     keys = [(side, *key) for key in SIDE_ROWS]
@@ -338,7 +338,10 @@ def half(name, side, array, found, grids, templates, kit_name, outside):
     design = database.Design(name=f"{name}_{side.lower()}_half", libname=tech.LIBRARY)
     draw = Drawing(design, prefix="half_")
     draw.copy(body, (0, 0), "rows_", pins=False)
-    dy = geometry["box"][3] + tech.nm(2.0) - y1
+    least = geometry["box"][3] + tech.nm(2.0)
+    if base is not None and base < least:
+        raise ValueError(f"the array of side {side} can't stand at {base} nm, below its rows' {least} nm")
+    dy = (least if base is None else base) - y1
     draw.copy(array.design, (dx, dy), "array_", pins=False)
 
     # plates from their spines up to the array's buses
@@ -354,7 +357,7 @@ def half(name, side, array, found, grids, templates, kit_name, outside):
     return design, {"tracks": tracks, "spans": spans, "ports": sorted(net for net in ports if net not in plates),
                     "array": (x1 + dx, y1 + dy, x2 + dx, y2 + dy), "array_offset": (dx, dy),
                     "box": (min(column_box[0], x1 + dx), column_box[1], max(column_box[2], x2 + dx), y2 + dy),
-                    "parts": geometry["parts"]}
+                    "parts": geometry["parts"], "base": least}
 
 
 def _users(circuit):
@@ -418,7 +421,12 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
     track = int(grids["routing_34"].vgrid.range[1])
     wire = int(grids["routing_34"].vwidth[0])
     bus_pitch = int(grids["routing_23"].hgrid.range[1])
+    # Both arrays stand at one height, so that the two halves are mirror images.
     halves = {side: half(name, side, array, found, grids, templates, kit_name, outside(side)) for side in "PN"}
+    base = max(geometry["base"] for _, geometry in halves.values())
+    for side, (_, geometry) in list(halves.items()):
+        if geometry["base"] != base:
+            halves[side] = half(name, side, array, found, grids, templates, kit_name, outside(side), base)
 
     # The shared column holds the bootstrap capacitors, the controls and the bootstrap, and at its
     # top the top-plate switches, whose spines stand symmetric about the gap's centre.

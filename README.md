@@ -31,14 +31,13 @@ cdac.write("build")
 
 The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call (two for a transmission gate, whose ring sides follow from its fingers), and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view. When Magic fails on the LEF, its run folder is kept in `magic/` for reading.
 
-Blocks are written the same way. `blocks.comparator(g).write("build")` writes the comparator, and any of its sizes can be changed by name (`blocks.comparator(g, latch_tail=3)`, which is then named `comparator_lt3`). `blocks.cdac(g, array=cdac).write("build")` writes the capacitor DAC around the array of the example. It has no layout yet, so it writes its SPICE netlist and plan alone.
+Blocks are written the same way. `blocks.comparator(g).write("build")` writes the comparator, and any of its sizes can be changed by name (`blocks.comparator(g, latch_tail=3)`, which is then named `comparator_lt3`). `blocks.cdac(g, array=cdac).write("build")` writes the capacitor DAC around the array of the example, two copies of the array with the switch, driver and bootstrap rows under and between them. Its layout is drawn when it is first asked for (the 10-bit block takes most of a minute), so a CDAC whose circuit alone is read costs nothing more.
 
 The rest of the flow is not built yet. Each part has its row in `signoff/pending`:
 
 | Not built yet | Pending row |
 |---|---|
 | `blocks.sar_core(g, cdac=cdac, comp="preamp_latch").write("build/sar_core")` | `unbuilt:block:sar_core` |
-| the layout of `blocks.cdac`, and its rows on the extracted cell | `sar_core:spec:settling`, `sar_core:spec:hold_drift` and the `device_voltage` rows |
 | `make mc N=200` | `unbuilt:feature:make_mc` |
 | `rusca-sheet build/sar_core` | `unbuilt:feature:datasheet` |
 
@@ -50,7 +49,7 @@ Some shapes are drawn with klayout.db rather than laygo2 templates:
 
 | Cell or shape | Why |
 |---|---|
-| via cells (`via_Via1` to `via_TopVia1`) | drawn by `rusca.export` from the kit's via sizes and end-cap enclosures, so every via comes from the rule table |
+| via cells (`via_Via1` to `via_TopVia2`) | drawn by `rusca.export` from the kit's via sizes and end-cap enclosures, so every via comes from the rule table |
 | PCell template cells (`cmim_l1p15u_w1p15u`, `nmos_l0p26u_ng1_w4u_gc`) | the runner wraps each kit PCell in a cell whose origin is its lower left, because laygo2 places a native template by its lower left, and adds our gate contact to each transistor finger (`_gc`) |
 
 Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1 PCells placed as laygo2 templates, and their corners, implant, well and Metal1 are laygo2 rectangles.
@@ -67,10 +66,10 @@ Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1
 | `tg_switch` | unit transmission gate, one 1 um / 0.13 um finger of each device, NMOS in a ptap ring and PMOS in an ntap ring | A, B, EN, ENB, VDD, VSS | 6.41 x 14.75 um |
 | `tg_switch_w70_f7` | MSB input gate, seven 10 um / 0.13 um fingers of each device | A, B, EN, ENB, VDD, VSS | 12.53 x 32.75 um |
 | `res_pair_ptap` | two 6 kOhm rppd loads of two 1 um x 11.4 um segments each in ABBA order, two dummies at each end, in a ptap ring | A1, A2, B1, B2, VSS | 18.65 x 20.38 um |
-| `cdac` | block, circuit only: both 10-bit arrays, an input transmission gate and a driver for every group, the gating of the drivers, and a 6 um NMOS VCM switch on each top plate with a shared bootstrap | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D9 ... D0, TOPP, TOPN | no layout yet |
+| `cdac` | block: both 10-bit arrays, an input transmission gate and a driver for every group, the gating of the drivers, and an 8 um NMOS VCM switch on each top plate with a shared bootstrap; each array over three ringed rows of its own side, the P side the mirror image of the N side, the shared rows between them, and the top plates out on TopMetal2 | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D9 ... D0, TOPP, TOPN | 255.80 x 197.36 um |
 | `comparator` | block: preamplifier (the pair, a 1 to 10 tail mirror, the 6 kOhm loads and a MOS capacitor a side), clocked latch with buffered outputs and a NAND SR latch, 13 ringed rows joined by a Metal4 channel | VDD, VSS, IBIAS, INP, INN, CLK_COMP, COMP, COMPB | 59.89 x 157.06 um |
 
-Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the CDAC around it (Capacitor DAC), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), and the review of the plan (Design review).
+Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator and the CDAC `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the CDAC around it (Capacitor DAC), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), and the review of the plan (Design review).
 
 ## Testbenches
 
@@ -78,7 +77,7 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 
 | Bench | Cells | Measures | Runs |
 |---|---|---|---|
-| `enclosure` | the five ringed transistor cells | fingers outside a closed guard ring of their kind (`python -m rusca.checks.enclosure`), after comparing the layout's finger count with the extracted netlist's | a layout check, at each corner |
+| `enclosure` | the five ringed transistor cells of `signoff/prims.toml`, and the comparator and the CDAC in `signoff/sar_core.toml` | fingers outside a closed guard ring of their kind (`python -m rusca.checks.enclosure`), after comparing the layout's finger count with the extracted netlist's | a layout check, at each corner |
 | `mirror_ratio` | `nmos_mirror_10_ptap`, `diff_pair_4f_ptap` | ratio error of the tail mirror with 10 uA in and OUT at the pair's source voltage | seven corners |
 | `pmos_mirror_ratio` | `pmos_mirror_2_ntap` | ratio error with 10 uA in and OUT 0.3 V below VDD | seven corners |
 | `pair_offset` | `diff_pair_4f_ptap` | input offset at 100 uA and a 0.6 V common mode, sigma over 40 mismatch samples | 40 samples at tt |
@@ -90,8 +89,8 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `comp_delay` | `comparator` | CLK_COMP rising to COMP at -0.6 mV and +0.6 mV from 2.2 pF top plates, each after a full-scale decision of the other sign; the worse | seven corners |
 | `comp_noise_tran` | `comparator` | the .noise figure, then 200 decisions at each of three static inputs (minus one .noise sigma, zero, plus one) under a Gaussian source of that sigma, a new value each cycle; the decision sigma of a probit fit (`python -m rusca.bench.probit`, its post script) over the .noise figure | tt |
 | `comp_offset` | `comparator` | input offset of one mismatch sample: a bracket of -20 mV to 20 mV checked at both ends, then ten halvings with alterparam, each trial from the operating point; the midpoint of the last 39 uV bracket | 40 samples at tt |
-| `settle` | `cdac` (schematic until its layout) | differential charge on the arrays when SAMPLE starts to fall, against the settled charge, for a full-scale step and a step from code 0 to mid-scale; the worse, in LSB. Its post script `python -m rusca.bench.device_voltage` gives the largest voltage across any two terminals of any transistor over VDD | seven corners |
-| `hold` | `cdac` (schematic until its layout) | change of the differential top-plate voltage between the first trial and a return to its pattern after the ten trials of a full-scale conversion, the worse sign, in LSB; the same post script | seven corners |
+| `settle` | `cdac` | differential charge on the arrays when SAMPLE starts to fall, against the settled charge, for a full-scale step and a step from code 0 to mid-scale; the worse, in LSB. Its post script `python -m rusca.bench.device_voltage` gives the largest voltage across any two terminals of any transistor over VDD | seven corners |
+| `hold` | `cdac` | change of the differential top-plate voltage between the first trial and a return to its pattern after the ten trials of a full-scale conversion, the worse sign, in LSB; the same post script | seven corners |
 
 The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), and the CDAC's sampling study and hand checks (Capacitor DAC). `tests/test_benches.py` runs the gate, load, comparator and CDAC decks on ideal stand-ins in `tests/cases/benches/`.
 
@@ -99,7 +98,7 @@ The eight benches of the primitives together took 13 s of the spec check in `sig
 
 | Path | Holds |
 |---|---|
-| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, the CDAC, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `bench` (measurements after ngspice: the probit fit of the comparator's noise check, and the device voltages of the CDAC's runs), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
+| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, the CDAC and its floorplan in `cdac_layout`, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `bench` (measurements after ngspice: the probit fit of the comparator's noise check, and the device voltages of the CDAC's runs), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
 | `benches/` | ngspice decks of the benches, and `benches/study/` for the sizing study |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `lef/` | committed LEF views, which `signoff` compares with the ones just built |
