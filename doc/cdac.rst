@@ -9,10 +9,10 @@ The CDAC samples the differential input on the bottom plates of two binary-weigh
    g = tech.grids("sg13g2")
    cdac_array = prims.cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)
    dac = blocks.cdac(g, array=cdac_array)           # cdac
-   dac.write("build")                               # build/spice/cdac.spice and build/plans/cdac.csv
-   wider = blocks.cdac(g, array=cdac_array, vcm_w_um=8)
+   dac.write("build")                               # GDS, SPICE, LEF and plan under build/
+   wider = blocks.cdac(g, array=cdac_array, vcm_w_um=10)
 
-The block has its circuit only, written from the array's own circuit and plan. Its layout comes next, so ``write()`` puts the SPICE netlist and the plan under the folder and no GDS or LEF, and ``signoff/sar_core.toml`` lists the cell with ``layout = ""``. Every size is a field of ``blocks.CdacSizes`` and can be changed by name. A 4-bit array gives a 4-bit CDAC with D3 to D0, which the functional test uses.
+The circuit is written from the array's own circuit and plan, and the layout places two copies of the array's layout over the rows of their own side (Layout, below). The layout is drawn when ``design`` or ``write()`` first asks for it, because the 10-bit block takes most of a minute and the tests and the hand checks read its circuit far more often. Every size is a field of ``blocks.CdacSizes`` and can be changed by name. A 4-bit array gives a 4-bit CDAC with D3 to D0, which the functional test uses.
 
 .. list-table::
    :header-rows: 1
@@ -51,27 +51,27 @@ Each side is the array's circuit on its own nets: the top plate (TOPP or TOPN), 
      - Driver NMOS
    * - B9
      - 512
-     - 70 (7 fingers)
+     - 80 (8 fingers)
      - 17 (2 fingers)
      - 7
    * - B8
      - 256
-     - 35 (4 fingers)
+     - 40 (4 fingers)
      - 8.5
      - 3.5
    * - B7
      - 128
-     - 17.5 (2 fingers)
+     - 20 (2 fingers)
      - 4.25
      - 1.75
    * - B6
      - 64
-     - 8.75
+     - 10
      - 2.12
      - 0.88
    * - B5
      - 32
-     - 4.38
+     - 6
      - 1.06
      - 0.44
    * - B4
@@ -90,16 +90,16 @@ Each side is the array's circuit on its own nets: the top plate (TOPP or TOPN), 
      - 0.33
      - 0.33
 
-The input gates are proportional to their group, 70 um for the 512 units of the MSB (``input_msb_um``), so that every group settles with about the same time constant. Narrow gates are weaker for their width in this kit (Transmission gate and load resistors, Sizing), so the small groups take floors (``input_floors``): 1 um up to two units, 2 um up to eight and 4 um up to sixteen. With the 4 um floor, B4's gate and units have an R C of 0.80 ns at ss_cold, the MSB's 0.79 ns (``cdac_hand.py`` at commit f45c446). The drivers are proportional to the plan's 17 um PMOS and 7 um NMOS for the MSB, with the 0.33 um finger as their floor.
+The input gates are proportional to their group, 80 um for the 512 units of the MSB (``input_msb_um``), so that every group settles with about the same time constant. Narrow gates are weaker for their width in this kit (Transmission gate and load resistors, Sizing), so the small groups take floors (``input_floors``): 1 um up to two units, 2 um up to eight, 4 um up to sixteen and 6 um up to 32. The sampling study chose 70 um and no floor for B5 on the schematic. The extracted cell needed more, because B5 settled last there (Sizes after extraction). The drivers are proportional to the plan's 17 um PMOS and 7 um NMOS for the MSB, with the 0.33 um finger as their floor.
 
 D[k] reaches each P group through a NAND (PMOS gate, with SB) and a NOR (NMOS gate, with SS), and each N group through the same gates from its complement DB[k]. SB and SS are the input gates' own controls, so a driver turns on only after its input gate has turned off. The dummy group's PMOS gate is tied to VDD on the P side and its NMOS gate to VSS on the N side, so the P dummy goes to VREFN and the N dummy to VREFP once SAMPLE falls. In each NAND and NOR, the inner node of the series stack is held at its rail by a 0.33 um device while SAMPLE is high. Without it the node floated whenever the stack was off, and in the study's run of commit 092abb3 the falling edge of SB pushed it 0.14 V below VSS at tt.
 
-The input gates turn on slowly and off fast. SB falls through a 2 um NMOS and rises through 16 um of PMOS, and SS rises through a 2 um PMOS and falls through 8 um of NMOS (``soft_w_um``, ``buffer_n_um``, ``buffer_p_um``). SS then reaches 90 % of VDD 2.2 ns after SAMPLE rises at ss_cold. Gates that turn on at full strength move the bottom plates faster than the VCM switch can carry the array's charge, so the top plates swing by much of the step. In the study's variant with 8 um on both edges (``hard_start``), the P dummy's plate was pushed below VSS as the window opened, and its PMOS driver saw 1.22 VDD at ss_cold.
+The input gates turn on slowly and off fast. SB falls through a 4 um NMOS and rises through 16 um of PMOS, and SS rises through a 4 um PMOS and falls through 8 um of NMOS (``soft_w_um``, ``buffer_n_um``, ``buffer_p_um``). The study's 2 um suited the schematic, where SS reached 90 % of VDD 2.2 ns after SAMPLE rose at ss_cold; the extracted SS and SB carry about 310 fF of wiring each (sign-off run of commit 9a0b5c4), and 4 um gives back most of that time. Gates that turn on at full strength move the bottom plates faster than the VCM switch can carry the array's charge, so the top plates swing by much of the step. In the study's variant with 8 um on both edges (``hard_start``), the P dummy's plate was pushed below VSS as the window opened, and its PMOS driver saw 1.22 VDD at ss_cold.
 
 Top-plate switch
 ~~~~~~~~~~~~~~~~
 
-Each top plate goes to VCM through one 6 um / 0.13 um sg13_lv_nmos, and both gates are the node BG of one bootstrap circuit (``top_switch = "boosted"``, ``vcm_w_um``). While SAMPLE_TOP is low, BG sits at VSS through an NMOS cascode whose upper gate is on VDD, and the bootstrap capacitor CBOOST charges to VDD between BT and BB. While SAMPLE_TOP is high, BYDN pulls the gate of BPASS down to BB, BPASS puts BT on BG, BBV lifts BB to VCM as BG rises, and BG settles at VCM + 0.79 VDD at ss_cold. The switch then has 311 Ohm at ss_cold, against 81 Ohm for the plan's 10 um device with its gate at the full VCM + VDD (``cdac_hand.py`` at commit f45c446).
+Each top plate goes to VCM through one 8 um / 0.13 um sg13_lv_nmos, and both gates are the node BG of one bootstrap circuit (``top_switch = "boosted"``, ``vcm_w_um``). While SAMPLE_TOP is low, BG sits at VSS through an NMOS cascode whose upper gate is on VDD, and the bootstrap capacitor CBOOST charges to VDD between BT and BB. While SAMPLE_TOP is high, BYDN pulls the gate of BPASS down to BB, BPASS puts BT on BG, BBV lifts BB to VCM as BG rises, and BG settles near VCM + 0.8 VDD. On the schematic of the study (6 um switch, 10 um capacitor) BG reached VCM + 0.79 VDD at ss_cold and the switch had 311 Ohm, against 81 Ohm for the plan's 10 um device with its gate at the full VCM + VDD (``cdac_hand.py`` at commit f45c446). In the first extraction (commit 1ed2b44) BG, BT and BB carried 43, 28 and 44 fF of wiring, which the 10 um capacitor could not lift, so the capacitor is now 16 um and the bootstrap's devices 2 um (Sizes after extraction).
 
 .. list-table:: Bootstrap devices
    :header-rows: 1
@@ -108,25 +108,69 @@ Each top plate goes to VCM through one 6 um / 0.13 um sg13_lv_nmos, and both gat
      - Size
      - Role
    * - CBOOST
-     - cap_cmim 10 um x 10 um, about 150 fF (``boost_cap_um``)
+     - cap_cmim 16 um x 16 um, about 390 fF (``boost_cap_um``)
      - the bootstrap capacitor, BT over BB
    * - CANCHOR
      - cap_cmim 8 um x 8 um, BB to VSS (``anchor_cap_um``)
      - holds BB while BT first charges BG; with a 1.15 um capacitor (``small_anchor``) both plates fell below VSS and BYDN saw 1.28 VDD at ss_cold
    * - BCHG, BPASS
-     - PMOS 1 um, n-well on BT
+     - PMOS 2 um, n-well on BT (``boost_w_um``)
      - charge BT from VDD while BG is low; pass BT to BG while SAMPLE_TOP is high
    * - BYUP
-     - PMOS 1 um / 0.5 um, n-well on BT (``keeper_l_um``)
+     - PMOS 2 um / 0.5 um, n-well on BT (``keeper_l_um``)
      - keeps BPASS off while BG is low; long, so that BYDN overcomes it at once
    * - BYDN, BBV, BBS
-     - NMOS 1 um
+     - NMOS 2 um
      - gate of BPASS to BB; BB to VCM; BB to VSS
    * - BOFF_C, BOFF
-     - NMOS 2 um (``cascode_w_um``) and 1 um
+     - NMOS 2 um (``cascode_w_um``) and 2 um
      - BG to VSS; the upper gate on VDD keeps BOFF_C within VDD from drain to source
 
 The bootstrap is shared by both sides, because both switches have their source on VCM. The ``tg`` and ``stacked`` choices of ``top_switch`` are the other candidates of the study: a transmission gate on SAMPLE_TOP and its complement, and two boosted NMOS in series.
+
+Layout
+------
+
+.. image:: cdac_floorplan.png
+   :alt: floorplan of the cdac cell
+
+The picture is made from the GDS by ``doc/floorplan.py``:
+
+.. code-block:: sh
+
+   .venv/bin/python doc/floorplan.py build/gds/cdac.gds doc/cdac_floorplan.png
+
+Each array stands over a column of three ringed rows that hold its own side's groups. The driver PMOS sit at the bottom in an ntap ring on VREFP, the NMOS row above them holds the input gates' NMOS, the driver NMOS and the gating NMOS in a ptap ring, and the PMOS row on top holds the input gates' PMOS and the gating PMOS in an ntap ring on VDD. The ptap row keeps the two n-wells of different nets apart, because the p-well between them must be 1.8 um wide (NW.b1) and the rows stand 1.5 um apart. Within a row the fingers of one group stand together, the MSB group first, with a dummy finger on the row's body at each end. The N side is drawn with its rows right of the bottom plates' spines, and the P side is its mirror image, so the two arrays and their columns are mirror images about the cell's centre line, with both arrays at one height.
+
+The shared column stands in the 45 um gap between the two sides. From the bottom it holds the anchor and bootstrap capacitors, the bootstrap PMOS in their own ntap ring on BT, the shared NMOS and PMOS rows (the input gates' controls, the inverters of D9 ... D0 and the bootstrap's NMOS), and at the top the row of the two VCM switches. The P switch stands left of the N one with four dummies between them, and the N switch is drawn with source and drain swapped, so the row is a mirror image about its middle. The gap above the shared column, between the two arrays, is left free for the comparator of the core.
+
+Every net that leaves a row runs on a Metal4 spine, one vertical wire at one x through the whole column, with a Via3 on each of the net's buses. A row's Metal3 buses span only their net's terminals and its spine, so buses that do not overlap share a track. Each spine stands on the free track nearest the middle of its net's terminals. The bottom plates' spines stand left of the rows, under the array's bus pins, and rise to the array's buses. The cell's ports, and SS, SB and DB9 ... DB0, which join the columns, run down their spines to a field of Metal3 lines under the cell, where the ports are pinned at the left edge. Each array's ring reaches VSS by a Metal4 drop from its lower Metal5 side, between the last column of units and the corner.
+
+Each top plate leaves its sheet through a TopVia2 1 um inside the sheet's inner edge, crosses its ring on a 2 um TopMetal2 wire and comes down a via stack to its spine, which runs straight to its switch. The two routes are mirror images, 4.5 um apart at the centre line, and no other spine comes within three tracks of either. The first layouts ran both top plates through the channel of a shared stack, beside its control nets. The extraction of commit c699e47 then gave TOPP 5 fF to STB and TOPN 9 fF to D0, and in the first sign-off run (commit 1ed2b44) the mid-scale step was off by about 1 LSB even at tt and ff_cold, where the switches were strong. With the switches' own row and spines the two plates carry 263.3 fF and 263.4 fF, and at most 0.43 fF (TOPN to BG) to any control net.
+
+.. list-table:: Area, from the LEF of ``signoff run signoff/sar_core.toml`` of commit 9a0b5c4
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Area
+   * - cdac
+     - 255.80 um x 197.36 um
+     - 50,485 um2
+   * - the two arrays with their rings
+     - 97.15 um x 101.44 um each
+     - 19,710 um2
+   * - rows under each array, from the field to the array's buses
+     - 95.99 um x 76.82 um each
+     - 14,748 um2
+   * - shared column
+     - 25.00 um x 101.96 um
+     - 2,549 um2
+   * - field of port lines under the cell
+     - 255.80 um x 17.15 um
+     - 4,387 um2
+
+The arrays take 39 % of the cell and the two sides' rows 29 %. The rows add 77 um under arrays 101 um tall, far more than the narrow strip the plan hoped for. Most of their height is the input gates' 10 um fingers and the Metal3 bus fields of the bottom plates, whose eleven buses all run to the spines at the left. The space between the arrays is kept for the comparator.
 
 Benches
 -------
@@ -138,6 +182,161 @@ Both benches drive the CDAC as the plan's timing does: SAMPLE and SAMPLE_TOP ris
 ``hold`` (``benches/hold.sp``) samples a full-scale input of either sign, takes D to the first trial's pattern in the window's second cycle, runs the ten trials of code 1023 or code 0, and returns D to the first trial's pattern for an eleventh cycle. The differential top-plate voltage is read in the middle of the first trial and of the return, where the comparator decides. Between the two reads every trial's plate levels stand for one cycle, so the change is the charge that leaked over the conversion. ``drift_lsb`` is the worse sign.
 
 Both decks write their waveforms, and their post script ``python -m rusca.bench.device_voltage`` reads every transistor of the cell from the run's netlist and prints ``vmax_ratio``, the largest gate-source, gate-drain or drain-source voltage of any of them at any time, over the corner's VDD. Our rows ``device_voltage`` (hold) and ``device_voltage_sampling`` (settle) in ``signoff/sar_core.toml`` hold it to 1.1, because ``signoff`` judges no voltage across devices and BG sits above VDD.
+
+Sizes after extraction
+----------------------
+
+The study's sizes did not survive extraction. The first ``signoff run signoff/sar_core.toml`` on the extracted cell (commit 1ed2b44, the study's sizes) gave 496 LSB of settling error at ss_cold. At the slow corners BG no longer rose far enough to turn on the switch of the plate that the step had pushed above VCM, because BG, BT and BB now carried 43, 28 and 44 fF of wiring against the 10 um capacitor's 150 fF. The P plate then stayed near 1.6 V through the window while the N plate settled. At every corner the mid-scale step was also off by about 1 LSB, from the top plates' coupling to STB and D0 in the shared channel (Layout).
+
+The top-plate switches then got their own row and spines, and the sizes were searched with ``signoff sim signoff/sar_core.toml settle`` at ss_cold and ss_hot on the extracted cell of commit 4a266e8, one variant at a time, each built with ``blocks.cdac(g, array=array, **changes).write("build")``. ss_cold is the corner that binds.
+
+.. list-table:: settle.error_lsb on the extracted cell of commit 4a266e8
+   :header-rows: 1
+
+   * - Variant (changes from the study's sizes)
+     - ss_cold
+     - ss_hot
+   * - none
+     - 531
+     - 277
+   * - 14 um capacitor
+     - 75.4
+     - 1.57
+   * - 16 um capacitor
+     - 2.08
+     - 0.115
+   * - 16 um capacitor, 4 um soft start
+     - 1.88
+     - 0.112
+   * - the same, 2 um bootstrap devices
+     - 1.02
+     - 0.059
+   * - the same, 3 um bootstrap devices
+     - 1.02
+     - 0.070
+   * - 16 um, 4 um soft start, 2 um bootstrap, 8 um VCM switch
+     - 0.494
+     - 0.024
+   * - 16 um, 4 um soft start, 2 um bootstrap, 6 um floor for B5
+     - 0.916
+     - 0.059
+   * - the same with an 8 um VCM switch
+     - 0.417
+     - 0.024
+   * - the same with an 80 um MSB input gate: the chosen sizes
+     - 0.272
+     - 0.024
+
+With the 16 um capacitor BG reached 1.44 V at ss_cold, VCM + 0.78 VDD, as it did on the schematic with 10 um. The waveforms of the slower variants showed where the rest of the time went. SS and the bootstrap reached their levels about 3 ns later than on the schematic, and B5, whose 4.4 um gate had the largest time constant of any group, was the last group to settle. The 8 um switch settles faster and leaks more. In hold at ff_hot the 8 um variant with the B5 floor drifted 0.269 LSB, inside the row, so it stays. On its schematic the variant with the 16 um capacitor and the 4 um soft start gave 0.038 LSB at ss_cold (``signoff sim ... --schematic``), against 1.88 LSB extracted, so the schematic alone could not have found these sizes.
+
+Figures on the extracted cell
+-----------------------------
+
+``signoff run signoff/sar_core.toml`` of commit 9a0b5c4 ran both benches on the extracted cell at the seven corners, with the chosen sizes. Beside each figure stands the study's schematic figure of commit f45c446, which had the study's sizes (6 um switch, 10 um capacitor, 70 um MSB gate). The figures come from the run's ``spec/values.csv``.
+
+.. list-table:: settling, hold drift and device voltages, extracted (schematic of the study)
+   :header-rows: 1
+
+   * - Corner
+     - settle.error_lsb
+     - hold.drift_lsb
+     - hold.vmax_ratio
+     - settle.vmax_ratio
+   * - tt
+     - 0.0529 (0.00447)
+     - 0.0064 (0.000853)
+     - 1.227 (1.11)
+     - 1.098 (1.11)
+   * - ss_hot
+     - 0.0238 (0.00996)
+     - 0.0275 (0.000948)
+     - 1.321 (1.16)
+     - 1.105 (1.16)
+   * - ss_cold
+     - 0.295 (0.339)
+     - 0.0247 (0.000474)
+     - 1.331 (1.16)
+     - 1.104 (1.11)
+   * - ff_cold
+     - 0.0819 (0.00423)
+     - 0.00116 (0.00892)
+     - 1.219 (1.09)
+     - 1.071 (1.07)
+   * - ff_hot
+     - 0.0698 (0.00469)
+     - 0.270 (0.285)
+     - 1.238 (1.12)
+     - 1.074 (1.12)
+   * - sf
+     - 0.0502 (0.00358)
+     - 0.00469 (0.00128)
+     - 1.220 (1.14)
+     - 1.093 (1.14)
+   * - fs
+     - 0.0551 (0.00554)
+     - 0.0119 (0.00128)
+     - 1.241 (1.11)
+     - 1.102 (1.08)
+
+Both binding rows hold at every corner, settling with 41 % of its 0.5 LSB to spare at ss_cold and hold drift with 46 % at ff_hot. At the other corners the settle error is about ten times the schematic's, but under 0.09 LSB; we have not traced where that residue comes from. Both of our device voltage rows are missed (Device voltages).
+
+.. list-table:: Wiring capacitance of the extracted cell, sign-off run of commit 9a0b5c4, in fF (``benches/study/wiring.py``)
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - To its top plate
+     - To VSS
+   * - TOPP, TOPN
+     - 263.3, 263.4
+     -
+     - 28.3, 28.0
+   * - BP9
+     - 794.9
+     - 115.27
+     - 48.7
+   * - BP8
+     - 462.6
+     - 58.38
+     - 18.7
+   * - BP7
+     - 277.5
+     - 29.19
+     - 10.3
+   * - BP6
+     - 185.4
+     - 14.60
+     - 6.2
+   * - BP5
+     - 178.3
+     - 7.27
+     - 10.6
+   * - BP4
+     - 208.9
+     - 3.84
+     - 5.4
+   * - BP3
+     - 225.9
+     - 1.93
+     - 4.6
+   * - BP2
+     - 239.0
+     - 0.99
+     - 4.2
+   * - BP1
+     - 198.4
+     - 0.66
+     - 5.0
+   * - BP0
+     - 160.5
+     - 0.33
+     - 7.0
+   * - BPD
+     - 94.6
+     - 0.34
+     - 9.3
+
+The N side's nets are within 0.4 fF of the P side's. Each top plate carries 263 fF of wiring, most of it to the bottom plates of its own array, where the sheet's edges pass over their Metal5. That part is 0.225 fF a unit for B9 down to B6, within 1 % of the units' proportion, so it adds to each bit's weight alike and only scales the DAC. B0 and the dummy carry 0.33 fF each, which is 0.05 of a unit more than their share. Most of a bottom plate's wiring is to the plates of the neighbouring groups, whose Metal5 strips run 0.25 um apart; BP9 has 300 fF to BP8. While all groups move together, as in the sampling window, that costs nothing, but a trial that moves one group kicks its neighbours through it (Device voltages).
 
 Sampling study
 --------------
@@ -244,7 +443,7 @@ The transmission gate cannot meet both rows, as the design review expected (R13)
 
 The boosted NMOS meets both rows from 6 um. At 4 um the mid-scale step leaves 0.862 LSB at ss_cold, and at 8 um the first trial leaks 0.42 LSB at ff_hot, inside the row but with less than 20 % to spare. Two boosted devices in series leak less, 0.169 LSB at 8 um, but they double the load on BG. With the default capacitor the boost collapses and the top plates never settle at the slow corners, and with a 16 um capacitor, 2.6 times the area, the step still leaves 0.455 LSB at ss_cold. The plan's 70 um MSB input gate is about right: 50 um leaves 1.05 LSB and 100 um 0.159 LSB.
 
-The defaults are therefore one 6 um boosted NMOS a side with the plan's input gates and no equaliser: 0.339 LSB at ss_cold for settling and 0.285 LSB at ff_hot for hold drift. An equaliser was not tried, because the single switch already leaves 30 % of the hold row and an equaliser's leakage in the first trial moves charge between the two plates directly.
+The study therefore chose one 6 um boosted NMOS a side with the plan's input gates and no equaliser: 0.339 LSB at ss_cold for settling and 0.285 LSB at ff_hot for hold drift. The extracted cell moved these sizes later (Sizes after extraction). An equaliser was not tried, because the single switch already leaves 30 % of the hold row and an equaliser's leakage in the first trial moves charge between the two plates directly.
 
 Hand checks
 -----------
@@ -296,47 +495,29 @@ The whole side's input gates have 344 Ohm at 0.54 V at ss_cold, and BG reaches V
 Device voltages
 ---------------
 
-No variant keeps every device within 1.1 VDD at every corner, so the two ``device_voltage`` rows stand open in ``signoff/pending`` with a 'tool:' reason: ``signoff`` judges no voltage across devices, and our post script stands in for it. The worst runs of the chosen design, from the study of commit f45c446:
+The rows ``device_voltage`` (hold) and ``device_voltage_sampling`` (settle) are our own. ``signoff`` runs both decks, runs our post script ``rusca.bench.device_voltage`` on their waveforms and holds its figure to the rows' 1.1 VDD at every corner, as it does any other row. Both rows are missed on the extracted cell, so they stand open in ``signoff/pending`` with their figures. The worst devices in the sign-off run of commit 9a0b5c4, as the post script named them:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Settle
-     - Hold
-     - Worst device
-   * - tt
-     - 1.106
-     - 1.106
-     - VCM switch (N side), gate to drain, 1.24 ns after the window opens
-   * - ss_hot
-     - 1.158
-     - 1.158
-     - the same, 1.81 ns after the window opens
-   * - ss_cold
-     - 1.114
-     - 1.157
-     - in hold, the NMOS driver of B0 (N side), gate to source, as VREFN bounces at the return to the first trial's pattern
-   * - ff_cold
-     - 1.072
-     - 1.087
-     - in hold, the NMOS driver of B7 (N side), gate to drain, as the second trial starts
-   * - ff_hot
-     - 1.123
-     - 1.123
-     - VCM switch, gate to drain, as the window opens
-   * - sf
-     - 1.145
-     - 1.145
-     - VCM switch, gate to drain, as the window opens
-   * - fs
-     - 1.082
-     - 1.107
-     - in hold, the PMOS driver of B5 (P side), gate to drain, as the second trial starts
+   * - Bench
+     - Worst
+     - Device
+   * - hold
+     - 1.331 VDD at ss_cold
+     - the PMOS of the N side's NAND of group 3, gate DB3 to source VDD, 0.1 ns after D8 ... D0 fall in the window's second cycle
+   * - hold
+     - 1.238 VDD at ff_hot
+     - the P dummy group's input PMOS, gate SB to source BPD, at the return to the first trial's pattern
+   * - settle
+     - 1.105 VDD at ss_hot
+     - the bootstrap's BPASS, from BT to BG, as the window opens
 
-Three effects remain. As the window opens, the bottom plates move faster than the 6 um switch can hold the top plates at VCM, and the low plate's dip adds to BG's lift above VCM across the switch's gate and drain. The soft edges of the input gates are a trade. With full-strength edges (``hard_start``) the settle runs stay within 1.10 VDD and settle to 0.277 LSB at ss_cold, but the hold runs reach 1.22 VDD there, because the P dummy's plate is pushed below VSS as the window opens. When a trial switches many groups at once, the 10 Ohm of VREFN lets it bounce, and in the hold bench's return to the first trial's pattern, where nine groups switch together, B0's NMOS driver saw 1.157 VDD from gate to source at ss_cold. And as a trial starts, the top plate's step pushes the groups that hold their level a little past their reference, 1.09 VDD at ff_cold. The layout issue keeps these rows open, and the reference's bounce belongs to the reference's own decoupling.
+The hold figure is over 1.2 VDD at every corner, against 1.11 to 1.16 on the study's schematic, and two couplings of the layout cause it. When D8 ... D0 fall together, DB3 dips to -0.33 V at ss_cold before its 1 um inverter turns round (``hold_2.raw`` of that run, 10.79 ns): the D and DB lines run side by side across the whole field under the cell. At the return to the first trial's pattern, nine groups fall to VREFN at once and TOPP falls by 0.6 V. The P dummy's plate, which only a 0.33 um NMOS holds at VREFN, follows its neighbours and its own unit down to -0.31 V at ff_hot. Shielding the D and DB lines in the field, and a stronger driver for the dummy and the smallest groups, are the next steps. The settle figure is BPASS from BT to BG, 1.19 V at ss_hot as the window opens, which we have not traced further.
+
+On the study's schematic, three effects already held the design above 1.1 VDD. As the window opens, the bottom plates move faster than the switch can hold the top plates at VCM, and the low plate's dip adds to BG's lift above VCM across the switch's gate and drain. The soft edges of the input gates are a trade. With full-strength edges (``hard_start``) the settle runs stayed within 1.10 VDD and settled to 0.277 LSB at ss_cold, but the hold runs reached 1.22 VDD there, because the P dummy's plate was pushed below VSS as the window opened. And when a trial switches many groups at once, the 10 Ohm of VREFN lets it bounce.
 
 Functional test
 ---------------
 
-``tests/test_cdac_function.py`` runs a CDAC built on the 4-bit array at tt, one instance for each of the codes 0, 7, 8 and 15, with the settle bench's timing and sources. After sampling an input in the middle of its code, D steps through the four trials of the switching sequence from a table (``tests/cases/cdac/trials.csv``). At the end of every trial the differential top-plate voltage must be within 5 % of the trial's bit weight from the ideal DAC, and on the side of zero that keeps or drops the bit as the table says. The same voltages checked as if P and N were swapped, or against the complemented table, must fail. The VCM switch is 0.5 um there, because the 10-bit array's 6 um switch adds several femtofarads to a 35 fF top plate. With the 6 um switch the levels fall short of the ideal by more than 5 %, and that case stays in the test as a listed miss.
+``tests/test_cdac_function.py`` runs a CDAC built on the 4-bit array at tt, one instance for each of the codes 0, 7, 8 and 15, with the settle bench's timing and sources. After sampling an input in the middle of its code, D steps through the four trials of the switching sequence from a table (``tests/cases/cdac/trials.csv``). At the end of every trial the differential top-plate voltage must be within 5 % of the trial's bit weight from the ideal DAC, and on the side of zero that keeps or drops the bit as the table says. The same voltages checked as if P and N were swapped, or against the complemented table, must fail. The VCM switch is 0.5 um there, because the 10-bit array's 8 um switch adds several femtofarads to a 35 fF top plate. With the default switch the levels fall short of the ideal by more than 5 %, and that case stays in the test as a listed miss.

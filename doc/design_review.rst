@@ -24,7 +24,7 @@ First review
      - ss_cold, full-scale step, input gates at a tenth of their width: the error only rose from 0.01 to 0.25 LSB, so the narrowed switch went unseen.
      - blocks sign-off
      - The settle bench also steps from code 0 to mid-scale and prints the worse. Input gates are sized at mid-rail, top-plate gates on the common-mode recovery at 0.6 V.
-     - The MSB input gate is drawn at the plan's 70 um (``tg_switch_w70_f7``). In ``signoff run signoff/prims.toml`` its worst on-resistance was 1080 Ohm at 0.57 V at ss_cold, within 30 mV of mid-scale, which gives 1.2 ns on its 1.11 pF against the 1.4 kOhm row ``tg_ron``. The unit gate (``tg_switch``, 1 um) gave 184 kOhm at 0.55 V there, so it serves groups of at most two units. The settle bench runs both steps on the CDAC's schematic: in the sampling study of commit f45c446 the mid-scale step gave the worst error, 0.339 LSB at ss_cold, and the full-scale step 0.030 LSB there (Capacitor DAC, Sampling study). The row on the extracted cell and the fault wait for the CDAC's layout: ``sar_core:spec:settling`` and ``unbuilt:fault:sampling_switch_narrowed``.
+     - The MSB input gate is drawn at the plan's 70 um (``tg_switch_w70_f7``). In ``signoff run signoff/prims.toml`` its worst on-resistance was 1080 Ohm at 0.57 V at ss_cold, within 30 mV of mid-scale, which gives 1.2 ns on its 1.11 pF against the 1.4 kOhm row ``tg_ron``. The unit gate (``tg_switch``, 1 um) gave 184 kOhm at 0.55 V there, so it serves groups of at most two units. The settle bench runs both steps on the extracted CDAC in ``signoff run signoff/sar_core.toml``: in the run of commit 9a0b5c4 the worst was 0.295 LSB at ss_cold, against 0.339 LSB on the schematic of the study of commit f45c446 (Capacitor DAC, Figures on the extracted cell). The fault ``sampling_switch_narrowed`` was caught by ``spec:settling`` in the run of commit 9a0b5c4, with 40.1 LSB at ss_cold.
    * - R3
      - A command bench that reads only the GDS is voided, and a guard-ring fault that deletes the labels ends in an error.
      - blocks sign-off
@@ -54,7 +54,7 @@ First review
      - ff_hot, full-scale input: the off VCM gates and the equaliser leak about 1 LSB in a bit cycle, and no row saw it.
      - wrong figure
      - Those gates are the smallest that settle, with a longer channel where needed, and the row ``hold_drift`` measures the drift.
-     - The unit gate leaked 6.52 nA at ff_hot with 1.1 V across in ``signoff run signoff/prims.toml``, against the 10 nA row ``tg_leak``. A longer channel does not help in this kit: the study gave 18.9 nA at 0.2 um and 42.6 nA at 0.5 um, because the NMOS threshold falls with length at ff_hot. A narrower NMOS or two in series lower it instead (Transmission gate and load resistors, Off leakage). The hold bench runs on the CDAC's schematic: with the 6 um boosted VCM switch and no equaliser the drift was 0.285 LSB at ff_hot in the sampling study of commit f45c446, and 0.266 LSB by the hand sum over the trials (Capacitor DAC, Hand checks). The row on the extracted cell waits for the CDAC's layout: ``sar_core:spec:hold_drift``.
+     - The unit gate leaked 6.52 nA at ff_hot with 1.1 V across in ``signoff run signoff/prims.toml``, against the 10 nA row ``tg_leak``. A longer channel does not help in this kit: the study gave 18.9 nA at 0.2 um and 42.6 nA at 0.5 um, because the NMOS threshold falls with length at ff_hot. A narrower NMOS or two in series lower it instead (Transmission gate and load resistors, Off leakage). The hold bench runs on the extracted CDAC: with the 8 um boosted VCM switch and no equaliser the drift was 0.270 LSB at ff_hot in ``signoff run signoff/sar_core.toml`` of commit 9a0b5c4. On the schematic of the study of commit f45c446 the 6 um switch gave 0.285 LSB, and 0.266 LSB by the hand sum over the trials (Capacitor DAC, Hand checks).
    * - R9
      - The kit's 3.9 mV um for sg13_lv_nmos gives the planned pair about 2.7 mV of offset sigma, against the 1 mV stretch row.
      - wrong figure (stretch)
@@ -102,17 +102,17 @@ Review of the sampling network and the linearity plan
      - Every input gate at a tenth of its width: the 1 um and 2 um gates become 0.1 um and 0.2 um, which the primitive refuses, so the fault's build stops and catches nothing.
      - blocks sign-off
      - The fault narrows the MSB group's gate alone, to seven 1 um fingers.
-     - Not built yet: the fault needs the CDAC's layout (``unbuilt:fault:sampling_switch_narrowed``). ``blocks.cdac`` takes the MSB gate's width from ``input_msb_um``, and ``tests/test_cdac.py`` checks the fingers of every group's gate.
+     - The fault ``sampling_switch_narrowed`` gives the MSB gate seven 1 um fingers, under a tenth of its 80 um, and builds. It was caught by ``spec:settling`` in ``signoff run signoff/sar_core.toml`` of commit 9a0b5c4, with 40.1 LSB at ss_cold. ``tests/test_cdac.py`` checks the fingers of every group's gate.
    * - R12
      - A TopMetal1 bridge from the live sheet to the VSS ring makes Magic merge TOP and VSS in the LEF, so the build stops before LVS.
      - blocks sign-off
      - The bridge joins the P top plate to the P array's dummy bottom-plate net BPD, which is no port of the cdac cell. The top plates leave their arrays on TopMetal2.
-     - Not built yet: the fault needs the CDAC's layout (``unbuilt:fault:top_plate_dummy_short``). The schematic has BPD as an inner net of its own (``tests/test_cdac.py``).
+     - The fault ``top_plate_dummy_short`` puts a via stack from the P top plate's TopMetal2 exit down to BPD's spine. It builds, and LVS caught it in ``signoff run signoff/sar_core.toml`` of commit 9a0b5c4 (TOPP joined to a bottom-plate net).
    * - R13
      - Transmission gates on the top plates cannot meet both rows: near mid-rail at ss_cold they need several hundred um to settle, and at ff_hot that width leaks tens of LSB in the first trial.
      - blocks sign-off
      - A boosted NMOS VCM switch, chosen by a sampling study on the schematic, with a settle and a hold hand check and our own device voltage rows.
-     - The sampling study of commits f45c446 and 3f63a0d on the schematic at seven corners (Capacitor DAC, Sampling study). A 20 um transmission gate left 32.6 LSB at ss_cold and leaked 0.90 LSB at ff_hot, and a 100 um gate 1.47 LSB and 1.34 LSB. The chosen 6 um boosted NMOS gave 0.339 LSB at ss_cold and 0.285 LSB at ff_hot, against 0.26 LSB and 0.27 LSB from the hand checks. Our device voltage rows stay open with a 'tool:' reason: the worst device is at 1.158 VDD (ss_hot), the VCM switch from gate to drain as the window opens. The rows on the extracted cell wait for its layout (``sar_core:spec:settling``, ``sar_core:spec:hold_drift``).
+     - The sampling study of commits f45c446 and 3f63a0d on the schematic at seven corners (Capacitor DAC, Sampling study). A 20 um transmission gate left 32.6 LSB at ss_cold and leaked 0.90 LSB at ff_hot, and a 100 um gate 1.47 LSB and 1.34 LSB. The chosen 6 um boosted NMOS gave 0.339 LSB at ss_cold and 0.285 LSB at ff_hot, against 0.26 LSB and 0.27 LSB from the hand checks. On the extracted cell, in ``signoff run signoff/sar_core.toml`` of commit 9a0b5c4, settling was 0.295 LSB at ss_cold and hold drift 0.270 LSB at ff_hot with the sizes that extraction forced (Capacitor DAC, Sizes after extraction). Our device voltage rows are missed there and stand open with their figures: 1.331 VDD in hold at ss_cold and 1.105 VDD in settle at ss_hot (Capacitor DAC, Device voltages).
    * - R14
      - Tests of the DNL loop that expect the missing code at 512, and a mismatch-draw test at the 1.15 um unit alone, which cannot see the area law.
      - wrong figure
