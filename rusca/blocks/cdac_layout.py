@@ -14,7 +14,6 @@ from ..prims.drawing import Drawing, extent
 from ..prims.guard_ring import guard_ring, side_requests
 from ..prims.primitive import Primitive
 from ..tech import kit, pcell
-from .stack import Part, channel_nets, stack
 
 RINGS = {"nmos": "ptap", "pmos": "ntap"}
 KINDS = {model: kind for kind, model in tech.MOS_MODELS.items()}
@@ -89,15 +88,6 @@ def layout_row(kind, body, members, category="front"):
     return mos_row.Row(kind, width, length, tuple([dummy] + fingers + [dummy]), body)
 
 
-def row_nets(layout_row):
-    nets = []
-    for finger in layout_row.fingers:
-        for net in (finger.gate, finger.source, finger.drain):
-            if net not in nets:
-                nets.append(net)
-    return nets
-
-
 @dataclass
 class Cap:
     """A cap_cmim of the block drawn on its own, with its plates brought out on Metal3."""
@@ -161,23 +151,6 @@ def cap_part(cap, grids, templates, spines, kit_name="sg13g2"):
     box = (min(xs) - pad, 0, max(xs) + pad, width)
     return Primitive(f"cap_{cap.name}", design, circuit, templates, kit=kit_name,
                      extra={"box": box, "places": places})
-
-
-def ringed_rows(name, keys, found, grids, templates, kit_name):
-    """Every row of `keys` that holds devices, each in a ring of its kind: [(label, primitive)]."""
-    made = []
-    for where, kind, body, category in keys:
-        members = found.get((where, kind, body, category))
-        if not members:
-            continue
-        label = f"{where}_{kind}_{body}_{category}".lower()
-        made.append((label, layout_row(kind, body, members)))
-    pcell.make([request for _, row in made for request in mos_row.requests(row, kit_name)], templates, kit_name)
-    bare = [(label, mos_row.primitive(row, f"{name}_{label}", row_nets(row), grids, templates, kit_name))
-            for label, row in made]
-    pcell.make([request for _, prim in bare for request in side_requests(prim, RINGS[prim.extra["kind"]])],
-               templates, kit_name)
-    return [(label, guard_ring(prim, kind=RINGS[prim.extra["kind"]])) for label, prim in bare]
 
 
 def mirrored(obj, axis):
@@ -286,7 +259,7 @@ def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidde
         parts.append((cap.name.lower(), part))
         top = dy + part.extra["box"][3]
     for label, row in made:
-        nets = row_nets(row)
+        nets = mos_row.nets(row)
         body, geometry = mos_row.spine_layout(row, f"{name}_{label}", sizes[label], grids,
                                               {net: spines[net] for net in nets if net in spines}, kit_name)
         bare = Primitive(f"{name}_{label}", body, mos_row.circuit(row, f"{name}_{label}", nets), templates,

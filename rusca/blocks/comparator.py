@@ -153,15 +153,6 @@ def own_rows(sizes):
     return rows
 
 
-def _ports(layout_row):
-    nets = []
-    for finger in layout_row.fingers:
-        for net in (finger.gate, finger.source, finger.drain):
-            if net not in nets:
-                nets.append(net)
-    return nets
-
-
 def comparator(g, sizes=None, templates=None, name=None, kit_name="sg13g2", **changes):
     """The comparator: COMP goes high at the rising edge of CLK_COMP when INP is above INN.
 
@@ -185,7 +176,7 @@ def comparator(g, sizes=None, templates=None, name=None, kit_name="sg13g2", **ch
     pcell.make([mos_row.request(layout_row, kit_name) for _, layout_row, _, _ in rows], templates, kit_name)
     bare = {}
     for label, layout_row, _, (below, above) in rows:
-        bare[label] = mos_row.primitive(layout_row, f"{name}_{label}", _ports(layout_row), g, templates, kit_name,
+        bare[label] = mos_row.primitive(layout_row, f"{name}_{label}", mos_row.nets(layout_row), g, templates, kit_name,
                                         order=below, above_order=above)
     bare["pair"] = prims.diff_pair(g, fingers=sizes.pair_fingers, finger_w_um=sizes.pair_w_um, l_um=sizes.pair_l_um,
                                    templates=templates, kit_name=kit_name)

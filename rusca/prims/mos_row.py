@@ -31,6 +31,16 @@ class Row:
     body: str
 
 
+def nets(row):
+    """The nets of the row's gates, sources and drains, each once, in the order the fingers meet them."""
+    found = []
+    for finger in row.fingers:
+        for net in (finger.gate, finger.source, finger.drain):
+            if net not in found:
+                found.append(net)
+    return found
+
+
 def size(row, finger):
     """Width and length of a finger in um."""
     width = row.width_um if finger.width_um is None else finger.width_um
