@@ -8,8 +8,8 @@ from rusca.tech import kit
 
 UNITS = {"B9": 512, "B8": 256, "B7": 128, "B6": 64, "B5": 32, "B4": 16, "B3": 8, "B2": 4, "B1": 2, "B0": 1, "BD": 1}
 
-# input gate of each group at the defaults: 70 um for 512 units, at least the floor of its size
-INPUT_UM = {"B9": 70.0, "B8": 35.0, "B7": 17.5, "B6": 8.75, "B5": 4.375, "B4": 4.0, "B3": 2.0, "B2": 2.0,
+# input gate of each group at the defaults: 80 um for 512 units, at least the floor of its size
+INPUT_UM = {"B9": 80.0, "B8": 40.0, "B7": 20.0, "B6": 10.0, "B5": 6.0, "B4": 4.0, "B3": 2.0, "B2": 2.0,
             "B1": 1.0, "B0": 1.0, "BD": 1.0}
 
 
@@ -78,9 +78,9 @@ def test_stacks_put_d_beside_the_outputs(circuit):
 
 
 def test_input_gates_turn_on_slowly_and_off_fast(circuit):
-    # SB falls through a 2 um NMOS and rises through 16 um of PMOS; SS the other way round
-    assert width(named(circuit, "ISB_N")) == 2.0 and width(named(circuit, "ISB_P")) == 16.0
-    assert width(named(circuit, "ISS_P")) == 2.0 and width(named(circuit, "ISS_N")) == 8.0
+    # SB falls through a 4 um NMOS and rises through 16 um of PMOS; SS the other way round
+    assert width(named(circuit, "ISB_N")) == 4.0 and width(named(circuit, "ISB_P")) == 16.0
+    assert width(named(circuit, "ISS_P")) == 4.0 and width(named(circuit, "ISS_N")) == 8.0
     assert named(circuit, "ISS_N")[0].nets[1] == "SBF"
 
 
@@ -116,7 +116,7 @@ def test_boosted_switch_and_its_bootstrap(circuit):
     for side in "PN":
         (switch,) = named(circuit, f"T{side}")
         assert switch.nets == [f"TOP{side}", "BG", "VCM", "VSS"]
-        assert switch.params["w"] == "6u"
+        assert switch.params["w"] == "8u"
     (boost,) = [d for d in circuit.devices if d.name == "CBOOST"]
     assert boost.model == "cap_cmim" and boost.nets == ["BT", "BB"]
     (anchor,) = [d for d in circuit.devices if d.name == "CANCHOR"]
@@ -187,6 +187,7 @@ def test_array_must_be_a_cap_array(grids):
         blocks.cdac(grids, array=object())
 
 
-def test_sizes_default_is_the_study_choice():
+def test_sizes_default_is_the_choice_on_the_extracted_cell():
     assert Sizes().top_switch == "boosted"
-    assert Sizes().vcm_w_um == 6.0
+    assert Sizes().vcm_w_um == 8.0
+    assert Sizes().boost_cap_um == 16.0
