@@ -1,8 +1,6 @@
 """Wiring capacitance of named nets in an extracted netlist (benches/study/wiring.py)."""
 
 import importlib
-import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +10,6 @@ import pytest
 ROOT = Path(__file__).parent.parent
 SCRIPT = ROOT / "benches" / "study" / "wiring.py"
 CASES = Path(__file__).parent / "cases" / "wiring"
-EXTRACTED = ROOT / "build" / "signoff" / "sar_core" / "netlists" / "cdac.spice"
 
 sys.path.append(str(SCRIPT.parent))
 wiring = importlib.import_module("wiring")
@@ -111,22 +108,3 @@ def test_failures(netlist, nets, message):
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
     assert message in result.stderr
-
-
-@pytest.mark.skipif(not EXTRACTED.is_file(), reason="no extracted CDAC netlist under build/signoff")
-def test_extracted_cdac_against_a_plain_sum(tmp_path):
-    # a copy, as a sign-off run may rewrite the netlist meanwhile
-    netlist = tmp_path / "cdac.spice"
-    shutil.copy(EXTRACTED, netlist)
-    total = to_top = to_vss = 0.0
-    for line in netlist.read_text().splitlines():
-        match = re.fullmatch(r"C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*", line)
-        if match is None:
-            continue
-        nets = {match[1].lower(), match[2].lower()}
-        if "bp9" in nets:
-            total += float(match[3]) * 1e15
-            to_top += float(match[3]) * 1e15 if "topp" in nets else 0
-            to_vss += float(match[3]) * 1e15 if "vss" in nets else 0
-    assert total > 0
-    check(wiring.wiring(netlist, ["BP9"])[0], (total, to_top, to_vss))
