@@ -20,6 +20,7 @@ from matplotlib.path import Path as DrawPath  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from rusca.checks import enclosure  # noqa: E402
 from rusca.tech import kit  # noqa: E402
 
 KIT = "sg13g2"
@@ -70,26 +71,10 @@ def read_boxes(path):
 
 
 def read_cell(path, cell_name):
-    if not Path(path).is_file():
-        raise FloorplanError(f"no GDS at {path}")
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise FloorplanError(f"cannot read {path}: {error}") from error
-
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise FloorplanError(f"{path} has no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if not tops:
-            raise FloorplanError(f"{path} holds no cell")
-        if len(tops) > 1:
-            names = ", ".join(sorted(top.name for top in tops))
-            raise FloorplanError(f"{path} has several top cells ({names}), so name one with --cell")
-        cell = tops[0]
+        layout, cell = enclosure.read_cell(path, cell_name)
+    except enclosure.EnclosureError as error:
+        raise FloorplanError(str(error)) from error
     if cell.bbox().empty():
         raise FloorplanError(f"cell {cell.name} of {path} draws nothing")
     return layout, cell
