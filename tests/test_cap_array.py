@@ -146,13 +146,20 @@ def test_centre_columns_turn_about_the_centre(bits):
 
 @pytest.mark.parametrize("bits", [4, 5, 10])
 def test_every_group_is_centred(bits):
+    # B0 and the dummy take one site each, at the centre columns' ends, so only the pair is centred
     table = cdac.plan(bits)
     centre = ((table.columns - 1) / 2, (table.rows - 1) / 2)
-    for group in table.groups():
-        sites = [site for site, name in table.sites.items() if name == group]
+    for group in table.groups()[:-2] + [("B0", "BD")]:
+        sites = [site for site, name in table.sites.items() if name in group]
         for axis in (0, 1):
             mean = sum(site[axis] for site in sites) / len(sites)
             assert abs(mean - centre[axis]) <= 0.5, (group, axis, mean)
+
+
+def test_single_units_sit_at_the_centre_columns_ends():
+    table = cdac.plan(10)
+    assert table.sites[(15, 31)] == "B0" and table.sites[(16, 0)] == "BD"
+    assert table.sites[(15, 0)] == table.sites[(16, 31)] == "B1"
 
 
 # thinning
@@ -288,6 +295,38 @@ def test_layout_nets_follow_the_plan_10b(array_10b_thinned, cmim_unit):
         x, y = column * PITCH + unit // 2, row * PITCH + unit // 2
         assert extraction.name("Metal5", x, y) == (group or "VSS"), (column, row)
         assert extraction.name("TopMetal1", x, y) == "TOP", (column, row)
+
+
+def _region(path, cellname, label):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return kdb.Region(layout.cell(cellname).begin_shapes_rec(layer(layout, label))).merged()
+
+
+def test_sheet_and_ring_frame_surround_the_outer_units(array_4b, cmim_unit):
+    # the outer units see the sheet and a Metal5 edge at the plates' own spacing, as the inner ones do
+    table, path = array_4b
+    unit = int(cmim_unit[0].size()[0])
+    space = PITCH - unit
+    live = kdb.Box(0, 0, (table.columns - 1) * PITCH + unit, (table.rows - 1) * PITCH + unit)
+    sheet = max(_region(path, "cap_array_4b", "TopMetal1.drawing").each(), key=lambda polygon: polygon.area())
+    assert sheet.bbox().enlarged(-space, -space).contains(live.p1)
+    assert sheet.bbox().enlarged(-space, -space).contains(live.p2)
+
+    frame = _region(path, "cap_array_4b", "Metal5.drawing") - kdb.Region(live)
+    assert (kdb.Region(live.enlarged(space - 5, space - 5)) & frame).is_empty()
+    assert not (kdb.Region(live.enlarged(space + 5, space + 5)) & frame).is_empty()
+
+
+def test_longest_way_out_takes_the_middle_slot(array_10b_thinned, cmim_unit):
+    # in the left centre column the B5 run of rows 8 to 23 leaves downwards under eight rows of other runs
+    table, path = array_10b_thinned
+    column = table.columns // 2 - 1
+    assert [table.sites[(column, row)] for row in (7, 8, 23, 24)] == ["B4", "B5", "B5", "B4"]
+    vias = _region(path, "cap_array_10b", "Via4.drawing")
+    row_8 = [box.center().x - column * PITCH for box in (polygon.bbox() for polygon in vias.each())
+             if column * PITCH <= box.center().x < (column + 1) * PITCH and box.center().y == 8 * PITCH + 1175]
+    assert row_8 == [1175]
 
 
 @pytest.mark.parametrize("fixture, cellname", [("array_4b", "cap_array_4b"), ("array_10b_thinned", "cap_array_10b")])

@@ -65,8 +65,9 @@ def plan(bits=10, counts=None):
     """Common-centroid plan of 2**bits units; `counts` gives a group fewer units than its 2**k.
 
     Bits that fill at least two columns take whole columns, in pairs mirrored about the centre
-    line. The rest share the two centre columns, split above and below the centre row, and the
-    right centre column is the left one turned about the array's centre.
+    line. The rest share the two centre columns, split above and below the centre row with B1, B0 and
+    the dummy at the columns' ends, and the right centre column is the left one turned about the
+    array's centre.
     """
     if bits < 2:
         raise PlanError("a CDAC plan needs at least 2 bits")
@@ -89,7 +90,9 @@ def plan(bits=10, counts=None):
     lower = []
     for bit in range(top_bit, 1, -1):
         lower += [f"B{bit}"] * 2 ** (bit - 2)
-    left = lower + ["B1", "B0"] + lower[::-1]
+    # Every bottom-plate track that crosses a gap between two runs couples to the top plate there. With the
+    # single units at the column's ends, the crossings fall on the larger groups and there are fewer of them.
+    left = ["B1"] + lower[::-1] + lower + ["B0"]
     for row, group in enumerate(left):
         sites[(columns // 2 - 1, row)] = group
         sites[(columns // 2, rows - 1 - row)] = "BD" if group == "B0" else group
@@ -242,8 +245,14 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, ring=True
         _ring(draw, design, unit_template, columns, rows, pitch, gap, unit, (left_band, right_band, bottom_band, top_band))
 
     # top-plate sheet
-    sheet = (far, far, (columns - 1) * pitch + near, (rows - 1) * pitch + near)
-    draw.rect("TopMetal1", sheet, TOP_NET)
+    # With a ring, the sheet runs out to TM1.b from the ring's bands, over the ring's Metal5, so the outer
+    # units see the same TopMetal1 and Metal5 around them as the inner ones and keep their weight.
+    sheet = [far, far, (columns - 1) * pitch + near, (rows - 1) * pitch + near]
+    if ring:
+        space = tech.metal_rules(kit_name, "TopMetal1")[1]
+        sheet = [min(far, left_band[1] + space), min(far, bottom_band[1] + space),
+                 max(sheet[2], right_band[0] - space), max(sheet[3], top_band[0] - space)]
+    draw.rect("TopMetal1", tuple(sheet), TOP_NET)
 
     # bottom plates, one Metal5 strip a run
     runs = _segments(table)
@@ -266,11 +275,13 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, ring=True
             chosen = [run for run in mine if (run[1] + run[2] > rows - 1) == going_up]
             if len(chosen) > len(geo.slots):
                 raise ValueError(f"column {column} needs {len(chosen)} Metal4 slots, {len(geo.slots)} fit")
-            if len(chosen) == 1:
-                offsets = [geo.slots[len(geo.slots) // 2]]
-            else:
-                offsets = geo.slots[:len(chosen)] if not going_up else geo.slots[::-1][:len(chosen)]
-            for (_, first, last, net), offset in zip(sorted(chosen, key=lambda run: run[1]), offsets):
+            # A track near the plate's edge couples to the top plate through the gap between columns,
+            # so the runs with the longest way out take the slots nearest the middle.
+            middle = (geo.slots[0] + geo.slots[-1]) / 2
+            offsets = sorted(geo.slots, key=lambda slot: (abs(slot - middle), slot))[:len(chosen)]
+            way_out = [(rows - 1 - run[2]) if going_up else run[1] for run in chosen]
+            chosen = [run for _, run in sorted(zip(way_out, chosen), key=lambda pair: (-pair[0], pair[1][1]))]
+            for (_, first, last, net), offset in zip(chosen, offsets):
                 x = column * pitch + offset
                 y = (last if going_up else first) * pitch + unit // 2
                 draw.via("Metal4", "Metal5", (x, y))
@@ -323,8 +334,11 @@ def _ring(draw, design, unit_template, columns, rows, pitch, gap, unit, bands):
         design.append(ring_instance)
 
     # plates
+    # The frame reaches in to the live plates' own spacing, which shields the bottom-plate tracks that
+    # leave the array from the top-plate sheet above them.
+    space = pitch - unit
     outer = (low, low, high_x + unit, high_y + unit)
-    inner = (low + unit, low + unit, high_x, high_y)
+    inner = (-space, -space, (columns - 1) * pitch + unit + space, (rows - 1) * pitch + unit + space)
     for box in ((outer[0], outer[1], inner[0], outer[3]), (inner[2], outer[1], outer[2], outer[3]),
                 (inner[0], outer[1], inner[2], inner[1]), (inner[0], inner[3], inner[2], outer[3])):
         draw.rect("Metal5", box, RING_NET)

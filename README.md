@@ -91,6 +91,7 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `comp_offset` | `comparator` | input offset of one mismatch sample: a bracket of -20 mV to 20 mV checked at both ends, then ten halvings with alterparam, each trial from the operating point; the midpoint of the last 39 uV bracket | 40 samples at tt |
 | `settle` | `cdac` | differential charge on the arrays when SAMPLE starts to fall, against the settled charge, for a full-scale step and a step from code 0 to mid-scale; the worse, in LSB. Its post script `python -m rusca.bench.device_voltage` gives the largest voltage across any two terminals of any transistor over VDD | seven corners |
 | `hold` | `cdac` | change of the differential top-plate voltage between the first trial and a return to its pattern after the ten trials of a full-scale conversion, the worse sign, in LSB; the same post script | seven corners |
+| `dnl` | `cdac` | a command, `python -m rusca.bench.dnl`: the top plates' capacitor weights from the extracted netlist, each cap_cmim unit scaled by the kit's mismatch drawn from the sample's seed (`rusca.bench.weights`), then the SAR loop of the switching sequence over a ramp of 64 points an LSB (`rusca.bench.sar_loop`); the worst \|DNL\| and \|INL\| (endpoint fit) | 40 samples at tt |
 
 The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. On the extracted CDAC in `signoff run signoff/sar_core.toml` of commit 9a0b5c4, `settle` took 3.9 and `hold` 13.9 core-minutes over their seven corners, each ngspice run on one thread, with their post script; the whole run took 9.8 minutes of wall time and 42.6 CPU-minutes. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), and the CDAC's sampling study and hand checks (Capacitor DAC). `tests/test_benches.py` runs the gate, load, comparator and CDAC decks on ideal stand-ins in `tests/cases/benches/`.
 
@@ -98,7 +99,7 @@ The eight benches of the primitives together took 13 s of the spec check in `sig
 
 | Path | Holds |
 |---|---|
-| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, the CDAC and its floorplan in `cdac_layout`, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `bench` (measurements after ngspice: the probit fit of the comparator's noise check, and the device voltages of the CDAC's runs), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
+| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, the CDAC and its floorplan in `cdac_layout`, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `bench` (measurements after ngspice: the probit fit of the comparator's noise check and the device voltages of the CDAC's runs, and the dnl bench with its weight solver and SAR loop), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
 | `benches/` | ngspice decks of the benches, and `benches/study/` for the sizing study |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `lef/` | committed LEF views, which `signoff` compares with the ones just built |
