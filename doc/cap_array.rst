@@ -61,7 +61,7 @@ Layout
      - the outer units see the sheet over their whole plate, as the inner ones do; the slit rule leaves out TopMetal1 over MIM, and the sheet between units is 1.45 um wide, so it needs no slit
    * - bottom-plate routing
      - a Metal4 track under each run, from a Via4 at its end to a Metal3 bus below or above the ring
-     - runs in the lower half go down and runs in the upper half go up, so a centre column needs five tracks each way, which fit under a 2.35 um plate at 0.5 um; the run whose track passes under the most rows takes the middle slot
+     - runs in the lower half go down and runs in the upper half go up, so a centre column needs five tracks each way, which fit under a 2.35 um plate at 0.5 um
    * - upper buses
      - joined to the lower ones by Metal4 links left of the ring
      - the ports B9 to BD are on the lower buses' left ends
@@ -72,7 +72,7 @@ A dummy site's run takes a Metal4 track to the ring's Metal5 frame instead of a 
 
 The array takes 2 to 10 bits. At 11 bits a centre column holds six runs in each half, and only five Metal4 tracks fit under a unit, so ``layout()`` refuses it. The unit is sized for the array's own resolution, which at 10 bits and below gives the same 1.15 um, because the layout bound binds.
 
-Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml``, which gave 97.15 x 101.44 um for ``cap_array_10b`` and 1203 fF of wiring capacitance over all its nets. The 511-unit plan, with and without the ring, also passed DRC and LVS in a ``signoff run --only drc,lvs`` of a scratch configuration that is not committed.
+Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml`` of commit b476f24, which gave 96.65 x 100.94 um for ``cap_array_10b`` and 1196 fF of wiring capacitance over all its nets. The first layout measured 97.15 x 101.44 um, and the centre columns' new order saves one bus above the array. The 511-unit plan, with and without the ring, passed DRC and LVS in a ``signoff run --only drc,lvs`` of a scratch configuration that is not committed, and in the layout of commit b476f24 it passed DRC, LVS and extraction inside the cdac (the fault ``msb_unit_missing``, Capacitor DAC, Linearity).
 
 Wiring onto the top plates
 --------------------------
@@ -97,13 +97,13 @@ The wiring between a top plate and a group's bottom-plate net adds to that group
      - 0.2300 fF
      - 0.326, 0.307, 0.341 fF
      - 0.55 fF, 0.23 LSB
-   * - also the single units at the column's ends and the longest track in the middle slot
+   * - also the single units at the centre columns' ends
      - 0.2303 fF
      - 0.2300 fF
-     - 0.230, 0.236, 0.231 fF
+     - 0.231, 0.235, 0.230 fF
      - 0.19 fF, 0.08 LSB
 
-The last row is the layout of today. What is left comes from the centre columns' tracks, each of which couples 0.006 to 0.013 fF to the sheet where it crosses the gap between two runs. A centre column has 16 such crossings, and with the single units at the ends they fall on B2 to B5. We also tried B0 back on the centre row with only B1 at the ends, which splits B5 into two runs and adds crossings. It gave 0.48 fF, 0.20 LSB, in the same kind of extraction, so that order was dropped.
+The last row is the layout of today. What is left comes from the centre columns' tracks, each of which couples 0.006 to 0.013 fF to the sheet where it crosses the gap between two runs. A centre column has 16 such crossings, and with the single units at the ends they fall on B2 to B5. We also tried B0 back on the centre row with only B1 at the ends, which splits B5 into two runs and adds crossings. It gave 0.48 fF, 0.20 LSB, in the same kind of extraction, so that order was dropped. Giving the tracks that pass under the most rows the middle slots of their column changed the sum by 0.002 fF, so the tracks keep their slots in order.
 
 Planted fault
 -------------

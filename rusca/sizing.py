@@ -5,8 +5,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from rusca.tech import kit as kits
-
 BOLTZMANN = 1.380649e-23
 MISMATCH_CARD = "capacitors_mod_mismatch.lib"
 SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -114,6 +112,9 @@ def unit_cap_fF(side_um, area_fF_um2, perimeter_fF_um):
 
 
 def unit_capacitor(kit="sg13g2", bits=10, vref=1.2, temp_c=125.0, dnl_limit_lsb=0.8, sigmas=4.0, model_card=None):
+    # rusca.tech pulls in laygo2, which the dnl bench reading the card alone does not need
+    from rusca.tech import kit as kits
+
     card = kits.model_path(kit, MISMATCH_CARD) if model_card is None else Path(model_card)
     if bits < 1 or vref <= 0 or dnl_limit_lsb <= 0 or sigmas <= 0 or temp_c <= -273.15:
         raise SizingError(f"bad sizing inputs bits={bits} vref={vref} temp_c={temp_c} dnl_limit_lsb={dnl_limit_lsb} sigmas={sigmas}")

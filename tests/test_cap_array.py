@@ -318,17 +318,6 @@ def test_sheet_and_ring_frame_surround_the_outer_units(array_4b, cmim_unit):
     assert not (kdb.Region(live.enlarged(space + 5, space + 5)) & frame).is_empty()
 
 
-def test_longest_way_out_takes_the_middle_slot(array_10b_thinned, cmim_unit):
-    # in the left centre column the B5 run of rows 8 to 23 leaves downwards under eight rows of other runs
-    table, path = array_10b_thinned
-    column = table.columns // 2 - 1
-    assert [table.sites[(column, row)] for row in (7, 8, 23, 24)] == ["B4", "B5", "B5", "B4"]
-    vias = _region(path, "cap_array_10b", "Via4.drawing")
-    row_8 = [box.center().x - column * PITCH for box in (polygon.bbox() for polygon in vias.each())
-             if column * PITCH <= box.center().x < (column + 1) * PITCH and box.center().y == 8 * PITCH + 1175]
-    assert row_8 == [1175]
-
-
 @pytest.mark.parametrize("fixture, cellname", [("array_4b", "cap_array_4b"), ("array_10b_thinned", "cap_array_10b")])
 def test_layout_units_equal_the_schematic(request, fixture, cellname):
     table, path = request.getfixturevalue(fixture)

@@ -275,13 +275,11 @@ def layout(table, name, unit_template, pitch_um=2.6, ring_gap_um=1.75, ring=True
             chosen = [run for run in mine if (run[1] + run[2] > rows - 1) == going_up]
             if len(chosen) > len(geo.slots):
                 raise ValueError(f"column {column} needs {len(chosen)} Metal4 slots, {len(geo.slots)} fit")
-            # A track near the plate's edge couples to the top plate through the gap between columns,
-            # so the runs with the longest way out take the slots nearest the middle.
-            middle = (geo.slots[0] + geo.slots[-1]) / 2
-            offsets = sorted(geo.slots, key=lambda slot: (abs(slot - middle), slot))[:len(chosen)]
-            way_out = [(rows - 1 - run[2]) if going_up else run[1] for run in chosen]
-            chosen = [run for _, run in sorted(zip(way_out, chosen), key=lambda pair: (-pair[0], pair[1][1]))]
-            for (_, first, last, net), offset in zip(chosen, offsets):
+            if len(chosen) == 1:
+                offsets = [geo.slots[len(geo.slots) // 2]]
+            else:
+                offsets = geo.slots[:len(chosen)] if not going_up else geo.slots[::-1][:len(chosen)]
+            for (_, first, last, net), offset in zip(sorted(chosen, key=lambda run: run[1]), offsets):
                 x = column * pitch + offset
                 y = (last if going_up else first) * pitch + unit // 2
                 draw.via("Metal4", "Metal5", (x, y))

@@ -58,15 +58,15 @@ Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1
 
 | Cell | Contents | Ports | Size |
 |---|---|---|---|
-| `cap_array_4b` | 16 cap_cmim units of 1.15 um (B3 to B0 and BD) and a ring of 20 dummies | TOP, B3 ... B0, BD, VSS | 22.85 x 24.14 um |
-| `cap_array_10b` | 1024 units (B9 to B0 and BD) on 32 x 32 sites and a ring of 132 dummies, one side of the CDAC | TOP, B9 ... B0, BD, VSS | 97.15 x 101.44 um |
+| `cap_array_4b` | 16 cap_cmim units of 1.15 um (B3 to B0 and BD) and a ring of 20 dummies | TOP, B3 ... B0, BD, VSS | 22.35 x 23.64 um |
+| `cap_array_10b` | 1024 units (B9 to B0 and BD) on 32 x 32 sites and a ring of 132 dummies, one side of the CDAC | TOP, B9 ... B0, BD, VSS | 96.65 x 100.94 um |
 | `diff_pair_4f_ptap` | NMOS pair, 4 fingers of 4 um / 0.26 um a side in ABBA order, 2 dummies at each end, in a ptap ring | INP, INN, DP, DN, TAIL, VSS | 18.85 x 11.94 um |
 | `nmos_mirror_10_ptap` | NMOS mirror 1 to 10, fingers of 10 um / 2 um, the comparator's tail, in a ptap ring | IN, OUT, VSS | 48.90 x 16.94 um |
 | `pmos_mirror_2_ntap` | PMOS mirror 1 to 2, units of four 4 um / 2 um fingers, in an ntap ring in one n-well | IN, OUT, VDD | 52.63 x 11.29 um |
 | `tg_switch` | unit transmission gate, one 1 um / 0.13 um finger of each device, NMOS in a ptap ring and PMOS in an ntap ring | A, B, EN, ENB, VDD, VSS | 6.41 x 14.75 um |
 | `tg_switch_w70_f7` | MSB input gate, seven 10 um / 0.13 um fingers of each device | A, B, EN, ENB, VDD, VSS | 12.53 x 32.75 um |
 | `res_pair_ptap` | two 6 kOhm rppd loads of two 1 um x 11.4 um segments each in ABBA order, two dummies at each end, in a ptap ring | A1, A2, B1, B2, VSS | 18.65 x 20.38 um |
-| `cdac` | block: both 10-bit arrays, an input transmission gate and a driver for every group, the gating of the drivers, and an 8 um NMOS VCM switch on each top plate with a shared bootstrap; each array over three ringed rows of its own side, the P side the mirror image of the N side, the shared rows between them, and the top plates out on TopMetal2 | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D9 ... D0, TOPP, TOPN | 255.80 x 197.36 um |
+| `cdac` | block: both 10-bit arrays, an input transmission gate and a driver for every group, the gating of the drivers, and an 8 um NMOS VCM switch on each top plate with a shared bootstrap; each array over three ringed rows of its own side, the P side the mirror image of the N side, the shared rows between them, and the top plates out on TopMetal2 | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D9 ... D0, TOPP, TOPN | 254.80 x 196.86 um |
 | `comparator` | block: preamplifier (the pair, a 1 to 10 tail mirror, the 6 kOhm loads and a MOS capacitor a side), clocked latch with buffered outputs and a NAND SR latch, 13 ringed rows joined by a Metal4 channel | VDD, VSS, IBIAS, INP, INN, CLK_COMP, COMP, COMPB | 59.89 x 157.06 um |
 
 Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator and the CDAC `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the CDAC around it (Capacitor DAC), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), and the review of the plan (Design review).
@@ -93,7 +93,7 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `hold` | `cdac` | change of the differential top-plate voltage between the first trial and a return to its pattern after the ten trials of a full-scale conversion, the worse sign, in LSB; the same post script | seven corners |
 | `dnl` | `cdac` | a command, `python -m rusca.bench.dnl`: the top plates' capacitor weights from the extracted netlist, each cap_cmim unit scaled by the kit's mismatch drawn from the sample's seed (`rusca.bench.weights`), then the SAR loop of the switching sequence over a ramp of 64 points an LSB (`rusca.bench.sar_loop`); the worst \|DNL\| and \|INL\| (endpoint fit) | 40 samples at tt |
 
-The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. On the extracted CDAC in `signoff run signoff/sar_core.toml` of commit 9a0b5c4, `settle` took 3.9 and `hold` 13.9 core-minutes over their seven corners, each ngspice run on one thread, with their post script; the whole run took 9.8 minutes of wall time and 42.6 CPU-minutes. The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), and the CDAC's sampling study and hand checks (Capacitor DAC). `tests/test_benches.py` runs the gate, load, comparator and CDAC decks on ideal stand-ins in `tests/cases/benches/`.
+The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. On the extracted CDAC in `signoff run signoff/sar_core.toml` of commit 9a0b5c4, `settle` took 3.9 and `hold` 13.9 core-minutes over their seven corners, each ngspice run on one thread, with their post script; the whole run took 9.8 minutes of wall time and 42.6 CPU-minutes. `make signoff` of commit b476f24 printed 3.6 core-minutes for `signoff/prims.toml` and 39.4 for `signoff/sar_core.toml`. One sample of `dnl` takes 0.46 s of CPU time, about 0.3 core-minutes for its 40 (Capacitor DAC, Linearity). The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), and the CDAC's sampling study and hand checks (Capacitor DAC). `tests/test_benches.py` runs the gate, load, comparator and CDAC decks on ideal stand-ins in `tests/cases/benches/`.
 
 ## Layout of the repository
 
