@@ -72,7 +72,7 @@ A dummy site's run takes a Metal4 track to the ring's Metal5 frame instead of a 
 
 The array takes 2 to 10 bits. At 11 bits a centre column holds six runs in each half, and only five Metal4 tracks fit under a unit, so ``layout()`` refuses it. The unit is sized for the array's own resolution, which at 10 bits and below gives the same 1.15 um, because the layout bound binds.
 
-Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml`` of commit b476f24, which gave 96.65 x 100.94 um for ``cap_array_10b`` and 1196 fF of wiring capacitance over all its nets. The first layout measured 97.15 x 101.44 um, and the centre columns' new order saves one bus above the array. The 511-unit plan, with and without the ring, passed DRC and LVS in a ``signoff run --only drc,lvs`` of a scratch configuration that is not committed, and in the layout of commit b476f24 it passed DRC, LVS and extraction inside the cdac (the fault ``msb_unit_missing``, Capacitor DAC, Linearity).
+Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF in ``signoff run signoff/prims.toml`` of commit e5a27ad, which gave 96.65 x 100.94 um for ``cap_array_10b`` and 1197 fF of wiring capacitance over all its nets. The first layout measured 97.15 x 101.44 um, and the centre columns' new order saves one bus above the array. The 511-unit plan, with and without the ring, passed DRC and LVS in a ``signoff run --only drc,lvs`` of a scratch configuration that is not committed, and in the layout of commit e5a27ad it passed DRC, LVS and extraction inside the cdac (the fault ``msb_unit_missing``, Capacitor DAC, Linearity).
 
 Wiring onto the top plates
 --------------------------

@@ -146,9 +146,9 @@ The shared column stands in the 45 um gap between the two sides. From the bottom
 
 Every net that leaves a row runs on a Metal4 spine, one vertical wire at one x through the whole column, with a Via3 on each of the net's buses. A row's Metal3 buses span only their net's terminals and its spine, so buses that do not overlap share a track. Each spine stands on the free track nearest the middle of its net's terminals. The bottom plates' spines stand left of the rows, under the array's bus pins, and rise to the array's buses. The cell's ports, and SS, SB and DB9 ... DB0, which join the columns, run down their spines to a field of Metal3 lines under the cell, where the ports are pinned at the left edge. Each array's ring reaches VSS by a Metal4 drop from its lower Metal5 side, between the last column of units and the corner.
 
-Each top plate leaves its sheet through a TopVia2 1 um inside the sheet's inner edge, crosses its ring on a 2 um TopMetal2 wire and comes down a via stack to its spine, which runs straight to its switch. The two routes are mirror images, 4.5 um apart at the centre line, and no other spine comes within three tracks of either. The first layouts ran both top plates through the channel of a shared stack, beside its control nets. The extraction of commit c699e47 then gave TOPP 5 fF to STB and TOPN 9 fF to D0, and in the first sign-off run (commit 1ed2b44) the mid-scale step was off by about 1 LSB even at tt and ff_cold, where the switches were strong. With the switches' own row and spines the two plates carry 263.3 fF and 263.4 fF of wiring in the extraction of commit 9a0b5c4. Since the arrays' sheets reach out over their rings' Metal5 (Capacitor array, Wiring onto the top plates), they carry 301.5 fF and 301.6 fF in that of commit b476f24, 35 fF of the 38 fF more to VSS, and still at most 0.43 fF (TOPN to BG) to any control net.
+Each top plate leaves its sheet through a TopVia2 1 um inside the sheet's inner edge, crosses its ring on a 2 um TopMetal2 wire and comes down a via stack to its spine, which runs straight to its switch. The two routes are mirror images, 4.5 um apart at the centre line, and no other spine comes within three tracks of either. The first layouts ran both top plates through the channel of a shared stack, beside its control nets. The extraction of commit c699e47 then gave TOPP 5 fF to STB and TOPN 9 fF to D0, and in the first sign-off run (commit 1ed2b44) the mid-scale step was off by about 1 LSB even at tt and ff_cold, where the switches were strong. With the switches' own row and spines the two plates carry 263.3 fF and 263.4 fF of wiring in the extraction of commit 9a0b5c4. Since the arrays' sheets reach out over their rings' Metal5 (Capacitor array, Wiring onto the top plates), they carry 301.5 fF and 301.6 fF in that of commit e5a27ad, 35 fF of the 38 fF more to VSS, and still at most 0.43 fF (TOPN to BG) to any control net.
 
-.. list-table:: Area of the cell of commit b476f24, from its LEF and the drawn geometry
+.. list-table:: Area of the cell of commit e5a27ad, from its LEF and the drawn geometry
    :header-rows: 1
 
    * - Part
@@ -232,7 +232,7 @@ With the 16 um capacitor BG reached 1.44 V at ss_cold, VCM + 0.78 VDD, as it did
 Figures on the extracted cell
 -----------------------------
 
-``signoff run signoff/sar_core.toml`` of commit b476f24 ran both benches on the extracted cell at the seven corners, with the chosen sizes. Beside each figure stands the study's schematic figure of commit f45c446, which had the study's sizes (6 um switch, 10 um capacitor, 70 um MSB gate). The figures come from the run's ``spec/values.csv``.
+``signoff run signoff/sar_core.toml`` of commit e5a27ad ran both benches on the extracted cell at the seven corners, with the chosen sizes. Beside each figure stands the study's schematic figure of commit f45c446, which had the study's sizes (6 um switch, 10 um capacitor, 70 um MSB gate). The figures come from the run's ``spec/values.csv``.
 
 .. list-table:: settling, hold drift and device voltages, extracted (schematic of the study)
    :header-rows: 1
@@ -244,43 +244,43 @@ Figures on the extracted cell
      - settle.vmax_ratio
    * - tt
      - 0.0519 (0.00447)
-     - 0.00171 (0.000853)
+     - 0.00256 (0.000853)
      - 1.227 (1.11)
      - 1.098 (1.11)
    * - ss_hot
      - 0.0238 (0.00996)
-     - 0.0190 (0.000948)
+     - 0.0204 (0.000948)
      - 1.321 (1.16)
      - 1.105 (1.16)
    * - ss_cold
      - 0.308 (0.339)
-     - 0.0204 (0.000474)
+     - 0.0237 (0.000474)
      - 1.331 (1.16)
      - 1.104 (1.11)
    * - ff_cold
      - 0.0799 (0.00423)
-     - 0.000388 (0.00892)
-     - 1.196 (1.09)
+     - 0.000776 (0.00892)
+     - 1.200 (1.09)
      - 1.071 (1.07)
    * - ff_hot
      - 0.0680 (0.00469)
-     - 0.207 (0.285)
-     - 1.217 (1.12)
+     - 0.206 (0.285)
+     - 1.221 (1.12)
      - 1.074 (1.12)
    * - sf
      - 0.0491 (0.00358)
-     - 0.00171 (0.00128)
+     - 0.00256 (0.00128)
      - 1.209 (1.14)
      - 1.093 (1.14)
    * - fs
      - 0.0541 (0.00554)
-     - 0.00128 (0.00128)
+     - 0.00213 (0.00128)
      - 1.241 (1.11)
      - 1.102 (1.08)
 
 Both binding rows hold at every corner, settling with 38 % of its 0.5 LSB to spare at ss_cold and hold drift with 59 % at ff_hot. The first layout, in the run of commit 9a0b5c4, gave 0.295 LSB and 0.270 LSB there. Today's top plates carry 38 fF more, 35 fF of it to VSS (Layout), which we expect to slow the settling a little and to spread the same leakage over more charge, but we have not run anything that separates these. At the other corners the settle error is about ten times the schematic's, but under 0.08 LSB; we have not traced where that residue comes from. Both of our device voltage rows are missed (Device voltages).
 
-.. list-table:: Wiring capacitance of the extracted cell, sign-off run of commit b476f24, in fF (``benches/study/wiring.py``)
+.. list-table:: Wiring capacitance of the extracted cell, sign-off run of commit e5a27ad, in fF (``benches/study/wiring.py``)
    :header-rows: 1
 
    * - Net
@@ -292,7 +292,7 @@ Both binding rows hold at every corner, settling with 38 % of its 0.5 LSB to spa
      -
      - 63.3, 63.0
    * - BP9
-     - 837.1
+     - 837.4
      - 117.89
      - 90.5
    * - BP8
@@ -304,46 +304,46 @@ Both binding rows hold at every corner, settling with 38 % of its 0.5 LSB to spa
      - 29.44
      - 13.9
    * - BP6
-     - 187.2
+     - 187.3
      - 14.72
      - 7.9
    * - BP5
-     - 143.7
-     - 7.46
-     - 4.4
+     - 141.4
+     - 7.49
+     - 4.7
    * - BP4
-     - 177.5
-     - 3.84
-     - 11.1
+     - 176.1
+     - 3.85
+     - 11.5
    * - BP3
-     - 189.1
-     - 1.90
-     - 4.2
+     - 190.4
+     - 1.87
+     - 4.0
    * - BP2
-     - 186.6
-     - 0.97
-     - 4.4
+     - 190.0
+     - 0.95
+     - 3.8
    * - BP1
-     - 179.0
+     - 177.9
      - 0.47
-     - 4.2
+     - 4.4
    * - BP0
-     - 149.9
+     - 150.0
      - 0.26
      - 7.5
    * - BPD
-     - 85.3
+     - 86.0
      - 0.23
-     - 8.6
+     - 8.4
 
-The N side's nets are within 0.4 fF of the P side's. Each top plate carries 302 fF of wiring, 63 fF of it to VSS, most of that where the sheet reaches over its ring, and most of the rest to the bottom plates of its own array, where the sheet passes over their Metal5. That part adds to each group's weight exactly as a unit does, so it must follow the units' proportion far more closely than a matching budget of 1 % suggests, because one LSB is 0.1 % of the MSB. It is 0.2300 fF a unit for B9 down to B6 and between 0.23 and 0.24 fF for the smaller groups. In the first layout (commit 9a0b5c4) it was 0.2251 fF a unit for B9 against 0.2280 fF for B8 to B6, and 0.33 fF for B1, B0 and the dummy, which cost the DNL almost one LSB (Linearity). Most of a bottom plate's wiring is to the plates of the neighbouring groups, whose Metal5 strips run 0.25 um apart; BP9 has 298 fF to BP8. While all groups move together, as in the sampling window, that costs nothing, but a trial that moves one group kicks its neighbours through it (Device voltages).
+The N side's nets are within 0.4 fF of the P side's. Each top plate carries 302 fF of wiring, 63 fF of it to VSS, most of that where the sheet reaches over its ring, and most of the rest to the bottom plates of its own array, where the sheet passes over their Metal5. That part adds to each group's weight exactly as a unit does, so it must follow the units' proportion far more closely than a matching budget of 1 % suggests, because one LSB is 0.1 % of the MSB. It is 0.2300 to 0.2303 fF a unit for B9 down to B6 and between 0.23 and 0.26 fF for the smaller groups. In the first layout (commit 9a0b5c4) it was 0.2251 fF a unit for B9 against 0.2280 fF for B8 to B6, and 0.33 fF for B1, B0 and the dummy, which cost the DNL almost one LSB (Linearity). Most of a bottom plate's wiring is to the plates of the neighbouring groups, whose Metal5 strips run 0.25 um apart; BP9 has 298 fF to BP8. While all groups move together, as in the sampling window, that costs nothing, but a trial that moves one group kicks its neighbours through it (Device voltages).
 
 Linearity
 ---------
 
 The ``dnl`` bench is a command, ``python -m rusca.bench.dnl``, that ``signoff`` runs on the extracted cell for each of the 40 mismatch samples of the rows ``dnl`` and ``inl``. ``rusca.bench.weights`` reads every capacitor of ``$SIGNOFF_NETLIST``. The cap_cmim units on a top plate keep their bottom-plate net, and each is scaled by the kit's mismatch, a Gaussian with the sigma of the kit's mismatch card (1 % over the square root of the unit's area in um^2), drawn from ``$SIGNOFF_SEED`` by numpy's legacy ``RandomState``, whose stream is frozen, so a sample has the same weights on every machine. The extracted wiring capacitors are added as they stand. Once sampling ends both top plates float and every other net is driven, so a step on any driven net moves each plate by a gain that the capacitances alone fix, with the coupling between the two plates included. ``rusca.bench.sar_loop`` then runs the switching sequence on those gains with an ideal comparator, over a ramp of 64 points an LSB from 4 LSB below to 4 LSB above full scale, and takes the code edges, the DNL and the INL with an endpoint fit. Its tables of weights and codes stay in each sample's run folder.
 
-Our first run of the solver and the loop, on the netlist that the sign-off run of commit 9a0b5c4 extracted and with the same 40 seeds, gave a worst DNL of 0.89 LSB on average over the sets and 1.00 LSB at worst, and the nominal weights alone put code 511 at -0.91 LSB. The array's wiring was the cause, not the units: the outer columns, which are all B9's, had less wiring onto the top plate a unit than the inner ones, and the tracks of B1, B0 and BD had far more (Capacitor array, Wiring onto the top plates). With the array's sheet and ring frame out to the outer plates, and the centre columns' order changed, the rest of the array is 0.11 LSB heavier than the MSB on each side.
+Our first run of the solver and the loop, on the netlist that the sign-off run of commit 9a0b5c4 extracted and with the same 40 seeds, gave a worst DNL of 0.89 LSB on average over the sets and 1.00 LSB at worst, and the nominal weights alone put code 511 at -0.91 LSB. The array's wiring was the cause, not the units: the outer columns, which are all B9's, had less wiring onto the top plate a unit than the inner ones, and the tracks of B1, B0 and BD had far more (Capacitor array, Wiring onto the top plates). With the array's sheet and ring frame out to the outer plates, and the centre columns' order changed, the rest of the array is 0.10 LSB heavier than the MSB on each side.
 
 .. image:: cdac_linearity.png
    :alt: histograms of the worst DNL and INL of the 40 sets
@@ -354,33 +354,33 @@ The histograms and the figures below are made from the run folders by ``doc/line
 
    .venv/bin/python doc/linearity.py build/signoff/sar_core/spec doc/cdac_linearity.png
 
-.. list-table:: Linearity of the extracted cell over 40 mismatch sets, ``signoff run signoff/sar_core.toml`` of commit b476f24
+.. list-table:: Linearity of the extracted cell over 40 mismatch sets, ``signoff run signoff/sar_core.toml`` of commit e5a27ad
    :header-rows: 1
 
    * - Figure
      - Value
    * - worst \|DNL\| of all sets (row ``dnl``, at most 0.8 LSB)
-     - 0.516 LSB (sample 16), 0.281 LSB on average
+     - 0.516 LSB (sample 16), 0.279 LSB on average
    * - worst \|INL\| of all sets (row ``inl``, at most 1.0 LSB)
-     - 0.337 LSB (sample 26), 0.210 LSB on average
+     - 0.337 LSB (sample 26), 0.211 LSB on average
    * - DNL at code 511, mean and sigma over the sets
-     - -0.093 LSB, 0.207 LSB
+     - -0.092 LSB, 0.206 LSB
    * - DNL at codes 255 and 767, mean and sigma
-     - -0.172 LSB and 0.113 LSB at 255, -0.172 LSB and 0.115 LSB at 767
+     - -0.172 LSB and 0.113 LSB at 255, -0.171 LSB and 0.114 LSB at 767
    * - hand estimate of the sigma at code 511
      - 0.178 LSB, or 0.197 LSB without the wiring
    * - nominal weights: MSB minus the rest of its side
-     - -0.106 LSB on each side
+     - -0.105 LSB on each side
    * - nominal weights: worst DNL and INL
-     - -0.172 LSB at code 319, -0.142 LSB at code 960
+     - -0.172 LSB at code 319, -0.156 LSB at code 960
 
-The hand estimate follows the plan. A unit of 1.15 um has 0.87 % of sigma, the transition at code 511 compares 1023 units on each side, and the two sides average, so the sigma is 0.87 % times the square root of 1023 / 2, 0.197 LSB. The wiring onto the top plate does not vary and is 9.6 % of a unit's weight, which brings it to 0.178 LSB. The 40 sets gave 0.207 LSB at that code, 16 % above the estimate, which is within what 40 samples can tell (their sigma scatters by about 11 %). The nominal weights put code 511 at -0.09 LSB and the carries of B6 to B8 at about -0.17 LSB, because the centre columns' tracks still add a little to the small groups (Capacitor array, Wiring onto the top plates). With that the worst set stays at 0.52 LSB, 0.28 LSB inside the row.
+The hand estimate follows the plan. A unit of 1.15 um has 0.87 % of sigma, the transition at code 511 compares 1023 units on each side, and the two sides average, so the sigma is 0.87 % times the square root of 1023 / 2, 0.197 LSB. The wiring onto the top plate does not vary and is 9.6 % of a unit's weight, which brings it to 0.178 LSB. The 40 sets gave 0.206 LSB at that code, 16 % above the estimate, which is within what 40 samples can tell (their sigma scatters by about 11 %). The nominal weights put code 511 at -0.09 LSB and the carries of B6 to B8 at about -0.17 LSB, because the centre columns' tracks still add a little to the small groups (Capacitor array, Wiring onto the top plates). With that the worst set stays at 0.52 LSB, 0.28 LSB inside the row.
 
-The fault ``msb_unit_missing`` builds the array with 511 units in the MSB group, and its empty site becomes a dummy in layout and schematic alike. Its build passed DRC, LVS and extraction in a scratch ``signoff run --only drc,lvs,pex`` of the patched tree, and in ``signoff run signoff/sar_core.toml`` of commit b476f24 the row ``dnl`` caught it with a worst \|DNL\| of 1 LSB; the 40 sets gave 0.61 to 1 LSB, 37 of them outside the row.
+The fault ``msb_unit_missing`` builds the array with 511 units in the MSB group, and its empty site becomes a dummy in layout and schematic alike. Its build passed DRC, LVS and extraction in a scratch ``signoff run --only drc,lvs,pex`` of the patched tree, and in ``signoff run signoff/sar_core.toml`` of commit e5a27ad the row ``dnl`` caught it with a worst \|DNL\| of 1 LSB; the 40 sets gave 0.61 to 1 LSB, 37 of them outside the row.
 
 The solver and the loop have their own tests. ``tests/test_weights.py`` holds the gains of a small two-sided array of ours (``tests/cases/weights/array3.spice``) to an ngspice AC analysis of the same netlist within 1 %, the cross gains through the plates' coupling included, and the draw's sigma over 200 units to the sigma of 200 instances of the kit's cap_cmim in one ngspice mismatch run within 15 %, at the 1.15 um unit and at a 7 um unit, where the kit gives 0.87 % and 0.143 %. ``tests/test_sar_loop.py`` works the plan's cases by hand. With both MSB groups at 511 units, code 511 is missing (DNL -1 at 511, +0.001 at 512). With both second MSB groups at 255, codes 255 and 767 are missing and code 511 is two units wide. With only the P side's MSB short, the DNL at 511 is -0.5.
 
-Each sample takes 0.46 s of CPU time, so the 40 take about 0.3 core-minutes, most of it Python's start. We timed one sample of the run above with ``time``; in that run the command still loaded laygo2 through ``rusca.sizing`` and numpy with its default threads, 2.8 s a sample.
+Each sample takes about 0.4 s of CPU time, so the 40 take about 0.3 core-minutes, most of it Python's start. We timed one sample of the run above with ``time``. In the run of commit b476f24 the command still loaded laygo2 through ``rusca.sizing`` and numpy with its default threads, and took 2.8 s a sample.
 
 Sampling study
 --------------
@@ -539,7 +539,7 @@ The whole side's input gates have 344 Ohm at 0.54 V at ss_cold, and BG reaches V
 Device voltages
 ---------------
 
-The rows ``device_voltage`` (hold) and ``device_voltage_sampling`` (settle) are our own. ``signoff`` runs both decks, runs our post script ``rusca.bench.device_voltage`` on their waveforms and holds its figure to the rows' 1.1 VDD at every corner, as it does any other row. Both rows are missed on the extracted cell, so they stand open in ``signoff/pending`` with their figures. The worst devices in the sign-off run of commit 9a0b5c4, as the post script named them, were the same in that of commit b476f24, where the hold figure at ff_hot was 1.217 VDD:
+The rows ``device_voltage`` (hold) and ``device_voltage_sampling`` (settle) are our own. ``signoff`` runs both decks, runs our post script ``rusca.bench.device_voltage`` on their waveforms and holds its figure to the rows' 1.1 VDD at every corner, as it does any other row. Both rows are missed on the extracted cell, so they stand open in ``signoff/pending`` with their figures. The worst devices in the sign-off run of commit 9a0b5c4, as the post script named them, were the same in that of commit e5a27ad, where the hold figure at ff_hot was 1.221 VDD:
 
 .. list-table::
    :header-rows: 1

@@ -44,12 +44,12 @@ First review
      - The planned benches and faults need about 340 core-minutes, 170 minutes on two cores.
      - blocks sign-off
      - A budget of 120 core-minutes and 15 minutes for any one simulation.
-     - ``make signoff`` prints the CPU minutes of each run: 3.6 for ``signoff/prims.toml`` and 39.4 for ``signoff/sar_core.toml`` at commit b476f24, with the comparator's and the CDAC's benches and five faults. The core's own benches are not built yet.
+     - ``make signoff`` prints the CPU minutes of each run: 3.9 for ``signoff/prims.toml`` and 39.7 for ``signoff/sar_core.toml`` at commit e5a27ad, with the comparator's and the CDAC's benches and five faults. The core's own benches are not built yet.
    * - R7
      - A plan with 511 MSB units fits no set of whole columns, and a placer that refuses it makes the fault's build fail.
      - blocks sign-off
      - The CDAC plan is a table of sites. ``cap_array.thin`` leaves a site without a unit, and the layout and the schematic both draw it as a dummy with its bottom plate on VSS. Its top plate stays on the live sheet, because an own TopMetal1 island for one site needs 4.9 um (TM1.a plus TM1.b on both sides) and the pitch is 2.6 um.
-     - ``tests/test_cap_array.py`` builds the 511-unit plan and finds the one dummy in both views. A scratch ``signoff run --only drc,lvs`` of that plan passed both. The fault ``msb_unit_missing`` builds the cdac on it: the patched tree of commit b476f24 passed DRC, LVS and extraction in a scratch ``signoff run --only drc,lvs,pex``, and ``signoff run signoff/sar_core.toml`` of commit b476f24 caught it by ``spec:dnl`` with 1 LSB (Capacitor DAC, Linearity).
+     - ``tests/test_cap_array.py`` builds the 511-unit plan and finds the one dummy in both views. A scratch ``signoff run --only drc,lvs`` of that plan passed both. The fault ``msb_unit_missing`` builds the cdac on it: the patched tree of commit e5a27ad passed DRC, LVS and extraction in a scratch ``signoff run --only drc,lvs,pex``, and ``signoff run signoff/sar_core.toml`` of commit e5a27ad caught it by ``spec:dnl`` with 1 LSB (Capacitor DAC, Linearity).
    * - R8
      - ff_hot, full-scale input: the off VCM gates and the equaliser leak about 1 LSB in a bit cycle, and no row saw it.
      - wrong figure
@@ -117,7 +117,7 @@ Review of the sampling network and the linearity plan
      - Tests of the DNL loop that expect the missing code at 512, and a mismatch-draw test at the 1.15 um unit alone, which cannot see the area law.
      - wrong figure
      - The tests expect codes 511, 255 and 767, and -0.5 LSB with one side short; the draw is also tested at a 7 um unit.
-     - ``tests/test_sar_loop.py`` expects code 511 missing with both MSB groups at 511 units, codes 255 and 767 missing with both second MSB groups at 255, and -0.5 LSB at code 511 with one side short, each against a hand calculation. ``tests/test_weights.py`` holds the draw to the kit's own ngspice mismatch at 1.15 um and at 7 um. The rows ``dnl`` and ``inl`` held over the 40 sets in ``signoff run signoff/sar_core.toml`` of commit b476f24, at 0.516 LSB and 0.337 LSB.
+     - ``tests/test_sar_loop.py`` expects code 511 missing with both MSB groups at 511 units, codes 255 and 767 missing with both second MSB groups at 255, and -0.5 LSB at code 511 with one side short, each against a hand calculation. ``tests/test_weights.py`` holds the draw to the kit's own ngspice mismatch at 1.15 um and at 7 um. The rows ``dnl`` and ``inl`` held over the 40 sets in ``signoff run signoff/sar_core.toml`` of commit e5a27ad, at 0.516 LSB and 0.337 LSB.
    * - R15
      - A functional transient of the 10-bit schematic in the unit tests takes about 3.5 core-minutes.
      - waste
