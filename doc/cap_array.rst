@@ -77,7 +77,7 @@ Both arrays pass DRC (the kit's main and maximal decks), LVS, extraction and LEF
 Wiring onto the top plates
 --------------------------
 
-The wiring between a top plate and a group's bottom-plate net adds to that group's weight exactly as a unit does, so it must follow the units' proportion to far better than 1 %, because one LSB is 0.1 % of the MSB. The first layout missed that. B9 owns the two outer columns, and the sheet ended 0.545 um inside their plates, so B9 had 0.2251 fF of wiring a unit against 0.2280 fF for B8 to B6. The tracks of B1, B0 and BD ran at the plate's edge under fifteen rows of other runs, which gave them 0.31 to 0.34 fF a unit. Together the rest of the array carried 2.2 fF more than the MSB's share, and the dnl bench put code 511 at -0.91 LSB of DNL before any mismatch (Capacitor DAC, Linearity).
+The wiring between a top plate and a group's bottom-plate net adds to that group's weight exactly as a unit does, so it must follow the units' proportion to far better than 1 %, because one LSB is 0.1 % of the MSB. The first layout missed that. B9 owns the two outer columns, and the sheet ended 0.545 um inside their plates, so B9 had 0.2251 fF of wiring a unit against 0.2280 fF for B8 to B6. The tracks of B1, B0 and BD, from the centre rows, ran under fifteen rows of other runs, which gave them 0.31 to 0.34 fF a unit. Together the rest of the array carried 2.2 fF more than the MSB's share, and the dnl bench put code 511 at -0.91 LSB of DNL before any mismatch (Capacitor DAC, Linearity).
 
 .. list-table:: Wiring a unit onto the top plate, from scratch extractions of cap_array_10b (``signoff run --only lvs,pex`` of a configuration with the array alone, not committed)
    :header-rows: 1
@@ -103,7 +103,7 @@ The wiring between a top plate and a group's bottom-plate net adds to that group
      - 0.231, 0.235, 0.230 fF
      - 0.19 fF, 0.08 LSB
 
-The last row is the layout of today. What is left comes from the centre columns' tracks, each of which couples 0.006 to 0.013 fF to the sheet where it crosses the gap between two runs. A centre column has 16 such crossings, and with the single units at the ends they fall on B2 to B5. We also tried B0 back on the centre row with only B1 at the ends, which splits B5 into two runs and adds crossings. It gave 0.48 fF, 0.20 LSB, in the same kind of extraction, so that order was dropped. Giving the tracks that pass under the most rows the middle slots of their column changed the sum by 0.002 fF, so the tracks keep their slots in order.
+The last row is the layout of today. What is left comes from the centre columns' tracks. Dividing each group's excess by the gaps between runs that its tracks cross gives 0.006 to 0.013 fF a crossing. A centre column has 16 such crossings, and with the single units at the ends they fall on B2 to B5. We also tried B0 back on the centre row with only B1 at the ends, which splits B5 into two runs and adds crossings. With the tracks that pass under the most rows in the middle slots, it gave 0.48 fF, 0.20 LSB, in the same kind of extraction, so that order was dropped. Giving the tracks that pass under the most rows the middle slots of their column changed the sum by 0.002 fF, so the tracks keep their slots in order.
 
 Planted fault
 -------------
