@@ -378,7 +378,7 @@ The hand estimate follows the plan. A unit of 1.15 um has 0.87 % of sigma, the t
 
 The fault ``msb_unit_missing`` builds the array with 511 units in the MSB group, and its empty site becomes a dummy in layout and schematic alike. Its build passed DRC, LVS and extraction in a scratch ``signoff run --only drc,lvs,pex`` of the patched tree of commit e5a27ad, and in ``signoff run signoff/sar_core.toml`` of commit e5a27ad the row ``dnl`` caught it with a worst \|DNL\| of 1 LSB; the 40 sets gave 0.61 to 1 LSB, 37 of them outside the row.
 
-The solver and the loop have their own tests. ``tests/test_weights.py`` holds the gains of a small two-sided array of ours (``tests/cases/weights/array3.spice``) to an ngspice AC analysis of the same netlist within 1 %, the cross gains through the plates' coupling included, and the draw's sigma over 200 units to the sigma of 200 instances of the kit's cap_cmim in one ngspice mismatch run within 15 %, at the 1.15 um unit and at a 7 um unit, where the kit gives 0.87 % and 0.143 %. ``tests/test_sar_loop.py`` works the plan's cases by hand. With both MSB groups at 511 units, code 511 is missing (DNL -1 at 511, +0.001 at 512). With both second MSB groups at 255, codes 255 and 767 are missing and code 511 is two units wide. With only the P side's MSB short, the DNL at 511 is -0.5.
+The solver and the loop have their own tests. ``tests/test_weights.py`` holds the gains of a small two-sided array of ours (``tests/cases/weights/array3.spice``) to an ngspice AC analysis of the same netlist within 1 %, the cross gains through the plates' coupling included, and the draw's sigma over 200 units to the sigma of 200 instances of the kit's cap_cmim in one ngspice mismatch run within 15 %, at the 1.15 um unit and at a 7 um unit, where the kit gives 0.87 % and 0.143 %. ``tests/test_sar_loop.py`` checks the plan's cases against hand calculations written in the test. With both MSB groups at 511 units, code 511 is missing (DNL -1 at 511, +0.001 at 512). With both second MSB groups at 255, codes 255 and 767 are missing and code 511 is two units wide. With only the P side's MSB short, the DNL at 511 is -0.5.
 
 Each sample takes about 0.4 s of CPU time, so the 40 take about 0.3 core-minutes. We timed one sample of the run above with ``time``. In the run of commit b476f24 the command still loaded laygo2 through ``rusca.sizing`` and numpy with its default threads, and took 2.8 s a sample.
 

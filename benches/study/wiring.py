@@ -6,8 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", re.IGNORECASE)
+from rusca.sizing import SizingError, si_value
+
 BOTTOM_PLATE = re.compile(r"b([pn])(\d+|d)")
 COLUMNS = ["net", "total_fF", "to_top_fF", "to_vss_fF"]
 
@@ -17,10 +17,10 @@ class WiringError(RuntimeError):
 
 
 def farads(text):
-    match = VALUE.fullmatch(text)
-    if match is None:
-        raise ValueError(f"{text!r} is no number")
-    return float(match[1]) * PREFIXES[match[2].lower()]
+    try:
+        return si_value(text)
+    except SizingError:
+        raise ValueError(f"{text!r} is no number") from None
 
 
 def statements(text):
