@@ -1,4 +1,4 @@
-settle: sampled differential charge of the CDAC against its settled value, full-scale step and step to mid-scale
+settle: sampled differential charge of the SAR core's CDAC against its settled value, full-scale step and step to mid-scale
 
 * Both steps start from the bottom-plate levels that a conversion of code 0 leaves (every D low: P
 * groups at VREFN, N groups at VREFP). The input then sits at positive full scale (dif = 1) or at
@@ -11,18 +11,31 @@ settle: sampled differential charge of the CDAC against its settled value, full-
 .param window = 15.38n
 .param early = 0.3n
 
+* Resistance of each drawn feed from the core's pin to all its devices tied together, at the kit's high
+* wiring corner: the joined column of `python -m rusca.feeds --corner high` (Core assembly, the feeds).
+* The core is extracted with capacitance only, so the benches add them to the sources' own resistors.
+.param rfeed_vinp = 11.47
+.param rfeed_vinn = 12.23
+.param rfeed_vcm = 30.87
+.param rfeed_vrefp = 6.64
+.param rfeed_vrefn = 10.59
+
 vsup vdd 0 {vdd}
 vrefp vrefp_src 0 {vdd}
 vrefn vrefn_src 0 0
 vcm vcm_src 0 0.6
-rrefp vrefp_src vrefp 10
-rrefn vrefn_src vrefn 10
-rcm vcm_src vcm 10
+rrefp vrefp_src vrefp {10 + rfeed_vrefp}
+rrefn vrefn_src vrefn {10 + rfeed_vrefn}
+rcm vcm_src vcm {10 + rfeed_vcm}
 
 vinp inp_src 0 {vdd / 2 + dif * vdd / 2}
 vinn inn_src 0 {vdd / 2 - dif * vdd / 2}
-rinp inp_src inp 50
-rinn inn_src inn 50
+rinp inp_src inp {50 + rfeed_vinp}
+rinn inn_src inn {50 + rfeed_vinn}
+
+* comparator bias into its tail mirror
+ibias vdd bias_src 10u
+rbias bias_src ibias 50
 
 * on = 1 holds both switches on for the operating point that gives the settled charge
 vsample sample 0 pulse({on * vdd} {vdd} {start} {edge} {edge} {window - edge} 1)
@@ -38,10 +51,20 @@ vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
 
-* the top plates float until SAMPLE_TOP rises; they start at VCM, where the last conversion left them
-.ic v(topp)=0.6 v(topn)=0.6
+* comparator in reset while sampling
+vclk clk_comp 0 0
 
-xdut vdd 0 vrefp vrefn vcm inp inn sample sample_top d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 topp topn cdac
+* the top plates float until SAMPLE_TOP rises; they start at VCM, where the last conversion left them
+.ic v(xdut.topp)=0.6 v(xdut.topn)=0.6
+
+xdut vdd 0 vrefp vrefn vcm inp inn ibias sample sample_top clk_comp d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 comp compb
++ sar_core
+
+* SAR logic inputs, sized as the library's inv_1
+xcomp_n comp_load comp 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+xcomp_p comp_load comp vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+xcompb_n compb_load compb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+xcompb_p compb_load compb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 
 .control
 * The charge of a side is its units' charge, sum of w (v(top) - v(bottom)), in units of one unit
@@ -72,8 +95,8 @@ foreach scale $steps
   tran 10p 18.38n 0 50p
   write settle_{$index}.raw
   let last = length(time) - 1
-  let qp = 512*(v(topp)-v(xdut.bp9)) + 256*(v(topp)-v(xdut.bp8)) + 128*(v(topp)-v(xdut.bp7)) + 64*(v(topp)-v(xdut.bp6)) + 32*(v(topp)-v(xdut.bp5)) + 16*(v(topp)-v(xdut.bp4)) + 8*(v(topp)-v(xdut.bp3)) + 4*(v(topp)-v(xdut.bp2)) + 2*(v(topp)-v(xdut.bp1)) + (v(topp)-v(xdut.bp0)) + (v(topp)-v(xdut.bpd))
-  let qn = 512*(v(topn)-v(xdut.bn9)) + 256*(v(topn)-v(xdut.bn8)) + 128*(v(topn)-v(xdut.bn7)) + 64*(v(topn)-v(xdut.bn6)) + 32*(v(topn)-v(xdut.bn5)) + 16*(v(topn)-v(xdut.bn4)) + 8*(v(topn)-v(xdut.bn3)) + 4*(v(topn)-v(xdut.bn2)) + 2*(v(topn)-v(xdut.bn1)) + (v(topn)-v(xdut.bn0)) + (v(topn)-v(xdut.bnd))
+  let qp = 512*(v(xdut.topp)-v(xdut.bp9)) + 256*(v(xdut.topp)-v(xdut.bp8)) + 128*(v(xdut.topp)-v(xdut.bp7)) + 64*(v(xdut.topp)-v(xdut.bp6)) + 32*(v(xdut.topp)-v(xdut.bp5)) + 16*(v(xdut.topp)-v(xdut.bp4)) + 8*(v(xdut.topp)-v(xdut.bp3)) + 4*(v(xdut.topp)-v(xdut.bp2)) + 2*(v(xdut.topp)-v(xdut.bp1)) + (v(xdut.topp)-v(xdut.bp0)) + (v(xdut.topp)-v(xdut.bpd))
+  let qn = 512*(v(xdut.topn)-v(xdut.bn9)) + 256*(v(xdut.topn)-v(xdut.bn8)) + 128*(v(xdut.topn)-v(xdut.bn7)) + 64*(v(xdut.topn)-v(xdut.bn6)) + 32*(v(xdut.topn)-v(xdut.bn5)) + 16*(v(xdut.topn)-v(xdut.bn4)) + 8*(v(xdut.topn)-v(xdut.bn3)) + 4*(v(xdut.topn)-v(xdut.bn2)) + 2*(v(xdut.topn)-v(xdut.bn1)) + (v(xdut.topn)-v(xdut.bn0)) + (v(xdut.topn)-v(xdut.bnd))
   let sampled = (qp[last] - qn[last]) / 1024
   let error = abs(sampled - $settled) / $lsb
   echo "settled_$names[$index]_v = $settled"

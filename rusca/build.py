@@ -12,12 +12,14 @@ def cells(g, templates):
     tail = prims.current_mirror(g, ratio=10, kind="nmos", templates=templates)
     source = prims.current_mirror(g, ratio=2, kind="pmos", templates=templates)
     array = prims.cap_array(g, bits=10, templates=templates)
+    core = blocks.sar_core(g, cdac=array, comp="preamp_latch", templates=templates)
+    parts = core.extra["parts"]
     return [prims.cap_array(g, bits=4, templates=templates), array,
             prims.guard_ring(pair, kind="ptap"), prims.guard_ring(tail, kind="ptap"),
             prims.guard_ring(source, kind="ntap"),
             prims.tg_switch(g, templates=templates), prims.tg_switch(g, width=70, fingers=7, templates=templates),
             prims.guard_ring(prims.res_pair(g, templates=templates), kind="ptap"),
-            blocks.comparator(g, templates=templates), blocks.cdac(g, array=array)]
+            parts["comparator"], parts["cdac"], core]
 
 
 def main(argv=None):

@@ -135,8 +135,11 @@ class GdsWriter:
         self.layout.write(str(path), options)
 
 
-def write_gds(design, path, templates, kit_name="sg13g2", extra=None):
+def write_gds(design, path, templates, kit_name="sg13g2", extra=None, subcells=()):
+    """`design` as the top cell of a GDS file; `subcells` are designs of the cells that it places whole."""
     writer = GdsWriter(templates, kit_name)
+    for subcell in subcells:
+        writer.add(subcell)
     writer.add(design, extra)
     writer.write(path, design.cellname)
     return path
@@ -149,7 +152,8 @@ def write_views(cell, folder):
 
     Every view is written into a staging folder beside them and moved into place only once all
     of them are written, so a failed write leaves the views of an earlier write as they were.
-    Magic's run folder is kept in magic/ only when the LEF fails.
+    Magic's run folder is kept in magic/ only when the LEF fails. The LEF pins take their DIRECTION
+    and USE from the cell's extra["pins"] where it has one (see rusca.lef.write_lef).
     """
     folder = Path(folder)
     names = {"spice": f"{cell.name}.spice"}
@@ -170,10 +174,10 @@ def write_views(cell, folder):
         if cell.plan is not None:
             staged["plans"].write_text(cell.plan.table())
         if cell.design is not None:
-            write_gds(cell.design, staged["gds"], cell.templates, cell.kit)
+            write_gds(cell.design, staged["gds"], cell.templates, cell.kit, subcells=getattr(cell, "subcells", ()))
             try:
                 write_lef(staged["gds"], cell.name, staged["lef"], staging / "magic", ports=cell.circuit.ports,
-                          kit=cell.kit)
+                          pins=cell.extra.get("pins"), kit=cell.kit)
             except RuntimeError as error:
                 if not (staging / "magic").is_dir():
                     raise

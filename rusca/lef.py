@@ -18,6 +18,14 @@ LOG_TAIL = 20
 # neither list nor LEF syntax.
 NAME = re.compile(r'[^\s{}\\";#]+')
 
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "ANALOG", "POWER", "GROUND")
+
+# Pins of a cell without a table
+# Our primitives are analog parts, so every port but the supplies is ANALOG.
+SUPPLIES = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+OTHER = ("INOUT", "ANALOG")
+
 
 class LefError(RuntimeError):
     pass
@@ -30,6 +38,8 @@ class Macro:
     origin: tuple = (0.0, 0.0)
     macro_class: str = None
     pins: dict = field(default_factory=dict)
+    directions: dict = field(default_factory=dict)
+    uses: dict = field(default_factory=dict)
     obstructions: list = field(default_factory=list)
 
 
@@ -40,8 +50,16 @@ def magicrc(kit="sg13g2"):
     return path
 
 
-def write_lef(gds, cell, lef, workdir, ports=None, kit="sg13g2"):
-    """Write the LEF abstract of `cell` in `gds` to `lef`, pins in the order of `ports`."""
+def write_lef(gds, cell, lef, workdir, ports=None, pins=None, kit="sg13g2"):
+    """Write the LEF abstract of `cell` in `gds` to `lef`, pins in the order of `ports`.
+
+    `pins` gives every port of the cell its DIRECTION and USE, as {port: (direction, use)} with
+    a direction of INPUT, OUTPUT or INOUT and a use of SIGNAL, ANALOG, POWER or GROUND, in either
+    case, for example {"VDD": ("INOUT", "POWER"), "CLK": ("INPUT", "SIGNAL"), "OUT": ("OUTPUT", "ANALOG")}.
+    It must name exactly the ports of the cell. Without a table, the supplies take their row of
+    SUPPLIES and every other port is OTHER, INOUT ANALOG. A block hands its table to `write_views`
+    as `extra["pins"]`.
+    """
     gds = Path(gds).resolve()
     lef = Path(lef).resolve()
 
@@ -59,6 +77,10 @@ def write_lef(gds, cell, lef, workdir, ports=None, kit="sg13g2"):
                 raise LefError(f"port name {name!r} is empty or has blanks, braces or quotes")
         if len(set(ports)) != len(ports):
             raise LefError(f"the port order {ports} names a port twice")
+    if pins is not None:
+        pins = _table(pins)
+        if ports is not None:
+            _check_cover(pins, ports, cell)
     rcfile = magicrc(kit)
     magic = shutil.which("magic")
     if magic is None:
@@ -79,6 +101,8 @@ def write_lef(gds, cell, lef, workdir, ports=None, kit="sg13g2"):
         RUSCA_LEF_GDS=str(gds),
         RUSCA_LEF_CELL=cell,
         RUSCA_LEF_PORTS=" ".join(ports or []),
+        RUSCA_LEF_PINS=_tcl_table(SUPPLIES if pins is None else pins),
+        RUSCA_LEF_OTHER=" ".join(OTHER).lower() if pins is None else "",
         TMPDIR=str(run),
     )
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)]
@@ -110,6 +134,8 @@ def write_lef(gds, cell, lef, workdir, ports=None, kit="sg13g2"):
         raise LefError(f"Magic reported no ports for {cell}; see {log}\n" + _tail(result.stdout))
     if ports is not None and order != ports:
         raise LefError(f"Magic reported ports {order} for {cell}, expected {ports}")
+    if pins is not None:
+        _check_cover(pins, order, cell)
     written = run / f"{cell}.lef"
     if not written.is_file():
         raise LefError(f"Magic wrote no {written.name}; see {log}\n" + _tail(result.stdout))
@@ -122,9 +148,53 @@ def write_lef(gds, cell, lef, workdir, ports=None, kit="sg13g2"):
     if empty:
         raise LefError(f"{written} has pins without metal: {empty}")
 
+    # Direction and use
+    wrong = []
+    for name in order:
+        wanted = SUPPLIES.get(name, OTHER) if pins is None else pins[name]
+        found = (macro.directions.get(name), macro.uses.get(name))
+        if found != wanted:
+            wrong.append(f"{name} has DIRECTION {found[0] or 'none'} and USE {found[1] or 'none'}, "
+                         f"expected {wanted[0]} and {wanted[1]}")
+    if wrong:
+        raise LefError(f"{written} has pins of the wrong kind: " + "; ".join(wrong))
+
     lef.parent.mkdir(parents=True, exist_ok=True)
     lef.write_text(f"# {cell}, written by rusca.lef through Magic from {gds.name}\n" + written.read_text())
     return lef
+
+
+def _table(pins):
+    try:
+        items = list(pins.items())
+    except AttributeError as error:
+        raise LefError(f"the pin table must map each port to (direction, use), not {pins!r}") from error
+    table = {}
+    for name, kind in items:
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise LefError(f"pin name {name!r} is empty or has blanks, braces or quotes")
+        if not isinstance(kind, (tuple, list)) or len(kind) != 2 or not all(isinstance(word, str) for word in kind):
+            raise LefError(f"pin {name} needs (direction, use), not {kind!r}")
+        direction, use = (word.upper() for word in kind)
+        if direction not in DIRECTIONS:
+            raise LefError(f"pin {name} has direction {kind[0]!r}, not one of {', '.join(DIRECTIONS)}")
+        if use not in USES:
+            raise LefError(f"pin {name} has use {kind[1]!r}, not one of {', '.join(USES)}")
+        table[name] = (direction, use)
+    return table
+
+
+def _check_cover(pins, ports, cell):
+    unknown = [name for name in pins if name not in ports]
+    if unknown:
+        raise LefError(f"the pin table names ports that {cell} lacks: {', '.join(unknown)}")
+    missing = [name for name in ports if name not in pins]
+    if missing:
+        raise LefError(f"ports of {cell} missing from the pin table: {', '.join(missing)}")
+
+
+def _tcl_table(pins):
+    return " ".join(f"{name} {{{direction.lower()} {use.lower()}}}" for name, (direction, use) in pins.items())
 
 
 def _tail(text):
@@ -222,6 +292,10 @@ def _parse(path, text):
                 pin = None
             elif body is None:
                 _fail(where, "statement without ';'")
+            elif keyword == "DIRECTION":
+                macro.directions[pin] = " ".join(body).upper()
+            elif keyword == "USE":
+                macro.uses[pin] = " ".join(body).upper()
             continue
 
         # Inside the macro

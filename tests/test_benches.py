@@ -4,9 +4,11 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from rusca.bench import probit
+from rusca.bench.device_voltage import read_raw
 
 ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
@@ -31,6 +33,8 @@ MODELS = {
     "comp_delay": ["cornerMOSlv.lib mos_tt"],
     "comp_offset": ["cornerMOSlv.lib mos_tt"],
     "comp_noise_tran": ["cornerMOSlv.lib mos_tt"],
+    "settle": ["cornerMOSlv.lib mos_tt"],
+    "hold": ["cornerMOSlv.lib mos_tt"],
 }
 
 VDD = 1.2
@@ -341,7 +345,7 @@ def test_noise_tran_without_spread_fails(tmp_path):
     assert probit.main([str(tmp_path / "run.log")]) == 1
 
 
-# CDAC settling and hold
+# settling and hold of the core's CDAC
 
 UNIT_OHM = 10e3
 UNIT_F = 2e-15
@@ -353,28 +357,44 @@ LSB = 2 * VDD / 1024
 SOURCE_OHM = 50
 TOP_OHM = 1
 
+
+def feed_ohm(net, deck="settle.sp"):
+    """The drawn feed's resistance that the deck adds to a source, from its .param line."""
+    match = re.search(rf"^\.param rfeed_{net} = ([0-9.]+)$", (BENCHES / deck).read_text(), re.MULTILINE)
+    assert match, f"{deck} has no rfeed_{net}"
+    return float(match[1])
+
 # SAMPLE's rise to SAMPLE_TOP's fall, both at VDD/2, is the window less the 0.3 ns lead
 SAMPLED_S = 15.38e-9 - 0.3e-9
 
-# from the first trial's read to the return's, ten cycles of 7.69 ns
-HELD_S = 76.9e-9
+# SAMPLE rises at START_S, and from the first trial's read to the return's are ten cycles
+START_S = 3e-9
+CYCLE_S = 7.69e-9
+HELD_S = 10 * CYCLE_S
 
 
-def cdac(b4_ohm=UNIT_OHM / B4_UNITS, b4_weak_ohm=None, leak_p=0, leak_n=0):
-    """Values for cdac_ideal.spice. B4's gate has b4_weak_ohm on the way to mid-scale and b4_ohm beyond."""
+def core(b4_ohm=UNIT_OHM / B4_UNITS, b4_weak_ohm=None, leak_p=0, leak_n=0, kick_f=0, kick_a=0):
+    """Values for core_ideal.spice. B4's gate has b4_weak_ohm on the way to mid-scale and b4_ohm beyond."""
     return dict(unit_ohm=UNIT_OHM, b4_strong_ohm=b4_ohm, b4_weak_ohm=b4_weak_ohm or b4_ohm,
-                top_ohm=TOP_OHM, leak_p=leak_p, leak_n=leak_n)
+                top_ohm=TOP_OHM, leak_p=leak_p, leak_n=leak_n, kick_f=kick_f, kick_a=kick_a)
 
 
 def settle_error_lsb(ohm, step):
-    """B4's charge error on both sides after a step of step * VDD, where B4 settles through ohm."""
+    """B4's charge error on both sides after a step of step * VDD, where B4 settles through ohm.
+
+    Each side's input resistor is the bench's 50 Ohm and its drawn feed, so the sides differ a little;
+    the error is the mean of the two sides' own."""
     group = B4_UNITS * UNIT_F
-    tau = (ohm + SOURCE_OHM + TOP_OHM) * group
-    # The input resistor and the top switch carry the rest of the side's charge too. That holds B4
-    # back at the start and leaves the other plates off by B4's current at the end, each adding about
-    # (R_source + R_top) C_rest / tau, 4.7 % at 0.5 LSB.
-    shared = 2 * (SOURCE_OHM + TOP_OHM) * (SIDE_F - group) / tau
-    return B4_UNITS * step * math.exp(-SAMPLED_S / tau) * (1 + shared)
+    error = 0.0
+    for net in ("vinp", "vinn"):
+        source = SOURCE_OHM + feed_ohm(net)
+        tau = (ohm + source + TOP_OHM) * group
+        # The input resistor and the top switch carry the rest of the side's charge too. That holds B4
+        # back at the start and leaves the other plates off by B4's current at the end, each adding about
+        # (R_source + R_top) C_rest / tau, 4.7 % at 0.5 LSB with 50 Ohm.
+        shared = 2 * (source + TOP_OHM) * (SIDE_F - group) / tau
+        error += B4_UNITS * step * math.exp(-SAMPLED_S / tau) * (1 + shared) / 2
+    return error
 
 
 def drift_lsb(leak):
@@ -388,7 +408,7 @@ def leak_for(drift):
 # B4 at 133 kOhm and 135 kOhm, about 0.49 and 0.51 LSB at full scale
 @pytest.mark.parametrize("ohm", [133e3, 135e3])
 def test_settle_either_side_of_limit(ohm, tmp_path):
-    figures = run_bench("settle", "cdac_ideal.spice", tmp_path, **cdac(ohm))
+    figures = run_bench("settle", "core_ideal.spice", tmp_path, **core(ohm))
     full_scale = settle_error_lsb(ohm, 1.0)
     assert figures["error_fs_lsb"] == pytest.approx(full_scale, rel=0.01)
     assert figures["error_mid_lsb"] == pytest.approx(settle_error_lsb(ohm, 0.5), rel=0.01)
@@ -399,27 +419,27 @@ def test_settle_either_side_of_limit(ohm, tmp_path):
 # A gate that is weak only on the way to mid-scale settles the full-scale step at full strength from
 # 3/4 of the way on, so the mid-scale step is the worse one.
 @pytest.mark.parametrize("values, full_scale, worse", [
-    pytest.param(cdac(150e3), settle_error_lsb(150e3, 1.0), "error_fs_lsb", id="full_scale"),
-    pytest.param(cdac(b4_weak_ohm=170e3), 0.0, "error_mid_lsb", id="mid_scale"),
+    pytest.param(core(150e3), settle_error_lsb(150e3, 1.0), "error_fs_lsb", id="full_scale"),
+    pytest.param(core(b4_weak_ohm=170e3), 0.0, "error_mid_lsb", id="mid_scale"),
 ])
 def test_settle_picks_worse_step(values, full_scale, worse, tmp_path):
-    figures = run_bench("settle", "cdac_ideal.spice", tmp_path, **values)
+    figures = run_bench("settle", "core_ideal.spice", tmp_path, **values)
     assert figures["error_fs_lsb"] == pytest.approx(full_scale, rel=0.01, abs=0.001)
     mid_scale = settle_error_lsb(values["b4_weak_ohm"], 0.5)
     assert figures["error_mid_lsb"] == pytest.approx(mid_scale, rel=0.01)
     assert figures["error_lsb"] == figures[worse]
 
 
-@pytest.mark.parametrize("stand_in", ["cdac_no_bpd.spice", "cdac_no_topp.spice"])
+@pytest.mark.parametrize("stand_in", ["core_no_bpd.spice", "core_no_topp.spice"])
 def test_settle_missing_node_fails(stand_in, tmp_path):
     with pytest.raises(BenchFailed, match="reported an error"):
-        run_bench("settle", stand_in, tmp_path, **cdac())
+        run_bench("settle", stand_in, tmp_path, **core())
 
 
 @pytest.mark.parametrize("drift", [0.48, 0.52])
 def test_hold_either_side_of_limit(drift, tmp_path):
     leak_p, leak_n = leak_for(drift), leak_for(drift / 2)
-    figures = run_bench("hold", "cdac_ideal.spice", tmp_path, **cdac(leak_p=leak_p, leak_n=leak_n))
+    figures = run_bench("hold", "core_ideal.spice", tmp_path, **core(leak_p=leak_p, leak_n=leak_n))
     # the P leak lifts TOPP, and TOPN - TOPP falls
     assert figures["drift_pos_lsb"] == pytest.approx(-drift_lsb(leak_p), rel=0.01)
     assert figures["drift_neg_lsb"] == pytest.approx(drift_lsb(leak_n), rel=0.01)
@@ -432,24 +452,64 @@ def test_hold_either_side_of_limit(drift, tmp_path):
     (20e-9, 30e-9, "drift_neg_lsb"),
 ])
 def test_hold_picks_worse_polarity(leak_p, leak_n, worse, tmp_path):
-    figures = run_bench("hold", "cdac_ideal.spice", tmp_path, **cdac(leak_p=leak_p, leak_n=leak_n))
+    figures = run_bench("hold", "core_ideal.spice", tmp_path, **core(leak_p=leak_p, leak_n=leak_n))
     assert figures["drift_lsb"] == abs(figures[worse])
     assert figures["drift_lsb"] == pytest.approx(drift_lsb(30e-9), rel=0.01)
 
 
+# The stand-in's comparator kicks the P top plate through 20 fF from CLK_COMP, about 5 LSB, and gives it
+# back when the clock falls. Reads taken at the same phase with the clock low leave that out, and count
+# only the charge that kick_a draws in the ten high half-cycles between them. At ngspice's default
+# reltol the kicks leave up to 0.1 mV (0.03 LSB) of error on the plates, which is gone at reltol=1e-5.
+@pytest.mark.parametrize("kick_a", [0, 50e-9])
+def test_hold_reads_with_comparator_in_reset(kick_a, tmp_path):
+    kick_f = 20e-15
+    figures = run_bench("hold", "core_ideal.spice", tmp_path, **core(kick_f=kick_f, kick_a=kick_a))
+    plate_f = SIDE_F + kick_f
+    # TOPN at VDD, and TOPP falls VDD/2 from VCM, shared with the kick capacitor
+    first = VDD / 2 + VDD / 2 * SIDE_F / plate_f
+    assert figures["first_pos_v"] == pytest.approx(first, abs=2e-4)
+    assert figures["first_neg_v"] == pytest.approx(-first, abs=2e-4)
+    left = kick_a * 10 * CYCLE_S / 2 / plate_f / LSB
+    assert figures["drift_pos_lsb"] == pytest.approx(left, abs=0.03)
+    assert figures["drift_neg_lsb"] == pytest.approx(left, abs=0.03)
+
+
+# CLK_COMP is low in the two sampling cycles and in the first half of every later one, and high in the
+# second half of the ten trials and the return; settle keeps it low. IBIAS gets 10 uA into 60 kOhm.
+@pytest.mark.parametrize("bench, raw, high", [
+    ("settle", "settle_1.raw", []),
+    ("hold", "hold_1.raw", list(range(3, 14))),
+])
+def test_core_clock_and_bias(bench, raw, high, tmp_path):
+    run_bench(bench, "core_ideal.spice", tmp_path, **core())
+    plot = read_raw(tmp_path / raw)[0]
+    columns = plot.voltages()
+    time = plot.values[:, 0]
+    clock, bias = plot.values[:, columns["clk_comp"]], plot.values[:, columns["ibias"]]
+    cycles = round((time[-1] - START_S) / CYCLE_S)
+    assert cycles == max(high, default=2)
+    for cycle in range(1, cycles + 1):
+        begin = START_S + (cycle - 1) * CYCLE_S
+        assert np.interp(begin + CYCLE_S / 4, time, clock) == pytest.approx(0, abs=1e-6)
+        expected = VDD if cycle in high else 0
+        assert np.interp(begin + 3 * CYCLE_S / 4, time, clock) == pytest.approx(expected, abs=1e-6)
+    assert bias[-1] == pytest.approx(10e-6 * 60e3, rel=1e-3)
+
+
 def test_hold_without_top_plate_fails(tmp_path):
     with pytest.raises(BenchFailed, match=FAILED_MEASURE):
-        run_bench("hold", "cdac_no_topp.spice", tmp_path, **cdac(leak_p=20e-9))
+        run_bench("hold", "core_no_topp.spice", tmp_path, **core(leak_p=20e-9))
 
 
 # a run in which a step failed must print no worst figure, not a worst of the steps that remain
 @pytest.mark.parametrize("bench, stand_in", [
-    ("settle", "cdac_no_bpd.spice"),
-    ("hold", "cdac_no_topp.spice"),
+    ("settle", "core_no_bpd.spice"),
+    ("hold", "core_no_topp.spice"),
 ])
-def test_cdac_failed_run_prints_no_figure(bench, stand_in, tmp_path):
+def test_core_failed_run_prints_no_figure(bench, stand_in, tmp_path):
     with pytest.raises(BenchFailed):
-        run_bench(bench, stand_in, tmp_path, **cdac())
+        run_bench(bench, stand_in, tmp_path, **core())
     output = (tmp_path / "run.log").read_text()
     assert not re.search(rf"(?m)^{FIGURES[bench][0]}\s*=\s*[-+0-9.eE]+\s*$", output)
 
@@ -459,8 +519,8 @@ GOOD_RUNS = {
     "comp_noise": ("comp_preamp.spice", dict(preamp_gain=4, output_cap=10e-15)),
     "comp_delay": ("comp_clocked.spice", clocked()),
     "comp_offset": ("comp_clocked.spice", clocked(1e-9, 1e-9, offset=1e-3)),
-    "settle": ("cdac_ideal.spice", cdac(135e3)),
-    "hold": ("cdac_ideal.spice", cdac(leak_p=20e-9, leak_n=10e-9)),
+    "settle": ("core_ideal.spice", core(135e3)),
+    "hold": ("core_ideal.spice", core(leak_p=20e-9, leak_n=10e-9)),
 }
 
 

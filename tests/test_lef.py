@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from rusca.lef import LefError, read_macro, read_pins, write_lef
+from rusca.lef import SCRIPT, LefError, read_macro, read_pins, write_lef
 from rusca.tech import kit
 
 CASES = Path(__file__).parent / "cases" / "lef"
@@ -15,6 +15,7 @@ KIT = "sg13g2"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CMIM_SIDE = "1.15u"
 DBU = 0.001
+TABLE = {"VSS": ("INOUT", "GROUND"), "A": ("input", "signal"), "B": ("OUTPUT", "ANALOG")}
 
 
 def layer_index(layout, name):
@@ -73,6 +74,17 @@ def metal_left_bare(gds, cell, macro):
     return bare
 
 
+def pin_kinds(lef):
+    """{pin: (DIRECTION, USE)} from the LEF text, None where a pin has no such statement."""
+    kinds = {}
+    text = lef.read_text()
+    for name, body in re.findall(r"^\s*PIN (\S+)$(.*?)^\s*END \1$", text, re.MULTILINE | re.DOTALL):
+        direction = re.search(r"^\s*DIRECTION (\w+) ;", body, re.MULTILINE)
+        use = re.search(r"^\s*USE (\w+) ;", body, re.MULTILINE)
+        kinds[name] = (direction and direction[1], use and use[1])
+    return kinds
+
+
 def pin_region(macro, name):
     region = db.Region()
     for layer, x1, y1, x2, y2 in macro.pins[name]:
@@ -117,11 +129,10 @@ def test_size_is_gds_bounding_box(block):
     assert size == pytest.approx((box.width(), box.height()), abs=1e-6)
 
 
-def test_class_block_and_supply_use(block):
+def test_class_block_and_default_pins(block):
     _, _, lef = block
     assert read_macro(lef).macro_class == "BLOCK"
-    text = lef.read_text()
-    assert re.search(r"PIN VSS\s+USE GROUND ;", text)
+    assert pin_kinds(lef) == {"VSS": ("INOUT", "GROUND"), "A": ("INOUT", "ANALOG"), "B": ("INOUT", "ANALOG")}
 
 
 def test_all_metal_under_pin_or_obs(block):
@@ -147,14 +158,14 @@ def test_port_order_follows_ports(tmp_path, order):
     assert list(pins) == order
 
 
-def test_supply_power_use(tmp_path):
+def test_supply_power_default(tmp_path):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell("rail")
     add_port(layout, top, "Metal5", "VDD", (0, 0, 20, 2), (0, 0, 2, 2))
     layout.write(str(tmp_path / "rail.gds"))
     lef = write_lef(tmp_path / "rail.gds", "rail", tmp_path / "rail.lef", tmp_path / "work")
-    assert re.search(r"PIN VDD\s+USE POWER ;", lef.read_text())
+    assert pin_kinds(lef) == {"VDD": ("INOUT", "POWER")}
 
 
 def test_label_on_cell_edge_without_pin_shape(tmp_path):
@@ -167,6 +178,61 @@ def test_label_on_cell_edge_without_pin_shape(tmp_path):
     lef = write_lef(tmp_path / "edge.gds", "edge", tmp_path / "edge.lef", tmp_path / "work")
     pins, _ = read_pins(lef)
     assert pins == {"E": [("Metal4", 0.0, 0.0, 1.0, 5.0)]}
+
+
+# Pin tables
+
+
+@pytest.fixture(scope="module")
+def tabled_block(tmp_path_factory):
+    root = tmp_path_factory.mktemp("tabled")
+    gds = build_block(root / "block.gds")
+    return write_lef(gds, "block", root / "block.lef", root / "work", ports=["VSS", "A", "B"], pins=TABLE)
+
+
+def test_table_gives_direction_and_use(tabled_block):
+    assert pin_kinds(tabled_block) == {"VSS": ("INOUT", "GROUND"), "A": ("INPUT", "SIGNAL"), "B": ("OUTPUT", "ANALOG")}
+    macro = read_macro(tabled_block)
+    assert macro.directions == {"VSS": "INOUT", "A": "INPUT", "B": "OUTPUT"}
+    assert macro.uses == {"VSS": "GROUND", "A": "SIGNAL", "B": "ANALOG"}
+
+
+def test_table_overrides_defaults_without_port_order(tmp_path):
+    gds = build_block(tmp_path / "block.gds")
+    pins = {"A": ("INOUT", "POWER"), "B": ("INPUT", "ANALOG"), "VSS": ("OUTPUT", "SIGNAL")}
+    lef = write_lef(gds, "block", tmp_path / "block.lef", tmp_path / "work", pins=pins)
+    assert pin_kinds(lef) == pins
+
+
+@pytest.mark.parametrize("ports", [["VSS", "A", "B"], None])
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        ({"A": ("IN", "SIGNAL")}, "pin A has direction 'IN'"),
+        ({"A": ("INPUT", "DIGITAL")}, "pin A has use 'DIGITAL'"),
+        ({"A": ("INPUT",)}, r"pin A needs \(direction, use\)"),
+        ({"B": None}, "ports of block missing from the pin table: B"),
+        ({"C": ("INPUT", "SIGNAL")}, "the pin table names ports that block lacks: C"),
+    ],
+)
+def test_bad_table_raises(tmp_path, ports, change, message):
+    pins = {name: kind for name, kind in {**TABLE, **change}.items() if kind is not None}
+    gds = build_block(tmp_path / "block.gds")
+    with pytest.raises(LefError, match=message):
+        write_lef(gds, "block", tmp_path / "block.lef", tmp_path / "work", ports=ports, pins=pins)
+    assert not (tmp_path / "block.lef").exists()
+
+
+def test_pin_use_left_unset_raises(tmp_path, monkeypatch):
+    # The script with its port use step taken out, as Magic leaves a port when it skips a word.
+    script = SCRIPT.read_text()
+    assert script.count("port $name use") == 1
+    (tmp_path / "lef.tcl").write_text(script.replace("port $name use", "list"))
+    monkeypatch.setattr("rusca.lef.SCRIPT", tmp_path / "lef.tcl")
+    gds = build_block(tmp_path / "block.gds")
+    with pytest.raises(LefError, match="A has DIRECTION INPUT and USE none, expected INPUT and SIGNAL"):
+        write_lef(gds, "block", tmp_path / "block.lef", tmp_path / "work", ports=["VSS", "A", "B"], pins=TABLE)
+    assert not (tmp_path / "block.lef").exists()
 
 
 # Bad inputs to write_lef
@@ -232,6 +298,8 @@ def test_read_pins_named_macro():
     assert pins["D[0]"] == [("Metal4", 2.0, -2.0, 3.0, -1.0)]
     macro = read_macro(CASES / "two_pins.lef", "twopins")
     assert macro.origin == (1.0, 2.0)
+    assert macro.directions == {"D[0]": "INOUT"}
+    assert macro.uses == {"VDD": "POWER"}
     assert macro.obstructions == [("Metal4", 0.0, 0.0, 1.0, 1.0)]
 
 

@@ -146,6 +146,13 @@ def bottom_net(side, group):
     return f"B{side}{group[1:]}"
 
 
+# LEF direction and use of the ports other than the D bits
+PINS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VREFP": ("INPUT", "ANALOG"),
+        "VREFN": ("INPUT", "ANALOG"), "VCM": ("INPUT", "ANALOG"), "VINP": ("INPUT", "ANALOG"),
+        "VINN": ("INPUT", "ANALOG"), "SAMPLE": ("INPUT", "SIGNAL"), "SAMPLE_TOP": ("INPUT", "SIGNAL"),
+        "TOPP": ("OUTPUT", "ANALOG"), "TOPN": ("OUTPUT", "ANALOG")}
+
+
 def ports(bits):
     return (["VDD", "VSS", "VREFP", "VREFN", "VCM", "VINP", "VINN", "SAMPLE", "SAMPLE_TOP"]
             + [f"D{bit}" for bit in range(bits - 1, -1, -1)] + ["TOPP", "TOPN"])
@@ -261,8 +268,9 @@ def cdac(g, array, sizes=None, name="cdac", kit_name="sg13g2", **changes):
     _check(sizes)
     name = check_name(name)
     bare = circuit(array, sizes, name)
+    pins = {**PINS, **{f"D{bit}": ("INPUT", "SIGNAL") for bit in range(array.plan.bits)}}
     block = Cdac(name, None, cdac_layout.with_dummies(bare), array.templates, plan=array.plan, kit=kit_name,
-                 extra={"sizes": sizes, "array": array.name, "kind": "cdac"})
+                 extra={"sizes": sizes, "array": array.name, "kind": "cdac", "pins": pins})
     block.drawing = lambda: cdac_layout.draw(name, bare, array, g, Path(array.templates), kit_name)
     return block
 

@@ -33,6 +33,14 @@ SHARED_ROWS = [("pmos", "BT", "front"), ("nmos", "VSS", "front"), ("pmos", "VDD"
 # dummies between the P and N top-plate switches, which keep the two plates' spines apart
 TOP_SPACERS = 4
 
+# The inputs and references feed the switches through TopMetal1 straps under the field and a Metal5
+# riser over each of their spines, stitched to the spine at every bus (Core assembly, the feeds).
+FEEDS = ("VREFP", "VREFN", "VINP", "VINN", "VCM")
+FEED_STRAP_UM = 4.0
+FEED_RISER_UM = 2.0
+# Via4 along a riser, at most this far apart, besides the one at each bus
+STITCH_UM = 2.0
+
 
 def region(name):
     """P or N for a device of one side's groups (input gates, drivers and their gating), S for the rest."""
@@ -284,7 +292,7 @@ def column(name, keys, found, grids, templates, kit_name, ports, fixed, forbidde
     boxes = [ringed.extra["box"] for _, ringed in parts]
     box = (min([box[0] for box in boxes] + [x - track for x in spines.values()]), 0,
            max([box[2] for box in boxes] + [x + track for x in spines.values()]), top)
-    return design, {"tracks": spines, "spans": spans, "box": box, "parts": parts}
+    return design, {"tracks": spines, "spans": spans, "box": box, "parts": parts, "places": ys}
 
 
 def half(name, side, array, found, grids, templates, kit_name, outside, base=None):
@@ -327,7 +335,8 @@ def half(name, side, array, found, grids, templates, kit_name, outside, base=Non
         draw.wire("Metal3", (x, y), (int(box[1][0]) + dx, y), wire, net)
 
     column_box = geometry["box"]
-    return design, {"tracks": tracks, "spans": spans, "ports": sorted(net for net in ports if net not in plates),
+    return design, {"tracks": tracks, "spans": spans, "places": geometry["places"],
+                    "ports": sorted(net for net in ports if net not in plates),
                     "array": (x1 + dx, y1 + dy, x2 + dx, y2 + dy), "array_offset": (dx, dy),
                     "box": (min(column_box[0], x1 + dx), column_box[1], max(column_box[2], x2 + dx), y2 + dy),
                     "parts": geometry["parts"], "base": least}
@@ -361,6 +370,156 @@ def _ring_foot(design):
               if isinstance(obj, Rect) and obj.layer[0] == "Metal5" and obj.netname == "VSS"]
     lowest = min(frames, key=lambda box: (box[0][1], -(box[1][0] - box[0][0])))
     return int(lowest[1][0]) - tech.nm(0.5), int(lowest[0][1]) + tech.nm(0.3)
+
+
+def _feeds(draw_, drops, risers, top, left, track, wire, kit_name):
+    """The feeds' TopMetal1 straps, one under another from `top` down, each from `left` to its last riser,
+    with a Metal5 riser from the strap up each of the net's spines. Returns {net: (y, width)} in nm.
+
+    A riser that would meet another net's Metal5 or a MIM capacitor on its way up leaves its strap
+    beside the obstacle and steps over to the spine above it. At each bus the riser comes down to the
+    bus through Via4 and Via3 on the spine and, where the neighbouring tracks are free, beside it too.
+    """
+    strap = tech.nm(FEED_STRAP_UM)
+    space = tech.metal_rules(kit_name, "TopMetal1")[1]
+    cut, m5_pad, tm1_pad = (box[2] for _, box in tech.via_shapes(kit_name, "Metal5", "TopMetal1"))
+    # cuts a cut's width apart (TV1.b), as many as the strap holds with their pads inside it
+    pitch = 4 * cut
+    cuts = max(1, (strap // 2 - tm1_pad) // pitch * 2 + 1)
+    m4_space = tech.metal_rules(kit_name, "Metal4")[1]
+    m5_space = tech.metal_rules(kit_name, "Metal5")[1]
+    pad = tech.via_shapes(kit_name, "Metal3", "Metal4")[1][1][2]
+    # half the length of a Metal4 pad that has the layer's least area
+    reach = -(-tech.area_side(kit_name, "Metal4", 2 * pad) // 2 // 5) * 5
+    stitch = tech.nm(STITCH_UM)
+    m5 = _shapes(draw_.design, "Metal5")
+    m4 = _shapes(draw_.design, "Metal4")
+    m3 = _shapes(draw_.design, "Metal3")
+
+    xs = sorted(x for points in risers.values() for x, _ in points)
+    straps = {}
+    for index, net in enumerate(FEEDS):
+        if net not in drops:
+            continue
+        y = top - strap // 2 - index * (strap + space)
+        bottom = y - strap // 2
+        ends = []
+        for (x, low), (rx, places) in zip(drops[net], risers[net]):
+            if rx != x:
+                raise ValueError(f"the riser of {net} is not on its drop")
+            # as wide as the plan asks, less where another feed's riser stands near
+            near = min([abs(x - other) for other in xs if other != x] + [10 * tech.nm(FEED_RISER_UM)])
+            half = min(tech.nm(FEED_RISER_UM) // 2, (near - m5_space) // 2 - 5) // 5 * 5
+            if half < m5_pad:
+                raise ValueError(f"the riser of {net} at {x} nm has no room beside another feed's")
+            high = max(places)
+            draw_.wire("Metal4", (x, y), (x, low), wire, net)
+            margin = m5_space + m5_pad
+            pieces = _free(m5, net, (x - half, bottom, x + half, high + half), margin)
+            foot = x
+            if pieces[0][0] > bottom or pieces[0][1] < min(places):
+                # step round the obstacles: up beside them, then over to the spine just above the last one
+                # below the first bus
+                above = next(first for first, last in pieces if last >= min(places))
+                jog = above + half
+                foot = _beside(m5, net, x, half, (bottom, jog + half), margin, track)
+                pieces = [piece for piece in pieces if piece[0] >= above]
+                draw_.rect("Metal5", (foot - half, bottom, foot + half, jog + half), net)
+                draw_.rect("Metal5", (min(foot, x) - half, jog - half, max(foot, x) + half, jog + half), net)
+            for first, last in pieces:
+                draw_.rect("Metal5", (x - half, first, x + half, last), net)
+            for offset in range(-(cuts // 2), cuts // 2 + 1):
+                draw_.via("Metal5", "TopMetal1", (foot, y + offset * pitch))
+            ends.append(foot)
+
+            # Via4 at every bus and along the spine between them, so that the riser and the spine
+            # carry the current side by side
+            stops = sorted(set(places) | {low})
+            sites = set(stops)
+            for first, second in zip(stops, stops[1:]):
+                steps = -(-(second - first) // stitch)
+                sites.update((first + (second - first) * step // steps) // 10 * 10 for step in range(1, steps))
+            sites.update(range(y + strap // 2 + stitch // 2, low, stitch))
+            for site in sorted(sites):
+                if any(first + m5_pad <= site <= last - m5_pad for first, last in pieces):
+                    draw_.via("Metal4", "Metal5", (x, site))
+            # more Via3 and Via4 beside the spine at each bus, where the bus runs on under a free track
+            for place in places:
+                if not any(first + m5_pad <= place <= last - m5_pad for first, last in pieces):
+                    continue
+                for dx in (-track, track):
+                    if abs(dx) + pad > half:
+                        continue
+                    box = (x + dx - pad, place - reach, x + dx + pad, place + reach)
+                    if not _covered(m3, net, box) or _free(m4, net, box, m4_space) != [(box[1], box[3])]:
+                        continue
+                    draw_.via("Metal3", "Metal4", (x + dx, place))
+                    draw_.via("Metal4", "Metal5", (x + dx, place))
+                    draw_.rect("Metal4", box, net)
+                    m4.append((net, box))
+        draw_.wire("TopMetal1", (left, y), (max(ends), y), strap, net)
+        draw_.pin("TopMetal1", (left, bottom, left + strap, y + strap // 2), net)
+        straps[net] = (y, strap)
+    return straps
+
+
+def _shapes(design, layer):
+    """(net, box) of every rectangle on `layer`, with the pads of the vias to it (net None) and, on
+    Metal5, every MIM capacitor, whose bottom plate is Metal5 under the whole of its cell."""
+    found = []
+    vias = {tech.via_cell_name(lower, upper): (lower, upper) for lower, upper in tech.VIAS}
+    for _, obj in design.items():
+        if isinstance(obj, Rect) and obj.layer[0] == layer:
+            box = np.sort(np.asarray(obj.xy), axis=0)
+            found.append((obj.netname, (int(box[0][0]), int(box[0][1]), int(box[1][0]), int(box[1][1]))))
+        elif isinstance(obj, Instance) and obj.cellname in vias and layer in vias[obj.cellname]:
+            for label, (x1, y1, x2, y2) in tech.via_shapes("sg13g2", *vias[obj.cellname]):
+                if label.split(".")[0] == layer:
+                    x, y = (int(value) for value in obj.xy)
+                    found.append((None, (x + x1, y + y1, x + x2, y + y2)))
+        elif layer == "Metal5" and isinstance(obj, Instance) and obj.cellname.startswith("cmim"):
+            box = np.sort(np.asarray(obj.bbox), axis=0)
+            found.append(("", (int(box[0][0]), int(box[0][1]), int(box[1][0]), int(box[1][1]))))
+    return found
+
+
+def _free(shapes, net, box, margin):
+    """The stretches of `box` (along y) that keep `margin` from every shape of another net; a via pad
+    (net None) counts as another net's."""
+    x1, y1, x2, y2 = box
+    blocked = []
+    for other, (a1, b1, a2, b2) in shapes:
+        if other == net:
+            continue
+        if a1 < x2 + margin and a2 > x1 - margin and b1 < y2 + margin and b2 > y1 - margin:
+            blocked.append((b1 - margin, b2 + margin))
+    pieces, start = [], y1
+    for first, last in sorted(blocked):
+        if last <= start or first >= y2:
+            continue
+        if first > start:
+            pieces.append((start, first))
+        start = max(start, last)
+    if start < y2:
+        pieces.append((start, y2))
+    return pieces
+
+
+def _covered(shapes, net, box):
+    """Whether a rectangle of `net` holds the centre of `box`."""
+    x, y = (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+    return any(other == net and a1 <= x <= a2 and b1 <= y <= b2 for other, (a1, b1, a2, b2) in shapes)
+
+
+def _beside(shapes, net, x, half, span, margin, track):
+    """The x nearest `x`, a track apart, where a riser `half` wide each side is free over `span`."""
+    for step in range(1, 400):
+        for sign in (1, -1):
+            at = x + sign * step * track
+            box = (at - half, span[0], at + half, span[1])
+            if _free(shapes, net, box, margin) == [(span[0], span[1])]:
+                return at
+    raise ValueError(f"no room for the riser of {net} beside {x} nm")
 
 
 def with_dummies(circuit):
@@ -457,10 +616,12 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
         exits[net] = (end, y)
 
     # every track that leaves its stack, and each array ring's VSS, down to a line of the field below
-    drops = {}
+    drops, risers = {}, {}
     for side, (design, geometry) in halves.items():
         for net in geometry["ports"]:
-            drops.setdefault(net, []).append((frames[side](geometry["tracks"][net]), geometry["spans"][net][0] + lift))
+            x = frames[side](geometry["tracks"][net])
+            drops.setdefault(net, []).append((x, geometry["spans"][net][0] + lift))
+            risers.setdefault(net, []).append((x, [y + lift for y in geometry["places"][net]]))
         dx, dy = geometry["array_offset"]
         foot_x, foot_y = _ring_foot(array.design)
         x = frames[side](foot_x + dx)
@@ -469,7 +630,9 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
     for net in sorted(middle_ports):
         if net not in ("TOPP", "TOPN"):
             drops.setdefault(net, []).append((tracks[net] + middle_dx, spans[net][0]))
-    field = [net for net in ports if net in drops] + sorted(net for net in drops if net not in ports)
+            risers.setdefault(net, []).append((tracks[net] + middle_dx, middle["places"][net]))
+    field = [net for net in ports if net in drops and net not in FEEDS]
+    field += sorted(net for net in drops if net not in ports)
     missing = [net for net in ports if net not in drops and net not in exits]
     if missing:
         raise ValueError(f"ports {', '.join(missing)} reach no track of the CDAC")
@@ -479,6 +642,7 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
     left = min(min(xs), min(bounds(sheet.design)[0], 0)) - 2 * track
     top = -tech.nm(2.0)
     lines = {net: top - index * bus_pitch for index, net in enumerate(field)}
+    feeds = {net: drops.pop(net) for net in FEEDS if net in drops}
     for net, points in drops.items():
         y = lines[net]
         for x, low in points:
@@ -488,9 +652,12 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
         draw_.wire("Metal3", (start, y), (max(x for x, _ in points), y), wire, net)
         if net in ports:
             draw_.pin("Metal3", (left, y - wire // 2, left + 2 * track, y + wire // 2), net)
+    # the feeds last, so that their extra vias see every other net's metal
+    straps = _feeds(draw_, feeds, {net: risers[net] for net in feeds}, top, left, track, wire, kit_name)
     for net, (x, y) in exits.items():
         draw_.pin("TopMetal2", (x - tm2 // 2, y - tm2 // 2, x + tm2 // 2, y + tm2 // 2), net)
 
-    return sheet.design, {"box": bounds(sheet.design), "gap": gap, "exits": exits,
+    return sheet.design, {"box": bounds(sheet.design), "gap": gap, "exits": exits, "lines": lines, "left": left,
+                          "straps": straps,
                                   "halves": {side: geometry["box"] for side, (_, geometry) in halves.items()},
                                   "middle": (mx1 + middle_dx, my1, mx2 + middle_dx, my2), "lift": lift}

@@ -12,6 +12,11 @@ from .stack import Part, stack
 
 PORTS = ["VDD", "VSS", "IBIAS", "INP", "INN", "CLK_COMP", "COMP", "COMPB"]
 
+# LEF direction and use of the ports
+PINS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "IBIAS": ("INPUT", "ANALOG"),
+        "INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"), "CLK_COMP": ("INPUT", "SIGNAL"),
+        "COMP": ("OUTPUT", "SIGNAL"), "COMPB": ("OUTPUT", "SIGNAL")}
+
 
 @dataclass(frozen=True)
 class Sizes:
@@ -196,4 +201,5 @@ def comparator(g, sizes=None, templates=None, name=None, kit_name="sg13g2", **ch
              Part("caps", ringed["caps"], same),
              Part("loads", ringed["loads"], {"A1": "VDD", "B1": "VDD", "A2": "DP", "B2": "DN", "VSS": "VSS"})]
     parts += [Part(label, ringed[label], same) for label, *_ in rows if label != "caps"]
-    return stack(name, PORTS, parts, g, kit_name, order=CHANNEL, pairs=PAIRS, kind="comparator", sizes=sizes)
+    return stack(name, PORTS, parts, g, kit_name, order=CHANNEL, pairs=PAIRS, kind="comparator", sizes=sizes,
+                 pins=PINS)

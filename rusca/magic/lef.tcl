@@ -65,10 +65,20 @@ proc write_abstract {} {
         incr index
     }
 
-    # Supply use
-    foreach {name use} {VSS ground VDD power} {
-        if {[lsearch -exact $order $name] >= 0} {
-            port $name use $use
+    # Direction and use
+    # Magic only prints a message for an unknown port or word and goes on,
+    # so rusca.lef checks the table against the ports, and every pin of the
+    # written LEF.
+    set table $env(RUSCA_LEF_PINS)
+    set other $env(RUSCA_LEF_OTHER)
+    foreach name $order {
+        set kind $other
+        if {[dict exists $table $name]} {
+            set kind [dict get $table $name]
+        }
+        if {[llength $kind] == 2} {
+            port $name class [lindex $kind 0]
+            port $name use [lindex $kind 1]
         }
     }
 

@@ -1,4 +1,4 @@
-* parts of the cdac stand-ins
+* parts of the sar_core stand-ins
 
 * switch and bit levels from 0 to 1, turning at VDD/2
 .subckt cdac_levels VDD VSS SAMPLE SAMPLE_TOP D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
@@ -61,3 +61,14 @@ xd TOP BD INPUT HIGH LOW VSS SAMPLE_ON VSS cdac_group units=1 ohm={unit_ohm}
 btop TOP VCM I = V(TOP, VCM) * V(TOP_ON, VSS) / {top_ohm}
 + - {leak} * V(INPUT, VSS) / V(VDD, VSS) * (1 - V(TOP_ON, VSS))
 .ends cdac_side
+
+* Comparator with an ideal continuous decision. It kicks INN, the P top plate, in two ways: through
+* kick_f from CLK_COMP, which it takes back when the clock falls, and by drawing kick_a while the clock
+* is high, which stays on the plate. IBIAS sits at 0.6 V with the benches' 10 uA.
+.subckt comp_kick VDD VSS IBIAS INP INN CLK_COMP COMP COMPB
+rbias IBIAS VSS 60k
+ckick CLK_COMP INN {kick_f}
+bkick INN VSS I = {kick_a} * V(CLK_COMP, VSS) / V(VDD, VSS)
+bcomp COMP VSS V = V(VDD, VSS) / 2 * (1 + tanh((V(INP, VSS) - V(INN, VSS)) / 0.01))
+bcompb COMPB VSS V = V(VDD, VSS) - V(COMP, VSS)
+.ends comp_kick

@@ -1,8 +1,8 @@
-* cdac stand-in: cdac_ideal.spice with the P side on an inner top plate, so nothing inside reaches TOPP
-.include cdac_parts.spice
+* sar_core stand-in: core_ideal.spice with the P side on an inner top plate, so nothing inside reaches TOPP
+.include core_parts.spice
 
-.subckt cdac VDD VSS VREFP VREFN VCM VINP VINN SAMPLE SAMPLE_TOP D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
-+ TOPP TOPN
+.subckt sar_core VDD VSS VREFP VREFN VCM VINP VINN IBIAS SAMPLE SAMPLE_TOP CLK_COMP
++ D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 COMP COMPB
 xlevels VDD VSS SAMPLE SAMPLE_TOP D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 + sample_on top_on bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 cdac_levels
 
@@ -13,4 +13,6 @@ xp top_inner BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD VINP VREFP VREFN
 xn TOPN BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND VINN VREFN VREFP
 + bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 sample_on top_on VCM VDD VSS
 + cdac_side weak_low=0.25 weak_high=2 leak={leak_n}
-.ends cdac
+
+xcomp VDD VSS IBIAS TOPN top_inner CLK_COMP COMP COMPB comp_kick
+.ends sar_core

@@ -1,0 +1,1 @@
+# runs and writes no report

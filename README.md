@@ -27,17 +27,19 @@ ring = prims.guard_ring(pair, kind="ptap")
 cdac = prims.cap_array(g, bits=10, placement="common_centroid", dummy_ring=True)
 ring.write("build")
 cdac.write("build")
+blocks.sar_core(g, cdac=cdac, comp="preamp_latch").write("build/sar_core")
 ```
 
 The kit's PCells that a primitive places are made on first use, all that it lacks in one `klayout -zz` call (two for a transmission gate, whose ring sides follow from its fingers), and cached in `build/templates` below the current folder (or in the folder given as `templates=`). A cached variant is used again only when its parameters and the kit's PCell code and technology files are the same. Views are written to a staging folder and moved into place only when all of them are written, so a failed `write()` leaves no half-written view. When Magic fails on the LEF, its run folder is kept in `magic/` for reading.
 
 Blocks are written the same way. `blocks.comparator(g).write("build")` writes the comparator, and any of its sizes can be changed by name (`blocks.comparator(g, latch_tail=3)`, which is then named `comparator_lt3`). `blocks.cdac(g, array=cdac).write("build")` writes the capacitor DAC around the array of the example, two copies of the array with the switch, driver and bootstrap rows under and between them. Its layout is drawn when it is first asked for (the 10-bit block takes most of a minute), so a CDAC whose circuit alone is read costs nothing more.
 
+`blocks.sar_core(g, cdac=cdac, comp="preamp_latch").write("build/sar_core")` writes the SAR ADC's analog core: it builds the CDAC on the 10-bit array of the example and the comparator, and draws them as one cell, the comparator's cell placed whole beside the P array (SAR core). An unknown comparator kind or an array of other than 10 bits is refused. The core's LEF gives each pin its direction and use, and every other LEF gives VDD and VSS as supplies and the rest as analog inout pins.
+
 The rest of the flow is not built yet. Each part has its row in `signoff/pending`:
 
 | Not built yet | Pending row |
 |---|---|
-| `blocks.sar_core(g, cdac=cdac, comp="preamp_latch").write("build/sar_core")` | `unbuilt:block:sar_core` |
 | `make mc N=200` | `unbuilt:feature:make_mc` |
 | `rusca-sheet build/sar_core` | `unbuilt:feature:datasheet` |
 
