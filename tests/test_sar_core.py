@@ -113,6 +113,17 @@ def test_feeds_are_strapped_on_topmetal1(drawn):
         assert pins[net] == "Metal3"
 
 
+def test_top_plates_reach_their_switches_on_metal5_risers(drawn):
+    dac = drawn.extra["parts"]["cdac"]
+    for net, (x, y) in dac.extra["exits"].items():
+        risers = [np.sort(np.asarray(obj.xy), axis=0) for _, obj in dac.design.items()
+                  if isinstance(obj, Rect) and obj.netname == net and obj.layer[0] == "Metal5"]
+        assert any(box[0][0] < x < box[1][0] and box[0][1] < y - 20000 and box[1][1] >= y for box in risers), net
+        cuts = [obj for _, obj in dac.design.items() if isinstance(obj, Instance)
+                and obj.cellname.endswith("TopVia1") and int(obj.xy[0]) == x and abs(int(obj.xy[1]) - y) < 2000]
+        assert len(cuts) >= 2, net
+
+
 def test_no_digital_net_is_drawn_over_the_routes(drawn):
     routes = [np.sort(np.asarray(obj.xy), axis=0) for _, obj in drawn.design.items()
               if isinstance(obj, Rect) and obj.netname in ("TOPP", "TOPN") and obj.layer[0] in ("TopMetal2", "Metal5")

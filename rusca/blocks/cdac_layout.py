@@ -40,6 +40,8 @@ FEED_STRAP_UM = 4.0
 FEED_RISER_UM = 2.0
 # Via4 along a riser, at most this far apart, besides the one at each bus
 STITCH_UM = 2.0
+# Metal5 over each top plate's spine; its edges keep well clear of the spines three tracks away
+PLATE_RISER_UM = 1.3
 
 
 def region(name):
@@ -386,11 +388,7 @@ def _feeds(draw_, drops, risers, top, left, track, wire, kit_name):
     # cuts a cut's width apart (TV1.b), as many as the strap holds with their pads inside it
     pitch = 4 * cut
     cuts = max(1, (strap // 2 - tm1_pad) // pitch * 2 + 1)
-    m4_space = tech.metal_rules(kit_name, "Metal4")[1]
     m5_space = tech.metal_rules(kit_name, "Metal5")[1]
-    pad = tech.via_shapes(kit_name, "Metal3", "Metal4")[1][1][2]
-    # half the length of a Metal4 pad that has the layer's least area
-    reach = -(-tech.area_side(kit_name, "Metal4", 2 * pad) // 2 // 5) * 5
     stitch = tech.nm(STITCH_UM)
     m5 = _shapes(draw_.design, "Metal5")
     m4 = _shapes(draw_.design, "Metal4")
@@ -432,35 +430,71 @@ def _feeds(draw_, drops, risers, top, left, track, wire, kit_name):
                 draw_.via("Metal5", "TopMetal1", (foot, y + offset * pitch))
             ends.append(foot)
 
-            # Via4 at every bus and along the spine between them, so that the riser and the spine
-            # carry the current side by side
-            stops = sorted(set(places) | {low})
-            sites = set(stops)
-            for first, second in zip(stops, stops[1:]):
-                steps = -(-(second - first) // stitch)
-                sites.update((first + (second - first) * step // steps) // 10 * 10 for step in range(1, steps))
-            sites.update(range(y + strap // 2 + stitch // 2, low, stitch))
-            for site in sorted(sites):
-                if any(first + m5_pad <= site <= last - m5_pad for first, last in pieces):
-                    draw_.via("Metal4", "Metal5", (x, site))
-            # more Via3 and Via4 beside the spine at each bus, where the bus runs on under a free track
-            for place in places:
-                if not any(first + m5_pad <= place <= last - m5_pad for first, last in pieces):
-                    continue
-                for dx in (-track, track):
-                    if abs(dx) + pad > half:
-                        continue
-                    box = (x + dx - pad, place - reach, x + dx + pad, place + reach)
-                    if not _covered(m3, net, box) or _free(m4, net, box, m4_space) != [(box[1], box[3])]:
-                        continue
-                    draw_.via("Metal3", "Metal4", (x + dx, place))
-                    draw_.via("Metal4", "Metal5", (x + dx, place))
-                    draw_.rect("Metal4", box, net)
-                    m4.append((net, box))
+            _stitch(draw_, net, x, half, pieces, sorted(set(places) | {low}), places,
+                    range(y + strap // 2 + stitch // 2, low, stitch), (m3, m4), track, kit_name)
         draw_.wire("TopMetal1", (left, y), (max(ends), y), strap, net)
         draw_.pin("TopMetal1", (left, bottom, left + strap, y + strap // 2), net)
         straps[net] = (y, strap)
     return straps
+
+
+def _stitch(draw_, net, x, half, pieces, stops, places, more, shapes, track, kit_name):
+    """Via4 from a riser down to its spine at every one of `stops`, at least every STITCH_UM between
+    them and at each site of `more`, wherever the riser's `pieces` stand over it, so that the riser and
+    the spine carry the current side by side. At each of the net's bus `places` a second Via3 and Via4
+    come down beside the spine, on a free track under the riser over which the bus runs on."""
+    m3, m4 = shapes
+    m4_space = tech.metal_rules(kit_name, "Metal4")[1]
+    m5_pad = tech.via_shapes(kit_name, "Metal4", "Metal5")[2][1][2]
+    pad = tech.via_shapes(kit_name, "Metal3", "Metal4")[1][1][2]
+    # half the length of a Metal4 pad that has the layer's least area
+    reach = -(-tech.area_side(kit_name, "Metal4", 2 * pad) // 2 // 5) * 5
+    stitch = tech.nm(STITCH_UM)
+
+    def under(site):
+        return any(first + m5_pad <= site <= last - m5_pad for first, last in pieces)
+
+    sites = set(stops) | set(more)
+    for first, second in zip(stops, stops[1:]):
+        steps = -(-(second - first) // stitch)
+        sites.update((first + (second - first) * step // steps) // 10 * 10 for step in range(1, steps))
+    for site in sorted(sites):
+        if under(site):
+            draw_.via("Metal4", "Metal5", (x, site))
+    for place in places:
+        if not under(place):
+            continue
+        for dx in (-track, track):
+            if abs(dx) + pad > half:
+                continue
+            box = (x + dx - pad, place - reach, x + dx + pad, place + reach)
+            if not _covered(m3, net, box) or _free(m4, net, box, m4_space) != [(box[1], box[3])]:
+                continue
+            draw_.via("Metal3", "Metal4", (x + dx, place))
+            draw_.via("Metal4", "Metal5", (x + dx, place))
+            draw_.rect("Metal4", box, net)
+            m4.append((net, box))
+
+
+def _plate_risers(draw_, exits, places, track, kit_name):
+    """A Metal5 riser over each top plate's spine, from its exit down to its lowest bus in the switches'
+    row, stitched to the spine, and a second TopVia1 under the exit, so that the plate reaches its VCM
+    switch through more than one cut at each layer."""
+    half = tech.nm(PLATE_RISER_UM) // 2
+    m5_space = tech.metal_rules(kit_name, "Metal5")[1]
+    cut, m5_pad, _ = (box[2] for _, box in tech.via_shapes(kit_name, "Metal5", "TopMetal1"))
+    m5, m4, m3 = (_shapes(draw_.design, layer) for layer in ("Metal5", "Metal4", "Metal3"))
+    for net, (x, y) in exits.items():
+        low = min(places[net])
+        # the exit's own via stack stands on the riser's axis
+        others = [(other, box) for other, box in m5 if other is not None or (box[0] + box[2]) // 2 != x]
+        pieces = _free(others, net, (x - half, low - half, x + half, y + m5_pad), m5_space + m5_pad)
+        if pieces != [(low - half, y + m5_pad)]:
+            raise ValueError(f"the riser of {net} meets another net's Metal5")
+        draw_.rect("Metal5", (x - half, low - half, x + half, y + m5_pad), net)
+        draw_.via("Metal5", "TopMetal1", (x, y - 4 * cut))
+        _stitch(draw_, net, x, half, pieces, sorted(set(places[net]) | {y - 8 * cut}), places[net], (), (m3, m4),
+                track, kit_name)
 
 
 def _shapes(design, layer):
@@ -654,6 +688,7 @@ def draw(name, circuit, array, grids, templates, kit_name="sg13g2"):
             draw_.pin("Metal3", (left, y - wire // 2, left + 2 * track, y + wire // 2), net)
     # the feeds last, so that their extra vias see every other net's metal
     straps = _feeds(draw_, feeds, {net: risers[net] for net in feeds}, top, left, track, wire, kit_name)
+    _plate_risers(draw_, exits, {net: middle["places"][net] for net in exits}, track, kit_name)
     for net, (x, y) in exits.items():
         draw_.pin("TopMetal2", (x - tm2 // 2, y - tm2 // 2, x + tm2 // 2, y + tm2 // 2), net)
 
