@@ -142,21 +142,21 @@ The picture is made from the GDS by ``doc/floorplan.py``:
 
 Each array stands over a column of three ringed rows that hold its own side's groups. The driver PMOS sit at the bottom in an ntap ring on VREFP, the NMOS row above them holds the input gates' NMOS, the driver NMOS and the gating NMOS in a ptap ring, and the PMOS row on top holds the input gates' PMOS and the gating PMOS in an ntap ring on VDD. The ptap row keeps the two n-wells of different nets apart, because the p-well between them must be 1.8 um wide (NW.b1) and the rows stand 1.5 um apart. Within a row the fingers of one group stand together, the MSB group first, with a dummy finger on the row's body at each end. The N side is drawn with its rows right of the bottom plates' spines, and the P side is its mirror image, so the two arrays and their columns are mirror images about the cell's centre line, with both arrays at one height.
 
-The shared column stands in the 45 um gap between the two sides. From the bottom it holds the anchor and bootstrap capacitors, the bootstrap PMOS in their own ntap ring on BT, the shared NMOS and PMOS rows (the input gates' controls, the inverters of D9 ... D0 and the bootstrap's NMOS), and at the top the row of the two VCM switches. The P switch stands left of the N one with four dummies between them, and the N switch is drawn with source and drain swapped, so the row is a mirror image about its middle. The gap above the shared column, between the two arrays, is left free for the comparator of the core.
+The shared column stands in the 45 um gap between the two sides. From the bottom it holds the anchor and bootstrap capacitors, the bootstrap PMOS in their own ntap ring on BT, the shared NMOS and PMOS rows (the input gates' controls, the inverters of D9 ... D0 and the bootstrap's NMOS), and at the top the row of the two VCM switches. The P switch stands left of the N one with four dummies between them, and the N switch is drawn with source and drain swapped, so the row is a mirror image about its middle. The gap above the shared column, between the two arrays, carries the top plates' routes to the comparator in the core (SAR core, Top-plate routes).
 
-Every net that leaves a row runs on a Metal4 spine, one vertical wire at one x through the whole column, with a Via3 on each of the net's buses. A row's Metal3 buses span only their net's terminals and its spine, so buses that do not overlap share a track. Each spine stands on the free track nearest the middle of its net's terminals. The bottom plates' spines stand left of the rows, under the array's bus pins, and rise to the array's buses. The cell's ports, and SS, SB and DB9 ... DB0, which join the columns, run down their spines to a field of Metal3 lines under the cell, where the ports are pinned at the left edge. Each array's ring reaches VSS by a Metal4 drop from its lower Metal5 side, between the last column of units and the corner.
+Every net that leaves a row runs on a Metal4 spine, one vertical wire at one x through the whole column, with a Via3 on each of the net's buses. A row's Metal3 buses span only their net's terminals and its spine, so buses that do not overlap share a track. Each spine stands on the free track nearest the middle of its net's terminals. The bottom plates' spines stand left of the rows, under the array's bus pins, and rise to the array's buses. The cell's ports, and SS, SB and DB9 ... DB0, which join the columns, run down their spines to a field of Metal3 lines under the cell, where the ports are pinned at the left edge. The inputs and references, VINP, VINN, VCM, VREFP and VREFN, take no line of the field: each has a TopMetal1 strap 4 um wide under it, pinned at the left edge, and a Metal5 riser 2 um wide over each of its spines, stitched to the spine at every bus (SAR core, Feeds). Each array's ring reaches VSS by a Metal4 drop from its lower Metal5 side, between the last column of units and the corner.
 
 Each top plate leaves its sheet through a TopVia2 1 um inside the sheet's inner edge, crosses its ring on a 2 um TopMetal2 wire and comes down a via stack to its spine, which runs straight to its switch. The two routes are mirror images, 4.5 um apart at the centre line, and no other spine comes within three tracks of either. The first layouts ran both top plates through the channel of a shared stack, beside its control nets. The extraction of commit c699e47 then gave TOPP 5 fF to STB and TOPN 9 fF to D0, and in the first sign-off run (commit 1ed2b44) the mid-scale step was off by about 1 LSB even at tt and ff_cold, where the switches were strong. With the switches' own row and spines the two plates carry 263.3 fF and 263.4 fF of wiring in the extraction of commit 9a0b5c4. Since the arrays' sheets reach out over their rings' Metal5 (Capacitor array, Wiring onto the top plates), they carry 301.5 fF and 301.6 fF in that of commit e5a27ad, 35 fF of the 38 fF more to VSS, and still at most 0.43 fF (TOPN to BG) to any control net.
 
-.. list-table:: Area of the cell of commit e5a27ad, from its LEF and the drawn geometry
+.. list-table:: Area of the cell of commit 12e9231, from its LEF and the drawn geometry
    :header-rows: 1
 
    * - Part
      - Size
      - Area
    * - cdac
-     - 254.80 um x 196.86 um
-     - 50,160 um2
+     - 254.80 um x 208.28 um
+     - 53,068 um2
    * - the two arrays with their rings
      - 96.65 um x 100.94 um each
      - 19,512 um2
@@ -166,16 +166,16 @@ Each top plate leaves its sheet through a TopVia2 1 um inside the sheet's inner 
    * - shared column
      - 25.00 um x 101.96 um
      - 2,549 um2
-   * - field of port lines under the cell
-     - 254.80 um x 17.10 um
-     - 4,357 um2
+   * - field of port lines under the cell, with the feeds' TopMetal1 straps
+     - 254.80 um x 28.56 um
+     - 7,277 um2
 
-The arrays take 39 % of the cell and the two sides under them 33 %. The rows add 79 um under arrays 101 um tall, far more than the narrow strip the plan hoped for. Most of their height is the input gates' 10 um fingers and the Metal3 bus fields of the bottom plates, whose eleven buses all run to the spines at the left. The space between the arrays is kept for the comparator. The first layout, of commit 9a0b5c4, was 255.80 um x 197.36 um, 50,485 um2, and the arrays' new centre columns took 0.5 um off each array both ways.
+The arrays take 37 % of the cell and the two sides under them 31 %. The rows add 79 um under arrays 101 um tall, far more than the narrow strip the plan hoped for. Most of their height is the input gates' 10 um fingers and the Metal3 bus fields of the bottom plates, whose eleven buses all run to the spines at the left. The first layout, of commit 9a0b5c4, was 255.80 um x 197.36 um, 50,485 um2, and the arrays' new centre columns took 0.5 um off each array both ways; the cell of commit e5a27ad was 254.80 um x 196.86 um, 50,160 um2, before the feeds' straps added 11.4 um under the field.
 
 Benches
 -------
 
-Both benches drive the CDAC as the plan's timing does: SAMPLE and SAMPLE_TOP rise together 3 ns into the run, and the window lasts two 7.69 ns cycles, with SAMPLE_TOP falling 0.3 ns before SAMPLE. Each input has 50 Ohm in series, and VREFP, VREFN and VCM have 10 Ohm each. VREFP is the corner's VDD. Before the window, every bottom plate holds the level that the previous conversion of the opposite full scale left.
+Both benches now run on the extracted ``sar_core``, with the comparator clocked in ``hold`` and the feeds' resistance in series with the sources (SAR core, Benches on the core); the figures of this section are those of the ``cdac`` cell, from the runs that they name. Both benches drive the CDAC as the plan's timing does: SAMPLE and SAMPLE_TOP rise together 3 ns into the run, and the window lasts two 7.69 ns cycles, with SAMPLE_TOP falling 0.3 ns before SAMPLE. Each input has 50 Ohm in series, and VREFP, VREFN and VCM have 10 Ohm each. VREFP is the corner's VDD. Before the window, every bottom plate holds the level that the previous conversion of the opposite full scale left.
 
 ``settle`` (``benches/settle.sp``) runs two steps, each from the levels of code 0: to positive full scale and to mid-scale. The charge on each side is the sum over its groups of the units times the voltage from top plate to bottom plate, read when SAMPLE starts to fall. By then the top plates are isolated, so the charge no longer changes. An operating point with both switches on gives the settled value. The bootstrapped gate has no DC level, so there the top plates are taken at VCM, where the on switch holds them with no current. ``error_lsb`` is the worse of the two differential charge errors, in LSB of 2 VREFP / 1024.
 

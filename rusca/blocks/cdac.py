@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import tech
 from ..netlist import Circuit
 from ..prims.cap_array import RING_NET, TOP_NET
-from ..prims.primitive import Primitive, check_name
+from ..prims.primitive import Drawn, check_name
 from . import cdac_layout
 
 NMOS, PMOS = tech.MOS_MODELS["nmos"], tech.MOS_MODELS["pmos"]
@@ -275,19 +275,5 @@ def cdac(g, array, sizes=None, name="cdac", kit_name="sg13g2", **changes):
     return block
 
 
-class Cdac(Primitive):
-    """A primitive whose layout is drawn when it is first asked for, because the 10-bit block takes
-    most of a minute and its circuit is wanted far more often."""
-
-    drawing = None
-
-    @property
-    def design(self):
-        if self._design is None and self.drawing is not None:
-            self._design, geometry = self.drawing()
-            self.extra.update(geometry)
-        return self._design
-
-    @design.setter
-    def design(self, value):
-        self._design = value
+class Cdac(Drawn):
+    """The CDAC, drawn when it is first asked for: the 10-bit block takes most of a minute."""

@@ -2,12 +2,12 @@
 
 import numpy as np
 import laygo2.object.database as database
-from laygo2.object.physical import Instance, Pin, Rect
+from laygo2.object.physical import Instance, Rect
 
 from .. import tech
 from ..netlist import Circuit
 from ..prims.drawing import Drawing
-from ..prims.primitive import Primitive, check_name
+from ..prims.primitive import Drawn, check_name
 from .cdac import cdac as cdac_block
 from .cdac_layout import bounds
 from .comparator import comparator as comparator_block
@@ -82,21 +82,8 @@ def sar_core(g, cdac, comp="preamp_latch", name="sar_core", templates=None, kit_
     return core
 
 
-class Core(Primitive):
+class Core(Drawn):
     """The core; its layout is drawn when first asked for, from the CDAC's and the comparator's."""
-
-    drawing = None
-
-    @property
-    def design(self):
-        if self._design is None and self.drawing is not None:
-            self._design, geometry = self.drawing()
-            self.extra.update(geometry)
-        return self._design
-
-    @design.setter
-    def design(self, value):
-        self._design = value
 
     @property
     def subcells(self):

@@ -11,7 +11,7 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
-from rusca.checks.enclosure import (KINDS, PARAMETER, EnclosureError, _flat, _multiplier, _statements, layout_devices,
+from rusca.checks.enclosure import (KINDS, EnclosureError, _flat, _multiplier, _statements, instance, layout_devices,
                                     netlist_counts, read_cell)
 from rusca.tech import kit
 
@@ -61,21 +61,10 @@ def layout_counts(gds_path, cell=None):
 
 def _mim(number, statement):
     """Units of a cap_cmim instance line, None for any other line."""
-    tokens = statement.split()
-    positional = []
-    parameters = {}
-    for token in tokens:
-        if "=" in token:
-            match = PARAMETER.fullmatch(token)
-            if match is None:
-                break
-            parameters[match.group(1).lower()] = match.group(2)
-        elif parameters:
-            break
-        else:
-            positional.append(token)
-    else:
-        if len(positional) == 4 and positional[-1].lower() == MIM_MODEL and tokens[0][0] in "Xx":
+    fields = instance(statement)
+    if fields is not None:
+        positional, parameters = fields
+        if len(positional) == 4 and positional[-1].lower() == MIM_MODEL and positional[0][0] in "Xx":
             return _multiplier(parameters.get("m", "1"), "m", number)
     if MIM_NAME.search(statement.lower()):
         raise AntennaError(f"netlist line {number} names {MIM_MODEL} but can't be read: {statement}")

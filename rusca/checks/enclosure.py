@@ -160,24 +160,31 @@ def _multiplier(value, name, number):
     return int(count)
 
 
-def _device(number, statement):
-    """(kind, fingers) of a MOS instance line, None for any other line."""
-    tokens = statement.split()
+def instance(statement):
+    """(positional fields, {parameter: value}) of an instance line whose fields are names, then
+    name=value pairs; None for a line of any other shape."""
     positional = []
     parameters = {}
-    for token in tokens:
+    for token in statement.split():
         if "=" in token:
             match = PARAMETER.fullmatch(token)
             if match is None:
-                break
+                return None
             parameters[match.group(1).lower()] = match.group(2)
         elif parameters:
-            break
+            return None
         else:
             positional.append(token)
-    else:
+    return positional, parameters
+
+
+def _device(number, statement):
+    """(kind, fingers) of a MOS instance line, None for any other line."""
+    fields = instance(statement)
+    if fields is not None:
+        positional, parameters = fields
         model = positional[-1].lower() if len(positional) > 1 else None
-        if model in MODELS and len(positional) == 6 and tokens[0][0] in "XxMm":
+        if model in MODELS and len(positional) == 6 and positional[0][0] in "XxMm":
             fingers = (_multiplier(parameters.get("m", "1"), "m", number)
                        * _multiplier(parameters.get("ng", "1"), "ng", number))
             return MODELS[model], fingers

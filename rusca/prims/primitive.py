@@ -44,3 +44,21 @@ class Primitive:
     def write(self, folder):
         """GDS, SPICE, LEF and plan under `folder`, in gds/, spice/, lef/ and plans/; returns their paths."""
         return write_views(self, folder)
+
+
+class Drawn(Primitive):
+    """A primitive whose layout is drawn by `drawing` when it is first asked for, for blocks whose
+    drawing takes most of a minute while their circuit is wanted far more often."""
+
+    drawing = None
+
+    @property
+    def design(self):
+        if self._design is None and self.drawing is not None:
+            self._design, geometry = self.drawing()
+            self.extra.update(geometry)
+        return self._design
+
+    @design.setter
+    def design(self, value):
+        self._design = value

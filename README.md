@@ -68,10 +68,11 @@ Guard rings need no klayout.db shapes. Their sides are the kit's ptap1 and ntap1
 | `tg_switch` | unit transmission gate, one 1 um / 0.13 um finger of each device, NMOS in a ptap ring and PMOS in an ntap ring | A, B, EN, ENB, VDD, VSS | 6.41 x 14.75 um |
 | `tg_switch_w70_f7` | MSB input gate, seven 10 um / 0.13 um fingers of each device | A, B, EN, ENB, VDD, VSS | 12.53 x 32.75 um |
 | `res_pair_ptap` | two 6 kOhm rppd loads of two 1 um x 11.4 um segments each in ABBA order, two dummies at each end, in a ptap ring | A1, A2, B1, B2, VSS | 18.65 x 20.38 um |
-| `cdac` | block: both 10-bit arrays, an input transmission gate and a driver for every group, the gating of the drivers, and an 8 um NMOS VCM switch on each top plate with a shared bootstrap; each array over three ringed rows of its own side, the P side the mirror image of the N side, the shared rows between them, and the top plates out on TopMetal2 | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D9 ... D0, TOPP, TOPN | 254.80 x 196.86 um |
+| `cdac` | block: both 10-bit arrays, an input transmission gate and a driver for every group, the gating of the drivers, and an 8 um NMOS VCM switch on each top plate with a shared bootstrap; each array over three ringed rows of its own side, the P side the mirror image of the N side, the shared rows between them, the top plates out on TopMetal2, and the inputs and references fed on TopMetal1 straps | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, SAMPLE, SAMPLE_TOP, D9 ... D0, TOPP, TOPN | 254.80 x 208.28 um |
 | `comparator` | block: preamplifier (the pair, a 1 to 10 tail mirror, the 6 kOhm loads and a MOS capacitor a side), clocked latch with buffered outputs and a NAND SR latch, 13 ringed rows joined by a Metal4 channel | VDD, VSS, IBIAS, INP, INN, CLK_COMP, COMP, COMPB | 59.89 x 157.06 um |
+| `sar_core` | block: the `cdac` cell's shapes and the `comparator` cell placed whole beside the P array, the top plates on two routes of equal length to the comparator's inputs, every pin on the left edge | VDD, VSS, VREFP, VREFN, VCM, VINP, VINN, IBIAS, SAMPLE, SAMPLE_TOP, CLK_COMP, D9 ... D0, COMP, COMPB | 321.57 x 222.23 um |
 
-Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator and the CDAC `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the CDAC around it (Capacitor DAC), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), and the review of the plan (Design review).
+Sizes are the LEF sizes that `signoff run signoff/prims.toml` reported, and for the comparator, the CDAC and the core `signoff run signoff/sar_core.toml`. The design notes in `doc/` describe the array (Capacitor array), the CDAC around it (Capacitor DAC), the pair, mirrors, guard rings and the enclosure check (Transistor primitives), the switches and the load resistors (Transmission gate and load resistors), the comparator (Comparator), the core (SAR core), and the review of the plan (Design review).
 
 ## Testbenches
 
@@ -79,7 +80,8 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 
 | Bench | Cells | Measures | Runs |
 |---|---|---|---|
-| `enclosure` | the five ringed transistor cells of `signoff/prims.toml`, and the comparator and the CDAC in `signoff/sar_core.toml` | fingers outside a closed guard ring of their kind (`python -m rusca.checks.enclosure`), after comparing the layout's finger count with the extracted netlist's | a layout check, at each corner |
+| `enclosure` | the five ringed transistor cells of `signoff/prims.toml`, and `sar_core` in `signoff/sar_core.toml` | fingers outside a closed guard ring of their kind (`python -m rusca.checks.enclosure`), after comparing the layout's finger count with the extracted netlist's | a layout check, at each corner |
+| `antenna` | `sar_core` | violations of the kit's antenna deck, run flat on one thread (`python -m rusca.checks.antenna`), after comparing the layout's transistors and cap_cmim units with the extracted netlist's | a layout check, at each corner |
 | `mirror_ratio` | `nmos_mirror_10_ptap`, `diff_pair_4f_ptap` | ratio error of the tail mirror with 10 uA in and OUT at the pair's source voltage | seven corners |
 | `pmos_mirror_ratio` | `pmos_mirror_2_ntap` | ratio error with 10 uA in and OUT 0.3 V below VDD | seven corners |
 | `pair_offset` | `diff_pair_4f_ptap` | input offset at 100 uA and a 0.6 V common mode, sigma over 40 mismatch samples | 40 samples at tt |
@@ -91,18 +93,18 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `comp_delay` | `comparator` | CLK_COMP rising to COMP at -0.6 mV and +0.6 mV from 2.2 pF top plates, each after a full-scale decision of the other sign; the worse | seven corners |
 | `comp_noise_tran` | `comparator` | the .noise figure, then 200 decisions at each of three static inputs (minus one .noise sigma, zero, plus one) under a Gaussian source of that sigma, a new value each cycle; the decision sigma of a probit fit (`python -m rusca.bench.probit`, its post script) over the .noise figure | tt |
 | `comp_offset` | `comparator` | input offset of one mismatch sample: a bracket of -20 mV to 20 mV checked at both ends, then ten halvings with alterparam, each trial from the operating point; the midpoint of the last 39 uV bracket | 40 samples at tt |
-| `settle` | `cdac` | differential charge on the arrays when SAMPLE starts to fall, against the settled charge, for a full-scale step and a step from code 0 to mid-scale; the worse, in LSB. Its post script `python -m rusca.bench.device_voltage` gives the largest voltage across any two terminals of any transistor over VDD | seven corners |
-| `hold` | `cdac` | change of the differential top-plate voltage between the first trial and a return to its pattern after the ten trials of a full-scale conversion, the worse sign, in LSB; the same post script | seven corners |
+| `settle` | `sar_core` | differential charge on the arrays when SAMPLE starts to fall, against the settled charge, for a full-scale step and a step from code 0 to mid-scale; the worse, in LSB. Its post script `python -m rusca.bench.device_voltage` gives the largest voltage across any two terminals of any transistor over VDD; CLK_COMP low, and each source's resistor carries its drawn feed's resistance | seven corners |
+| `hold` | `sar_core` | change of the differential top-plate voltage between the first trial and a return to its pattern after the ten trials of a full-scale conversion, the worse sign, in LSB, with CLK_COMP clocked in every trial and both reads taken while the comparator is in reset; the same post script | seven corners |
 | `dnl` | `cdac` | a command, `python -m rusca.bench.dnl`: the top plates' capacitor weights from the extracted netlist, each cap_cmim unit scaled by the kit's mismatch drawn from the sample's seed (`rusca.bench.weights`), then the SAR loop of the switching sequence over a ramp of 64 points an LSB (`rusca.bench.sar_loop`); the worst \|DNL\| and \|INL\| (endpoint fit) | 40 samples at tt |
 
-The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. On the extracted CDAC in `signoff run signoff/sar_core.toml` of commit 9a0b5c4, `settle` took 3.9 and `hold` 13.9 core-minutes over their seven corners, each ngspice run on one thread, with their post script; the whole run took 9.8 minutes of wall time and 42.6 CPU-minutes. `make signoff` of commit e5a27ad printed 3.9 core-minutes for `signoff/prims.toml` and 39.7 for `signoff/sar_core.toml`. One sample of `dnl` takes about 0.4 s of CPU time, about 0.3 core-minutes for its 40 (Capacitor DAC, Linearity). The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), and the CDAC's sampling study and hand checks (Capacitor DAC). `tests/test_benches.py` runs the gate, load, comparator and CDAC decks on ideal stand-ins in `tests/cases/benches/`.
+The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. On the extracted CDAC in `signoff run signoff/sar_core.toml` of commit 9a0b5c4, `settle` took 3.9 and `hold` 13.9 core-minutes over their seven corners, each ngspice run on one thread, with their post script; the whole run took 9.8 minutes of wall time and 42.6 CPU-minutes. `make signoff` of commit e5a27ad printed 3.9 core-minutes for `signoff/prims.toml` and 39.7 for `signoff/sar_core.toml`, and on the tree of commit afa6b78, with `settle` and `hold` on the extracted core, 4.4 and 49.0 (SAR core, Benches on the core). One sample of `dnl` takes about 0.4 s of CPU time, about 0.3 core-minutes for its 40 (Capacitor DAC, Linearity). The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), the CDAC's sampling study and hand checks (Capacitor DAC), and the core's route, RC and antenna-ratio studies with their configurations (SAR core). `tests/test_benches.py` runs the gate, load, comparator and core decks on ideal stand-ins in `tests/cases/benches/`.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, the CDAC and its floorplan in `cdac_layout`, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check), `bench` (measurements after ngspice: the probit fit of the comparator's noise check and the device voltages of the CDAC's runs, and the dnl bench with its weight solver and SAR loop), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
-| `benches/` | ngspice decks of the benches, and `benches/study/` for the sizing study |
+| `rusca/` | the package: `tech` (grids, templates, PCell runner), `prims` (primitives), `blocks` (the comparator, the CDAC and its floorplan in `cdac_layout`, the SAR core in `sar_core`, and `stack`, which joins ringed primitives in a column), `checks` (the guard-ring enclosure check and the antenna check), `feeds` (the drawn resistance of the core's feeds), `bench` (measurements after ngspice: the probit fit of the comparator's noise check and the device voltages of the CDAC's runs, and the dnl bench with its weight solver and SAR loop), `export` (GDS and every view of a cell), `lef`, `netlist`, `sizing`, `build` |
+| `benches/` | ngspice decks of the benches, and `benches/study/` for the studies and their configurations, which run outside CI |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `lef/` | committed LEF views, which `signoff` compares with the ones just built |
 | `tests/` | unit tests, `tests/cases/` for inputs we write, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for planted faults |
