@@ -441,6 +441,20 @@ def test_klayout_that_writes_nothing(tmp_path, stand_in_klayout):
         pcell.make([tech.cmim_request(1.15)], tmp_path / "out")
 
 
+def test_each_klayout_run_has_a_temporary_folder_of_its_own(tmp_path, stand_in_klayout):
+    # the kit's PCell library writes fixed file names there, so runs at once must not share it
+    stand_in_klayout("klayout_reports_tmpdir")
+    folders = []
+    for run in range(2):
+        with pytest.raises(pcell.PCellError, match="wrote no usable variant"):
+            pcell.make([tech.cmim_request(1.15)], tmp_path / f"out{run}")
+        log = (tmp_path / f"out{run}" / "klayout.log").read_text().split()
+        assert log[1] == "exists"
+        folders.append(Path(log[0].removeprefix("TMPDIR=")))
+    assert folders[0] != folders[1]
+    assert all(folder.name.startswith("rusca-klayout-") and not folder.exists() for folder in folders)
+
+
 def test_klayout_time_out(tmp_path, monkeypatch):
     monkeypatch.setattr(pcell, "TIMEOUT", 0.01)
     with pytest.raises(pcell.PCellError, match="did not finish"):

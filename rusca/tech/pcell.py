@@ -4,6 +4,7 @@ import hashlib
 import json
 import os
 import subprocess
+import tempfile
 from functools import lru_cache
 from pathlib import Path
 
@@ -110,9 +111,14 @@ def make(requests, folder, kit_name="sg13g2"):
         order = folder / "request.json"
         order.write_text(json.dumps({"folder": str(folder.resolve()), "variants": missing}, indent=1))
         env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path(kit_name)), RUSCA_PCELL_REQUEST=str(order.resolve()))
+        # The kit's PCell library writes each preprocessed module to the temporary folder under a fixed
+        # name and removes it after loading, so two klayout runs at once would share and delete each
+        # other's files; each run gets a temporary folder of its own.
         try:
-            run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=env, cwd=folder,
-                                 stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
+            with tempfile.TemporaryDirectory(prefix="rusca-klayout-") as scratch:
+                env["TMPDIR"] = scratch
+                run = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT)], env=env, cwd=folder,
+                                     stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
         except FileNotFoundError as error:
             raise PCellError("klayout is not on PATH") from error
         except subprocess.TimeoutExpired as error:
