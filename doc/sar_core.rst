@@ -333,7 +333,7 @@ With every drawn resistance extracted, the settle error at ss_cold is over the r
 
 The reference runs the mid-scale step alone from the operating point and gives 1.116 LSB, against 1.126 LSB in the study's run of both steps. The top plates, whose resistance still includes the VCM switches' single drain contacts, and VCM, which reaches the switches' sources through single contacts, each account for about 0.2 LSB; the inputs and their gates' controls for 0.1 LSB. The run with the bottom plates' resistors at 1 mOhm had not finished when these notes were written; on the netlist of the first run, below, that edit took the step from 1.343 to 1.150 LSB.
 
-The first RC run, on the CDAC of commit afa6b78 with the routes as they were before their swap, gave 1.343 LSB for the mid-scale step. The same edits, made by hand before the script was written, pointed at the top plates: with their resistors shorted the step fell to 0.894 LSB, and with those of VCM and the bootstrap's nets as well to 0.710. Each top plate reached its VCM switch through one cut at each layer and a 0.2 um Metal4 spine 30 um long. The CDAC now carries a Metal5 riser 1.3 um wide over each plate's spine, stitched to it at least every 2 um, and a second TopVia1 under each exit; a scratch build of that drawing, extracted the same way, gave 1.155 LSB for the step. Drawing the VCM switch as four 2 um fingers instead of one 8 um finger as well, for more contacts, made it worse in another scratch build (1.791 LSB), and was not kept. What is left is mostly in the transistor rows: every finger's strip reaches its bus through one Via1 and one Via2, and every bus its spine through one Via3, each 9 Ohm, in series with the VCM switches and the input gates. More cuts there need wider strips and buses in the row primitive, which is the next step for this row.
+The first RC run, on the CDAC of commit afa6b78 with the routes as they were before their swap, gave 1.343 LSB for the mid-scale step. The same edits, made by a one-off script before this one was written, pointed at the top plates: with their resistors shorted the step fell to 0.894 LSB, and with those of VCM and the bootstrap's nets as well to 0.710. Each top plate reached its VCM switch through one cut at each layer and a 0.2 um Metal4 spine 30 um long. The CDAC now carries a Metal5 riser 1.3 um wide over each plate's spine, stitched to it at least every 2 um, and a second TopVia1 under each exit; a scratch build of that drawing, extracted the same way, gave 1.155 LSB for the step. Drawing the VCM switch as four 2 um fingers instead of one 8 um finger as well, for more contacts, made it worse in another scratch build (1.791 LSB), and was not kept. What is left is mostly in the transistor rows: every finger's strip reaches its bus through one Via1 and one Via2, and every bus its spine through one Via3, each 9 Ohm, in series with the VCM switches and the input gates. More cuts there need wider strips and buses in the row primitive, which is the next step for this row.
 
 Antenna check
 -------------
