@@ -26,6 +26,7 @@ FIGURES = {
     "comp_noise_tran": ("noise_uV",),
     "settle": ("error_lsb", "error_fs_lsb", "error_mid_lsb"),
     "hold": ("drift_lsb", "drift_pos_lsb", "drift_neg_lsb"),
+    "trial_settling": ("error_lsb",) + tuple(f"error_b{bit}_lsb" for bit in range(9, -1, -1)),
 }
 
 # kit devices that a deck places itself, as signoff supplies them at the typical corner
@@ -35,6 +36,7 @@ MODELS = {
     "comp_noise_tran": ["cornerMOSlv.lib mos_tt"],
     "settle": ["cornerMOSlv.lib mos_tt"],
     "hold": ["cornerMOSlv.lib mos_tt"],
+    "trial_settling": ["cornerMOSlv.lib mos_tt"],
 }
 
 VDD = 1.2
@@ -48,7 +50,8 @@ FAILED_MEASURE = r"(?im)^\s*meas\b.*\bfailed"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+(?:at|with)=\s*[-+0-9.eE]+)?\s*$")
 ERROR = re.compile(r"^\s*error\b|^\s*meas\b.*\bfailed", re.IGNORECASE | re.MULTILINE)
 
-# A hung ngspice is a failed test. The slowest runs here take about two seconds.
+# A hung ngspice is a failed test. The slowest runs here, trial_settling's ten transients through the
+# kit's buffers, take about 20 s.
 GUARD_SECONDS = 60
 
 
@@ -502,10 +505,137 @@ def test_hold_without_top_plate_fails(tmp_path):
         run_bench("hold", "core_no_topp.spice", tmp_path, **core(leak_p=20e-9))
 
 
+# bit trials on the core
+
+# the stand-in's driver for one unit
+DRIVER_UNIT_OHM = 10e3
+
+# D's or SAMPLE's edge to CLK_COMP's rise, both at the core's pins
+TRIAL_S = CYCLE_S / 2
+
+
+def slow(b4_ohm=None, b6_ohm=None, kick_a=0):
+    """Values for core_slow_drivers.spice, with B4's and B6's whole drivers at b4_ohm and b6_ohm."""
+    values = core(kick_a=kick_a)
+    for group, ohm in ((4, b4_ohm), (6, b6_ohm)):
+        values[f"b{group}_extra_ohm"] = ohm - DRIVER_UNIT_OHM / 2**group if ohm else 0
+    return values
+
+
+def bottom_levels(bit):
+    """P bottom plates of B9 to B0 and the dummy before and after bit's trial, as fractions of VDD.
+
+    The MSB's trial starts from the sampled input, which sits at mid-scale in its run."""
+    groups = range(9, -1, -1)
+    before = [0.5] * 11 if bit == 9 else [float(group == bit + 1) for group in groups] + [0.0]
+    after = [float(group == bit) for group in groups] + [0.0]
+    return before, after
+
+
+def trial_error_lsb(group, ohm, bit):
+    """TOPN - TOPP at the read in bit's trial less its settled value, in LSB, with group's driver at ohm.
+
+    The other drivers settle in 20 ps, and together they act as one branch of the remaining units driven
+    to their mean level. With the top plate floating, group and rest form one series loop with a single
+    time constant, and the loop sees the group's step less the rest's mean step. The P plate then lags
+    its final level by that step times exp(-t / tau) times (C_group / C_side - R_rest / (R + R_rest)),
+    since the loop current through the rest's drivers lifts their plates and the top plate with them.
+    The N side mirrors the P side, so TOPN - TOPP lags by twice as much, the other way. A P group that
+    rises leaves TOPP low and TOPN high at the read, and the error comes out positive."""
+    units = [2**index for index in range(9, -1, -1)] + [1]
+    before, after = bottom_levels(bit)
+    steps = [late - early for early, late in zip(before, after)]
+    size = 2**group
+    rest = 1024 - size
+    own = steps[9 - group]
+    rest_step = (sum(count * step for count, step in zip(units, steps)) - size * own) / rest
+    rest_ohm = DRIVER_UNIT_OHM / rest
+    tau = (ohm + rest_ohm) * UNIT_F * size * rest / 1024
+    share = size / 1024 - rest_ohm / (ohm + rest_ohm)
+    return 1024 * (own - rest_step) * share * math.exp(-TRIAL_S / tau)
+
+
+def trial_reads(folder):
+    """Each bit's at_edge and settled in volts, from the run's log."""
+    log = (folder / "run.log").read_text()
+    reads = re.findall(r"(?m)^at_edge\s*=\s*(\S+)\s*\nsettled\s*=\s*(\S+)\s*\nerror_b(\d)_lsb", log)
+    return {int(bit): (float(at_edge), float(settled)) for at_edge, settled, bit in reads}
+
+
+# B4's driver at 34.9 kOhm and 35.3 kOhm, about 0.49 and 0.51 LSB in its own trial
+@pytest.mark.parametrize("ohm", [34.9e3, 35.3e3])
+def test_trial_either_side_of_limit(ohm, tmp_path):
+    figures = run_bench("trial_settling", "core_slow_drivers.spice", tmp_path, **slow(b4_ohm=ohm))
+    own = trial_error_lsb(4, ohm, 4)
+    assert figures["error_b4_lsb"] == pytest.approx(own, rel=0.01)
+    assert figures["error_lsb"] == figures["error_b4_lsb"]
+    assert (figures["error_lsb"] > 0.5) == (own > 0.5)
+
+    # D and SAMPLE fall through the buffers about 6 ps later than they rise, and a falling edge leaves
+    # less time to settle. That shows in B3's trial, where B4 falls, and in the MSB's. In the others B4
+    # only follows the plate between a falling group and a rising one half its size, so the late edge
+    # counts twice and the figures come out up to 2.5 % above the hand ones.
+    for bit in (9, 8, 7, 6, 5, 3, 2, 1, 0):
+        hand = trial_error_lsb(4, ohm, bit)
+        assert figures[f"error_b{bit}_lsb"] == pytest.approx(hand, rel=0.03, abs=1e-4)
+
+    # each trial's pattern leaves the plates level
+    reads = trial_reads(tmp_path)
+    assert sorted(reads) == list(range(10))
+    assert all(abs(settled) < 0.01 * LSB for _, settled in reads.values())
+
+
+# B4 and B6 at about 2 LSB and 1 LSB in their own trials, then the other way round. Each slow group
+# sits in the other's return path and moves its figure by a few per cent.
+@pytest.mark.parametrize("b4_ohm, b6_ohm, worse", [
+    (58.1e3, 7.51e3, 4),
+    (43.8e3, 8.96e3, 6),
+])
+def test_trial_picks_worst_bit(b4_ohm, b6_ohm, worse, tmp_path):
+    figures = run_bench("trial_settling", "core_slow_drivers.spice", tmp_path, **slow(b4_ohm, b6_ohm))
+    errors = [figures[f"error_b{bit}_lsb"] for bit in range(10)]
+    assert figures["error_lsb"] == max(abs(error) for error in errors)
+    assert figures["error_lsb"] == abs(figures[f"error_b{worse}_lsb"])
+    ohm = b4_ohm if worse == 4 else b6_ohm
+    assert figures["error_lsb"] == pytest.approx(trial_error_lsb(worse, ohm, worse), rel=0.1)
+
+
+# The stand-in's comparator draws kick_a from TOPP while CLK_COMP is high, so each read carries the
+# charge of the high half-cycles before it, and the two between the reads land in every error. B4's
+# driver at 10 kOhm gives it a time constant of 0.32 ns, twelve of them before its read.
+def test_trial_read_times(tmp_path):
+    kick_a = 1e-6
+    figures = run_bench("trial_settling", "core_slow_drivers.spice", tmp_path, **slow(10e3, kick_a=kick_a))
+    half = kick_a * TRIAL_S / SIDE_F
+    reads = trial_reads(tmp_path)
+    assert sorted(reads) == list(range(10))
+
+    # the MSB at CLK_COMP's first rise, in cycle 3, and the others at its second, in cycle 4
+    for bit, (at_edge, settled) in reads.items():
+        first = 0 if bit == 9 else 1
+        assert at_edge / half == pytest.approx(first, abs=0.03)
+        assert settled / half == pytest.approx(first + 2, abs=0.03)
+
+    errors = [figures[f"error_b{bit}_lsb"] for bit in range(10)]
+    assert max(errors) - min(errors) < 1e-3
+    assert figures["error_lsb"] == pytest.approx(2 * half / LSB, rel=0.01)
+
+
+# The deck reads only TOPP and TOPN. core_no_bpd.spice is core_ideal.spice with the dummy's plate
+# renamed, and here it gives core_ideal.spice's figures.
+@pytest.mark.parametrize("stand_in", ["core_no_topp.spice", "core_no_topn.spice"])
+def test_trial_without_top_plate_fails(stand_in, tmp_path):
+    with pytest.raises(BenchFailed, match="reported an error"):
+        run_bench("trial_settling", stand_in, tmp_path, **core())
+    output = (tmp_path / "run.log").read_text()
+    assert not re.search(r"(?m)^error_lsb\s*=", output)
+
+
 # a run in which a step failed must print no worst figure, not a worst of the steps that remain
 @pytest.mark.parametrize("bench, stand_in", [
     ("settle", "core_no_bpd.spice"),
     ("hold", "core_no_topp.spice"),
+    ("trial_settling", "core_clock_held.spice"),
 ])
 def test_core_failed_run_prints_no_figure(bench, stand_in, tmp_path):
     with pytest.raises(BenchFailed):
@@ -521,6 +651,7 @@ GOOD_RUNS = {
     "comp_offset": ("comp_clocked.spice", clocked(1e-9, 1e-9, offset=1e-3)),
     "settle": ("core_ideal.spice", core(135e3)),
     "hold": ("core_ideal.spice", core(leak_p=20e-9, leak_n=10e-9)),
+    "trial_settling": ("core_ideal.spice", core()),
 }
 
 
@@ -536,6 +667,7 @@ GOOD_RUNS = {
     "tg_ron_unit",
     "settle",
     "hold",
+    "trial_settling",
 ])
 def test_garbled_output_fails(bench, garble, tmp_path):
     stand_in, values = GOOD_RUNS[bench]

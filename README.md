@@ -95,6 +95,7 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `comp_offset` | `comparator` | input offset of one mismatch sample: a bracket of -20 mV to 20 mV checked at both ends, then ten halvings with alterparam, each trial from the operating point; the midpoint of the last 39 uV bracket | 40 samples at tt |
 | `settle` | `sar_core` | differential charge on the arrays when SAMPLE starts to fall, against the settled charge, for a full-scale step and a step from code 0 to mid-scale; the worse, in LSB. Its post script `python -m rusca.bench.device_voltage` gives the largest voltage across any two terminals of any transistor over VDD; CLK_COMP low, and each source's resistor carries its drawn feed's resistance | seven corners |
 | `hold` | `sar_core` | change of the differential top-plate voltage between the first trial and a return to its pattern after the ten trials of a full-scale conversion, the worse sign, in LSB, with CLK_COMP clocked in every trial and both reads taken while the comparator is in reset; the same post script | seven corners |
+| `trial_settling` | `sar_core` | for each bit, the input at that trial's threshold and D stepped from the pattern of the bit above alone to the bit's own when CLK_COMP falls, every digital input through a buffer of the kit's sg13g2_buf_2 size; the differential top-plate voltage at CLK_COMP's next rise at the core's pin against its value two cycles later, the worst bit, in LSB | seven corners |
 | `dnl` | `cdac` | a command, `python -m rusca.bench.dnl`: the top plates' capacitor weights from the extracted netlist, each cap_cmim unit scaled by the kit's mismatch drawn from the sample's seed (`rusca.bench.weights`), then the SAR loop of the switching sequence over a ramp of 64 points an LSB (`rusca.bench.sar_loop`); the worst \|DNL\| and \|INL\| (endpoint fit) | 40 samples at tt |
 
 The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. On the extracted CDAC in `signoff run signoff/sar_core.toml` of commit 9a0b5c4, `settle` took 3.9 and `hold` 13.9 core-minutes over their seven corners, each ngspice run on one thread, with their post script; the whole run took 9.8 minutes of wall time and 42.6 CPU-minutes. `make signoff` of commit e5a27ad printed 3.9 core-minutes for `signoff/prims.toml` and 39.7 for `signoff/sar_core.toml`, and on the tree of commit afa6b78, with `settle` and `hold` on the extracted core, 4.4 and 49.0 (SAR core, Benches on the core). One sample of `dnl` takes about 0.4 s of CPU time, about 0.3 core-minutes for its 40 (Capacitor DAC, Linearity). The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), the CDAC's sampling study and hand checks (Capacitor DAC), and the core's route, RC and antenna-ratio studies with their configurations (SAR core). `tests/test_benches.py` runs the gate, load, comparator and core decks on ideal stand-ins in `tests/cases/benches/`.
