@@ -3,7 +3,7 @@ import pytest
 
 from rusca import blocks, prims
 from rusca.blocks.cdac import split
-from rusca.blocks.cdac import Sizes
+from rusca.blocks.cdac import Sizes, driver_widths_um
 from rusca.tech import kit
 
 UNITS = {"B9": 512, "B8": 256, "B7": 128, "B6": 64, "B5": 32, "B4": 16, "B3": 8, "B2": 4, "B1": 2, "B0": 1, "BD": 1}
@@ -11,6 +11,9 @@ UNITS = {"B9": 512, "B8": 256, "B7": 128, "B6": 64, "B5": 32, "B4": 16, "B3": 8,
 # input gate of each group at the defaults: 80 um for 512 units, at least the floor of its size
 INPUT_UM = {"B9": 80.0, "B8": 40.0, "B7": 20.0, "B6": 10.0, "B5": 6.0, "B4": 4.0, "B3": 2.0, "B2": 2.0,
             "B1": 1.0, "B0": 1.0, "BD": 1.0}
+
+# drivers at the defaults, (PMOS, NMOS): 34 um and 14 um for 512 units, at least 3 um and 1.2 um up to 32
+DRIVER_UM = {"B9": (34.0, 14.0), "B8": (17.0, 7.0), "B7": (8.5, 3.5), "B6": (4.25, 1.75)}
 
 
 @pytest.fixture(scope="module")
@@ -61,12 +64,31 @@ def test_input_gate_of_each_group(circuit, group, side, source):
 @pytest.mark.parametrize("group", list(UNITS))
 def test_drivers_scale_with_the_group(circuit, group):
     tag = group[1:]
+    p_um, n_um = DRIVER_UM.get(group, (3.0, 1.2))
     for side in "PN":
         pmos, nmos = named(circuit, f"R{side}{tag}_P"), named(circuit, f"R{side}{tag}_N")
-        assert width(pmos) == pytest.approx(max(0.33, 17.0 * UNITS[group] / 512), abs=0.011)
-        assert width(nmos) == pytest.approx(max(0.33, 7.0 * UNITS[group] / 512), abs=0.011)
+        assert width(pmos) == pytest.approx(p_um, abs=0.011)
+        assert width(nmos) == pytest.approx(n_um, abs=0.011)
         assert {(d.nets[0], d.nets[2], d.nets[3]) for d in pmos} == {(f"B{side}{tag}", "VREFP", "VREFP")}
         assert {(d.nets[0], d.nets[2], d.nets[3]) for d in nmos} == {(f"B{side}{tag}", "VREFN", "VSS")}
+
+
+def test_driver_floor_starts_below_its_units():
+    sizes = Sizes(driver_p_floors="16:3", driver_n_floors="16:1.2")
+    assert driver_widths_um(32, sizes) == (2.125, 0.875)
+    assert driver_widths_um(16, sizes) == (3.0, 1.2)
+    assert driver_widths_um(1, Sizes(driver_p_floors="1:0.1", driver_n_floors="1:0.1")) == (0.33, 0.33)
+
+
+@pytest.mark.parametrize("group", ["B9", "B2"])
+def test_gating_of_each_group(circuit, group):
+    tag = group[1:]
+    for prefix in (f"LP{tag}_U", f"LP{tag}_W", f"LN{tag}_U", f"LN{tag}_W", f"IDB{tag}"):
+        devices = [device for device in circuit.devices if device.name.startswith(prefix)]
+        widths = {device.name.split("_F")[0][len(prefix):]: float(device.params["w"].rstrip("u")) for device in devices}
+        for part, value in widths.items():
+            expected = 0.33 if part in ("_PM", "_NM") else 4.0 if "P" in part else 2.0
+            assert value == expected, (prefix, part)
 
 
 def test_stacks_put_d_beside_the_outputs(circuit):
@@ -170,6 +192,9 @@ def test_write_gives_every_view_with_the_top_plates_pinned_on_topmetal2(grids, c
     ({"input_floors": "2:1 1:2"}, "rise in units"),
     ({"input_floors": "2-1"}, "'units:um' pairs"),
     ({"logic_n_um": 0.2}, "narrower than the 0.33 um finger"),
+    ({"gating_p_um": 0.2}, "narrower than the 0.33 um finger"),
+    ({"driver_p_floors": "32:3 16:4"}, "driver_p_floors must rise in units"),
+    ({"driver_n_floors": "32"}, "driver_n_floors must be 'units:um' pairs"),
 ])
 def test_bad_sizes_are_refused(grids, array, changes, message):
     with pytest.raises(ValueError, match=message):

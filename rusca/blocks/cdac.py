@@ -37,8 +37,10 @@ class Sizes:
     input_msb_um: float = 80.0
     input_floors: str = "2:1 8:2 16:4 32:6"
     input_l_um: float = 0.13
-    driver_p_msb_um: float = 17.0
-    driver_n_msb_um: float = 7.0
+    driver_p_msb_um: float = 34.0
+    driver_n_msb_um: float = 14.0
+    driver_p_floors: str = "32:3"
+    driver_n_floors: str = "32:1.2"
     boost_cap_um: float = 16.0
     anchor_cap_um: float = 8.0
     boost_w_um: float = 2.0
@@ -46,29 +48,39 @@ class Sizes:
     cascode_w_um: float = 2.0
     logic_n_um: float = 1.0
     logic_p_um: float = 2.0
+    gating_n_um: float = 2.0
+    gating_p_um: float = 4.0
     buffer_n_um: float = 8.0
     buffer_p_um: float = 16.0
     soft_w_um: float = 4.0
     soft_l_um: float = 0.13
 
 
-def floors(text):
-    """Least input gate widths, "units:um" pairs by rising units: "2:1 8:2" gives 1 um to groups of up to
-    two units and 2 um to groups of up to eight."""
+def floors(text, what="input_floors"):
+    """Least widths, "units:um" pairs by rising units: "2:1 8:2" gives 1 um to groups of up to two units
+    and 2 um to groups of up to eight."""
     pairs = []
     try:
         for item in text.split():
             units, width = item.split(":")
             pairs.append((int(units), float(width)))
     except ValueError:
-        raise ValueError(f"input_floors must be 'units:um' pairs, not {text!r}") from None
+        raise ValueError(f"{what} must be 'units:um' pairs, not {text!r}") from None
     if [units for units, _ in pairs] != sorted({units for units, _ in pairs}) or any(w <= 0 for _, w in pairs):
-        raise ValueError(f"input_floors must rise in units and give positive widths, not {text!r}")
+        raise ValueError(f"{what} must rise in units and give positive widths, not {text!r}")
     return pairs
 
 
+def _floored(width, units, text, what):
+    for most, least in floors(text, what):
+        if units <= most:
+            return max(width, least)
+    return width
+
+
 def _check(sizes):
-    floors(sizes.input_floors)
+    for name in ("input_floors", "driver_p_floors", "driver_n_floors"):
+        floors(getattr(sizes, name), name)
     if sizes.top_switch not in TOP_SWITCHES:
         raise ValueError(f"unknown top switch {sizes.top_switch!r}; the CDAC knows {', '.join(TOP_SWITCHES)}")
     for item in fields(sizes):
@@ -88,16 +100,15 @@ def split(width_um, what):
 
 def input_width_um(units, sizes):
     """Input gate of a group: proportional to its units, at least the small groups' width."""
-    width = sizes.input_msb_um * units / MSB_UNITS
-    for most, least in floors(sizes.input_floors):
-        if units <= most:
-            width = max(width, least)
-            break
-    return width
+    return _floored(sizes.input_msb_um * units / MSB_UNITS, units, sizes.input_floors, "input_floors")
 
 
-def driver_width_um(units, msb_um):
-    return max(FINGER_MIN_UM, msb_um * units / MSB_UNITS)
+def driver_widths_um(units, sizes):
+    """(PMOS, NMOS) of a group's drivers: proportional to its units, at least the small groups' widths,
+    whose plates carry more wiring than units."""
+    p_um = _floored(sizes.driver_p_msb_um * units / MSB_UNITS, units, sizes.driver_p_floors, "driver_p_floors")
+    n_um = _floored(sizes.driver_n_msb_um * units / MSB_UNITS, units, sizes.driver_n_floors, "driver_n_floors")
+    return max(FINGER_MIN_UM, p_um), max(FINGER_MIN_UM, n_um)
 
 
 def group_units(array):
@@ -125,7 +136,7 @@ class _Writer:
     # In both gates the inner node of the stack is held at the rail while the input beside the rail
     # keeps the stack off, so it never floats and no edge can push it beyond the rails.
     def nand(self, name, a, b, y):
-        n, p = self.sizes.logic_n_um, self.sizes.logic_p_um
+        n, p = self.sizes.gating_n_um, self.sizes.gating_p_um
         self.mos(f"{name}_PA", PMOS, y, a, "VDD", "VDD", p)
         self.mos(f"{name}_PB", PMOS, y, b, "VDD", "VDD", p)
         self.mos(f"{name}_NA", NMOS, y, a, f"{y}_M", "VSS", n)
@@ -133,7 +144,7 @@ class _Writer:
         self.mos(f"{name}_PM", PMOS, f"{y}_M", b, "VDD", "VDD", FINGER_MIN_UM)
 
     def nor(self, name, a, b, y):
-        n, p = self.sizes.logic_n_um, self.sizes.logic_p_um
+        n, p = self.sizes.gating_n_um, self.sizes.gating_p_um
         self.mos(f"{name}_PA", PMOS, f"{y}_M", a, "VDD", "VDD", p)
         self.mos(f"{name}_PB", PMOS, y, b, f"{y}_M", "VDD", p)
         self.mos(f"{name}_NA", NMOS, y, a, "VSS", "VSS", n)
@@ -177,11 +188,10 @@ def circuit(array, sizes, name="cdac"):
     for group in array.plan.groups():
         count = units[group]
         gate = input_width_um(count, sizes)
-        p_um = driver_width_um(count, sizes.driver_p_msb_um)
-        n_um = driver_width_um(count, sizes.driver_n_msb_um)
+        p_um, n_um = driver_widths_um(count, sizes)
         tag = group[1:]
         if group != "BD":
-            put.inverter(f"IDB{tag}", f"D{tag}", f"DB{tag}", sizes.logic_n_um, sizes.logic_p_um)
+            put.inverter(f"IDB{tag}", f"D{tag}", f"DB{tag}", sizes.gating_n_um, sizes.gating_p_um)
         for side, source in (("P", "VINP"), ("N", "VINN")):
             plate = bottom_net(side, group)
             put.mos(f"G{side}{tag}_N", NMOS, plate, "SS", source, "VSS", gate, sizes.input_l_um)
