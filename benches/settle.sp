@@ -14,11 +14,11 @@ settle: sampled differential charge of the SAR core's CDAC against its settled v
 * Resistance of each drawn feed from the core's pin to all its devices tied together, at the kit's high
 * wiring corner: the joined column of `python -m rusca.feeds --corner high` (Core assembly, the feeds).
 * The core is extracted with capacitance only, so the benches add them to the sources' own resistors.
-.param rfeed_vinp = 11.47
-.param rfeed_vinn = 12.23
+.param rfeed_vinp = 13.44
+.param rfeed_vinn = 14.21
 .param rfeed_vcm = 30.87
-.param rfeed_vrefp = 6.64
-.param rfeed_vrefn = 10.59
+.param rfeed_vrefp = 6.55
+.param rfeed_vrefn = 10.51
 
 vsup vdd 0 {vdd}
 vrefp vrefp_src 0 {vdd}

@@ -139,10 +139,10 @@ def test_no_digital_net_is_drawn_over_the_routes(drawn):
 
 
 def test_benches_carry_the_drawn_feeds(drawn):
-    # the settle and hold decks add each feed's joined resistance at the kit's high corner to its source
+    # the core's decks add each feed's joined resistance at the kit's high corner to its source
     values = feeds.resistances(corner="high")
     joined = {item.net: item.joined for item in feeds.feeds(drawn.design, values=values)}
-    for deck in ("settle.sp", "hold.sp"):
+    for deck in ("settle.sp", "hold.sp", "trial_settling.sp"):
         text = (BENCHES / deck).read_text()
         for net, ohms in joined.items():
             match = re.search(rf"^\.param rfeed_{net.lower()} = ([0-9.]+)$", text, re.MULTILINE)
