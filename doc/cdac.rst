@@ -52,45 +52,45 @@ Each side is the array's circuit on its own nets: the top plate (TOPP or TOPN), 
    * - B9
      - 512
      - 80 (8 fingers)
-     - 17 (2 fingers)
-     - 7
+     - 34 (4 fingers)
+     - 14 (2 fingers)
    * - B8
      - 256
      - 40 (4 fingers)
-     - 8.5
-     - 3.5
+     - 17 (2 fingers)
+     - 7
    * - B7
      - 128
      - 20 (2 fingers)
-     - 4.25
-     - 1.75
+     - 8.5
+     - 3.5
    * - B6
      - 64
      - 10
-     - 2.12
-     - 0.88
+     - 4.25
+     - 1.75
    * - B5
      - 32
      - 6
-     - 1.06
-     - 0.44
+     - 3
+     - 1.2
    * - B4
      - 16
      - 4
-     - 0.53
-     - 0.33
+     - 3
+     - 1.2
    * - B3, B2
      - 8, 4
      - 2
-     - 0.33
-     - 0.33
+     - 3
+     - 1.2
    * - B1, B0, BD
      - 2, 1, 1
      - 1
-     - 0.33
-     - 0.33
+     - 3
+     - 1.2
 
-The input gates are proportional to their group, 80 um for the 512 units of the MSB (``input_msb_um``), so that every group settles with about the same time constant. Narrow gates are weaker for their width in this kit (Transmission gate and load resistors, Sizing), so the small groups take floors (``input_floors``): 1 um up to two units, 2 um up to eight, 4 um up to sixteen and 6 um up to 32. The sampling study chose 70 um and no floor for B5 on the schematic. The extracted cell needed more, because B5 settled last there (Sizes after extraction). The drivers are proportional to the plan's 17 um PMOS and 7 um NMOS for the MSB, with the 0.33 um finger as their floor.
+The input gates are proportional to their group, 80 um for the 512 units of the MSB (``input_msb_um``), so that every group settles with about the same time constant. Narrow gates are weaker for their width in this kit (Transmission gate and load resistors, Sizing), so the small groups take floors (``input_floors``): 1 um up to two units, 2 um up to eight, 4 um up to sixteen and 6 um up to 32. The sampling study chose 70 um and no floor for B5 on the schematic. The extracted cell needed more, because B5 settled last there (Sizes after extraction). Each driver is sized for the load of its bottom plate, the group's units and the plate's wiring, and must settle a trial in the low half of a cycle, 3.85 ns (SAR core, Trial settling). The MSB's drivers are 34 um PMOS and 14 um NMOS (``driver_p_msb_um``, ``driver_n_msb_um``), and B8 to B6 take their share by units. From B5 down the wiring outweighs the units: each of these plates carries 140 to 190 fF, most of it to the plates of the neighbouring groups (Figures on the extracted cell), and a trial that moves two neighbours in opposite directions doubles that coupling. These groups and the dummy, whose plate lies beside B0's, take a floor of 3 um and 1.2 um (``driver_p_floors``, ``driver_n_floors``). The gating of each group, its NAND, its NOR and the inverter of D, has 2 um NMOS and 4 um PMOS (``gating_n_um``, ``gating_p_um``), because DB9 ... DB0 cross to the N side's rows through the field under the cell.
 
 D[k] reaches each P group through a NAND (PMOS gate, with SB) and a NOR (NMOS gate, with SS), and each N group through the same gates from its complement DB[k]. SB and SS are the input gates' own controls, so a driver turns on only after its input gate has turned off. The dummy group's PMOS gate is tied to VDD on the P side and its NMOS gate to VSS on the N side, so the P dummy goes to VREFN and the N dummy to VREFP once SAMPLE falls. In each NAND and NOR, the inner node of the series stack is held at its rail by a 0.33 um device while SAMPLE is high. Without it the node floated whenever the stack was off, and in the study's run of commit 092abb3 the falling edge of SB pushed it 0.14 V below VSS at tt.
 
@@ -557,7 +557,7 @@ The rows ``device_voltage`` (hold) and ``device_voltage_sampling`` (settle) are 
      - 1.105 VDD at ss_hot
      - the bootstrap's BPASS, from BT to BG, as the window opens
 
-The hold figure is over 1.2 VDD at every corner, against 1.11 to 1.16 on the study's schematic, and two couplings of the layout cause it. When D8 ... D0 fall together, DB3 dips to -0.33 V at ss_cold before its 1 um inverter turns round (``hold_2.raw`` of that run, 10.79 ns): the D and DB lines run side by side across the whole field under the cell. At the return to the first trial's pattern, nine groups fall to VREFN at once and TOPP falls by 0.6 V. The P dummy's plate, which only a 0.33 um NMOS holds at VREFN, follows its neighbours and its own unit down to -0.31 V at ff_hot. Shielding the D and DB lines in the field, and a stronger driver for the dummy and the smallest groups, are the next steps. The settle figure is BPASS from BT to BG, 1.19 V at ss_hot as the window opens, which we have not traced further.
+The hold figure is over 1.2 VDD at every corner, against 1.11 to 1.16 on the study's schematic, and two couplings of the layout cause it. When D8 ... D0 fall together, DB3 dips to -0.33 V at ss_cold before its 1 um inverter turns round (``hold_2.raw`` of that run, 10.79 ns): the D and DB lines run side by side across the whole field under the cell. At the return to the first trial's pattern, nine groups fall to VREFN at once and TOPP falls by 0.6 V. The P dummy's plate, which only a 0.33 um NMOS holds at VREFN, follows its neighbours and its own unit down to -0.31 V at ff_hot. The inverters of D now have 2 um NMOS, and the dummy and the small groups 1.2 um NMOS drivers (Circuit). On the core the post script now names the comparator's devices as the worst in hold at five corners, and the CDAC's at ss_hot and fs, 1.181 and 1.191 VDD (SAR core, Benches on the core). Shielding the D and DB lines in the field is left for later. The settle figure is BPASS from BT to BG, 1.19 V at ss_hot as the window opens, which we have not traced further.
 
 On the study's schematic, three effects already held the design above 1.1 VDD. As the window opens, the bottom plates move faster than the switch can hold the top plates at VCM, and the low plate's dip adds to BG's lift above VCM across the switch's gate and drain. The soft edges of the input gates are a trade. With full-strength edges (``hard_start``) the settle runs stayed within 1.10 VDD and settled to 0.277 LSB at ss_cold, but the hold runs reached 1.22 VDD there, because the P dummy's plate was pushed below VSS as the window opened. And when a trial switches many groups at once, the 10 Ohm of VREFN lets it bounce.
 

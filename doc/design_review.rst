@@ -24,7 +24,7 @@ First review
      - ss_cold, full-scale step, input gates at a tenth of their width: the error only rose from 0.01 to 0.25 LSB, so the narrowed switch went unseen.
      - blocks sign-off
      - The settle bench also steps from code 0 to mid-scale and prints the worse. Input gates are sized at mid-rail, top-plate gates on the common-mode recovery at 0.6 V.
-     - The MSB input gate is drawn at the plan's 70 um (``tg_switch_w70_f7``). In ``signoff run signoff/prims.toml`` its worst on-resistance was 1080 Ohm at 0.57 V at ss_cold, within 30 mV of mid-scale, which gives 1.2 ns on its 1.11 pF against the 1.4 kOhm row ``tg_ron``. The unit gate (``tg_switch``, 1 um) gave 184 kOhm at 0.55 V there, so it serves groups of at most two units. The settle bench runs both steps on the extracted CDAC in ``signoff run signoff/sar_core.toml``: in the run of commit 9a0b5c4 the worst was 0.295 LSB at ss_cold, against 0.339 LSB on the schematic of the study of commit f45c446 (Capacitor DAC, Figures on the extracted cell). The fault ``sampling_switch_narrowed`` was caught by ``spec:settling`` in the run of commit 9a0b5c4, with 40.1 LSB at ss_cold. On the extracted core, with the comparator, the routes and the feeds' resistance, the settle bench gave 0.374 LSB at ss_cold in the sign-off run of commit 12e9231, and the fault was caught there with 40.7 LSB (SAR core, Benches on the core).
+     - The MSB input gate is drawn at the plan's 70 um (``tg_switch_w70_f7``). In ``signoff run signoff/prims.toml`` its worst on-resistance was 1080 Ohm at 0.57 V at ss_cold, within 30 mV of mid-scale, which gives 1.2 ns on its 1.11 pF against the 1.4 kOhm row ``tg_ron``. The unit gate (``tg_switch``, 1 um) gave 184 kOhm at 0.55 V there, so it serves groups of at most two units. The settle bench runs both steps on the extracted CDAC in ``signoff run signoff/sar_core.toml``: in the run of commit 9a0b5c4 the worst was 0.295 LSB at ss_cold, against 0.339 LSB on the schematic of the study of commit f45c446 (Capacitor DAC, Figures on the extracted cell). The fault ``sampling_switch_narrowed`` was caught by ``spec:settling`` in the run of commit 9a0b5c4, with 40.1 LSB at ss_cold. On the extracted core, with the comparator, the routes and the feeds' resistance, the settle bench gave 0.412 LSB at ss_cold in the sign-off run of commit 0919de6, and the fault was caught there with 41.1 LSB (SAR core, Benches on the core).
    * - R3
      - A command bench that reads only the GDS is voided, and a guard-ring fault that deletes the labels ends in an error.
      - blocks sign-off
@@ -44,7 +44,7 @@ First review
      - The planned benches and faults need about 340 core-minutes, 170 minutes on two cores.
      - blocks sign-off
      - A budget of 120 core-minutes and 15 minutes for any one simulation.
-     - ``make signoff`` prints the CPU minutes of each run: 3.9 for ``signoff/prims.toml`` and 39.7 for ``signoff/sar_core.toml`` at commit e5a27ad, with the comparator's and the CDAC's benches and five faults, and 4.4 and 49.0 on the tree of commit afa6b78, where settle and hold run on the extracted core and the antenna check is added. The run of commit 12e9231 printed 7.1 and 110.1, while the RC study and five more ngspice runs shared the machine and each fault copied a build folder of 3 GB. The conversion benches are not built yet.
+     - ``make signoff`` prints the CPU minutes of each run: 3.9 for ``signoff/prims.toml`` and 39.7 for ``signoff/sar_core.toml`` at commit e5a27ad, with the comparator's and the CDAC's benches and five faults, and 4.4 and 49.0 on the tree of commit afa6b78, where settle and hold run on the extracted core and the antenna check is added. The run of commit 12e9231 printed 7.1 and 110.1, while the RC study and five more ngspice runs shared the machine and each fault copied a build folder of 3 GB. The run of commit 0919de6, with ``trial_settling`` and its fault, printed 3.7 and 117.5, 121.2 together, over the budget. The conversion benches are not built yet.
    * - R7
      - A plan with 511 MSB units fits no set of whole columns, and a placer that refuses it makes the fault's build fail.
      - blocks sign-off
@@ -161,3 +161,8 @@ Review of the core assembly and the conversion plan
      - wrong figure
      - The core places the signed-off comparator cell unchanged. A restacked comparator would become the comparator cell of ``signoff/sar_core.toml``.
      - LVS of ``sar_core`` against a netlist that instantiates the comparator cell, and the GDS, which places that cell whole, as an instance mirrored about the x axis; both passed in the sign-off run of commit 12e9231. ``tests/test_sar_core.py`` holds that the core places the comparator's cell once and copies none of its shapes. The comparator benches ran on that cell in the same run: 236.8 uV of noise at ff_hot and 2.46 ns at ss_cold.
+   * - R21
+     - A trial after a falling neighbour was unsettled at CLK_COMP's rise.
+     - wrong figure
+     - Drivers and gating sized for each plate's extracted load.
+     - Our row ``trial_settling`` (0.027 LSB, sign-off run of commit 0919de6) and the fault ``driver_floors_dropped``.

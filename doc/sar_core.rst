@@ -136,7 +136,7 @@ The core is extracted with capacitance only (design review R17), so the wiring r
 
 ``python -m rusca.feeds`` works each feed's resistance from the core's drawing and the kit's sheet and via resistances, read from the kit's Magic extraction rules (the typical corner, and the high one of ``hrhc``). It turns the net's drawn wires into a network of their axes joined at overlaps and vias, from the pin down to each Via1, where the net reaches a transistor's strip. Three figures come of it. The largest is the least resistance of a single path to the farthest Via1, and shared the part of those paths that all contacts have in common; both ignore parallel metal, so they are upper bounds. Joined is the resistance from the pin to all contacts tied together, a node analysis over every parallel path. Joined is the feed's series resistance when the whole array hangs on it, and the benches add it.
 
-.. list-table:: Feeds of the core, from ``python -m rusca.feeds`` on the tree of commit 12e9231, in Ohm
+.. list-table:: Feeds of the core, from ``python -m rusca.feeds`` on the tree of commit 0919de6, in Ohm
    :header-rows: 1
 
    * - Feed
@@ -147,18 +147,18 @@ The core is extracted with capacitance only (design review R17), so the wiring r
      - Largest, high
      - Contacts
    * - VINP
-     - 4.79
-     - 6.82
-     - 7.03
-     - 11.47
-     - 112.82
+     - 4.78
+     - 7.75
+     - 7.02
+     - 13.44
+     - 113.00
      - 44
    * - VINN
      - 5.47
-     - 7.47
+     - 8.42
      - 7.82
-     - 12.23
-     - 113.61
+     - 14.21
+     - 113.80
      - 44
    * - VCM
      - 6.58
@@ -168,30 +168,30 @@ The core is extracted with capacitance only (design review R17), so the wiring r
      - 94.92
      - 3
    * - VREFP
-     - 0.70
-     - 3.60
+     - 0.69
+     - 3.56
      - 0.81
-     - 6.64
-     - 91.66
-     - 38
+     - 6.55
+     - 91.34
+     - 44
    * - VREFN
-     - 0.49
-     - 5.93
-     - 0.57
-     - 10.59
-     - 104.19
-     - 22
+     - 0.48
+     - 5.91
+     - 0.56
+     - 10.51
+     - 104.55
+     - 24
 
 A hand check of one piece: the first stretch of VINP's strap is 64.77 um of 4 um TopMetal1, 16.2 squares at 0.018 Ohm, 0.29 Ohm, as the table's path gives. Before the straps, the feeds ran on the field's Metal3 lines, 0.2 um wide, and the same tool gave a shared part of 48 to 131 Ohm, from lines up to 278 um long and one Via3 where each line met its drop.
 
-The plan asks each feed to stay under 1 % of the loop's 700 Ohm a side, 7 Ohm. The straps and risers meet that for the shared part at the typical corner, and VINP, VREFP and VREFN meet it joined at the typical corner. It is missed joined at the high corner by every feed but VREFP, by VINN at the typical corner (7.47 Ohm), and by VCM at both (17.05 and 30.87 Ohm, against a VCM switch of 311 Ohm at ss_cold). What is left sits in the rows, not in the feeds' own metal: each bus meets its spine through one Via3 and one Via4, and each finger's strip through one Via2 and one Via1, each 9 Ohm at the typical corner and 20 Ohm at the high one. The largest figures, about 100 Ohm at the high corner, are those cuts and the 0.29 um bus to the farthest finger, in series with that finger alone, whose own resistance is tens of kOhm. VCM reaches only three contacts, the sources of the two VCM switches and of the bootstrap's BBV, each through one strip. More cuts at those places need wider buses and spines in the transistor rows, which this release leaves as they are. The settle and hold benches carry the high corner's joined figures at every corner, and the RC study below gives the settle error with every drawn resistance extracted.
+The plan asks each feed to stay under 1 % of the loop's 700 Ohm a side, 7 Ohm. The straps and risers meet that for the shared part at the typical corner, and VREFP and VREFN meet it joined at the typical corner. It is missed joined at the high corner by every feed but VREFP, by VINP and VINN at the typical corner (7.75 and 8.42 Ohm), and by VCM at both (17.05 and 30.87 Ohm, against a VCM switch of 311 Ohm at ss_cold). What is left sits in the rows, not in the feeds' own metal: each bus meets its spine through one Via3 and one Via4, and each finger's strip through one Via2 and one Via1, each 9 Ohm at the typical corner and 20 Ohm at the high one. The largest figures, about 100 Ohm at the high corner, are those cuts and the 0.29 um bus to the farthest finger, in series with that finger alone, whose own resistance is tens of kOhm. VCM reaches only three contacts, the sources of the two VCM switches and of the bootstrap's BBV, each through one strip. More cuts at those places need wider buses and spines in the transistor rows, which this release leaves as they are. The settle and hold benches carry the high corner's joined figures at every corner, and the RC study below gives the settle error with every drawn resistance extracted.
 
 Benches on the core
 -------------------
 
 ``settle`` and ``hold`` now instantiate ``sar_core`` (Capacitor DAC, Benches, for what they measure), so the comparator's input capacitance and the top-plate routes count. Each source resistor carries its feed's joined resistance at the high corner (Feeds, above). IBIAS takes 10 uA from VDD through 50 Ohm, as in the comparator's own benches, and COMP and COMPB each drive the input of an inverter of the kit's sg13g2_inv_1 size, as the SAR logic will. In ``settle`` CLK_COMP stays low, as it does while the core samples. In ``hold`` CLK_COMP is high in the second half of every trial and of the return cycle, 130 MHz, so the latch's kickback reaches the top plates in every trial, as in a conversion. Both reads are taken 0.1 ns before CLK_COMP rises, in the first trial and in the return, while the comparator is in reset, so the kickback counts through the charge that it leaves on the plates and not through its transient. ``tests/test_benches.py`` checks on a stand-in that a reversible kick of 20 fF (about 5 LSB) does not show at those reads, and that a charge left by each clock does.
 
-.. list-table:: Benches on the extracted core in the sign-off run of commit 12e9231, beside the cdac cell in that of commit e5a27ad
+.. list-table:: Benches on the extracted core in the sign-off run of commit 0919de6, beside the cdac cell in that of commit e5a27ad
    :header-rows: 1
 
    * - Row
@@ -205,13 +205,13 @@ Benches on the core
      - fs
    * - Settling, LSB (at most 0.5)
      - sar_core
-     - 0.066
-     - 0.034
-     - 0.374
-     - 0.100
-     - 0.085
-     - 0.063
-     - 0.069
+     - 0.065
+     - 0.029
+     - 0.412
+     - 0.098
+     - 0.082
+     - 0.062
+     - 0.068
    * -
      - cdac
      - 0.052
@@ -223,13 +223,13 @@ Benches on the core
      - 0.054
    * - Hold drift, LSB (at most 0.5)
      - sar_core
-     - 0.160
-     - 0.098
-     - 0.151
-     - 0.190
-     - 0.003
+     - 0.161
+     - 0.088
+     - 0.137
+     - 0.194
+     - 0.001
      - 0.153
-     - 0.166
+     - 0.169
    * -
      - cdac
      - 0.003
@@ -239,15 +239,24 @@ Benches on the core
      - 0.206
      - 0.003
      - 0.002
+   * - Trial settling, LSB (our row, at most 0.5)
+     - sar_core
+     - 0.00025
+     - 0.027
+     - 0.0086
+     - 0.00025
+     - 0.00016
+     - 0.00032
+     - 0.00024
    * - Device voltage in hold, VDD (our row, at most 1.1)
      - sar_core
-     - 1.224
-     - 1.301
-     - 1.310
-     - 1.201
-     - 1.198
-     - 1.214
-     - 1.232
+     - 1.176
+     - 1.181
+     - 1.209
+     - 1.196
+     - 1.192
+     - 1.175
+     - 1.191
    * -
      - cdac
      - 1.227
@@ -263,7 +272,7 @@ Benches on the core
      - 1.103
      - 1.104
      - 1.081
-     - 1.074
+     - 1.066
      - 1.091
      - 1.099
    * -
@@ -276,11 +285,58 @@ Benches on the core
      - 1.093
      - 1.102
 
-Settling holds at every corner, worst 0.374 LSB at ss_cold, 0.066 LSB over the cdac cell alone: the feeds' resistors, the comparator's input gates, the routes' 25 fF and the plates' Metal5 risers. Hold drift holds too, worst 0.190 LSB at ff_cold. Its make-up has changed. On the cdac cell alone the drift was the off switches' leakage at ff_hot (0.206 LSB). On the core, at every corner but ff_hot, 0.10 to 0.19 LSB comes from the comparator: the bench starts the comparator from its operating point, never clocked, and the latch's clocking walks the preamplifier's tail node from 0.460 V to 0.485 V at tt over the ten trials. The input transistor that is on carries TOPN with it at about 0.019 V a volt. At ff_hot this drift and the leakage cancel. With the clock stopped after the tenth trial the drift went on to 0.37 LSB at 159 ns in a scratch run, so the tail has not settled by the return read. The first conversion after the comparator starts to be clocked is the case that the bench runs; a conversion in a steady stream is not run here.
+Settling holds at every corner, worst 0.412 LSB at ss_cold, which leaves 18 % of the row, less than the 20 % that the sampling study kept (Capacitor DAC, Sampling study). At ss_cold the mid-scale step binds. At the sampling instant both top plates still sit about 1 mV above VCM, and the bottom plates of the groups from B9 to B5 trail their inputs by 1.4 to 1.5 mV on the P side and 1.0 to 1.3 mV on the N side. Read from ``settle_2.raw`` of that run at ss_cold, the difference between the two sides in those five groups gives 0.32 LSB of the error. Hold drift holds too, worst 0.194 LSB at ff_cold. Its make-up has changed. On the cdac cell alone the drift was the off switches' leakage at ff_hot (0.206 LSB). On the core, at every corner but ff_hot, 0.10 to 0.19 LSB comes from the comparator: the bench starts the comparator from its operating point, never clocked, and the latch's clocking walks the preamplifier's tail node from 0.460 V to 0.485 V at tt over the ten trials. The input transistor that is on carries TOPN with it at about 0.019 V a volt. At ff_hot this drift and the leakage cancel. With the clock stopped after the tenth trial the drift went on to 0.37 LSB at 159 ns in a scratch run, so the tail has not settled by the return read. The first conversion after the comparator starts to be clocked is the case that the bench runs; a conversion in a steady stream is not run here.
 
-The device-voltage rows stay open, with the core's figures in ``signoff/pending``: 1.310 VDD in hold at ss_cold, the PMOS of group 3's NAND from gate to source as DB3 dips below VSS, and 1.104 VDD in settle at ss_cold, the bootstrap's BPASS from BT to BG as the window opens. The post script now judges the comparator's transistors as well. At ff_cold the worst device in hold is the comparator's input NMOS, 1.587 V (1.20 VDD) from its gate on TOPP to its drain on DN, as the latch's reset pushes DN above VDD each time CLK_COMP falls; in the comparator's own benches the input sat at 0.6 V and no post script looked.
+The device-voltage rows stay open, with the core's figures in ``signoff/pending``: 1.209 VDD in hold and 1.104 VDD in settle, both at ss_cold. The post script judges the comparator's transistors as well, and in hold they are the worst at five corners. At ss_cold it is a PMOS of the SR latch, 1.306 V from its gate on LND to VDD. At tt, sf and ff_cold it is the MOS capacitor on DN, 1.578 V (1.196 VDD) at ff_cold, and at ff_hot an input NMOS, 1.574 V from its gate on TOPN to its drain on DP. Each of these comes 0.14 to 0.18 ns after CLK_COMP falls, as the latch's reset kicks DP and DN above VDD. In the comparator's own benches the input sat at 0.6 V and no post script looked. At ss_hot and fs the worst devices are the CDAC's: the PMOS of the P side's NOR of group 0, 1.275 V (1.181 VDD) from VDD to its inner node as D8 ... D0 fall, and the input PMOS of N group 1, 1.191 VDD from its gate on SB to BN1. In settle the worst device at ss_cold and ss_hot is the bootstrap's BPASS, from BT to BG as the window opens.
 
-``make signoff`` printed 110.1 core-minutes for ``signoff run signoff/sar_core.toml`` in that run, with the RC study and five ngspice runs of our own on the same machine and a build folder of 3 GB that each fault's copy of the project carried; the run of the same benches on the tree of commit afa6b78, without those, took 49.0, against 39.7 for commit e5a27ad. The checks of the three cells took 58 s of wall time for DRC and 18 s each for LVS and extraction, as the run's report gives them. Over the seven corners, one run of ``settle`` took about 50 s of CPU time and one of ``hold`` 130 to 165 s, with the extraction that ``signoff sim`` does first (timed with ``time`` on ``signoff sim`` of the first core), so about 6 and 17 core-minutes for the two benches. The antenna check took about 7 s a corner.
+``make signoff`` of commit 0919de6 printed 3.7 core-minutes for ``signoff run signoff/prims.toml`` and 117.5 for ``signoff run signoff/sar_core.toml``, in 47.7 minutes of wall time for both, with the unit tests running beside them for their first 15 minutes. That is 121.2 core-minutes, just over the budget of 120 in design review R6, before any conversion bench is built. ``trial_settling`` takes about 45 of them, and the fault ``driver_floors_dropped``, which runs that row's seven corners one after another, took 2053 s of wall time. The checks of the three cells took 42 s of wall time for DRC, 15 s for LVS and 14 s for extraction, as the run's report gives them. Over the seven corners, one run of ``settle`` took about 50 s of CPU time and one of ``hold`` 130 to 165 s, with the extraction that ``signoff sim`` does first (timed with ``time`` on ``signoff sim`` of the first core), so about 6 and 17 core-minutes for the two benches. The antenna check took about 7 s a corner.
+
+Trial settling
+~~~~~~~~~~~~~~
+
+The SAR logic changes D when CLK_COMP falls, and the comparator decides when it rises, so the DAC must settle each bit's trial in the low half of a cycle, 3.85 ns. ``trial_settling`` (``benches/trial_settling.sp``) runs one transient for each bit k with the input at that trial's threshold, where the trial's pattern leaves both top plates level. D holds the pattern of the trial before, D[k+1] alone, through the window and cycle 3, and takes D[k] alone when CLK_COMP falls at the end of cycle 3. That is the hardest step of the switching sequence for bit k, because its group rises while the group beside it, twice its size, falls. The MSB's trial starts at the sampling instant instead, from the sampled input. Every digital input is driven from ideal edges through an inverter pair of the kit's sg13g2_buf_2 size, so D and CLK_COMP reach the core with like delays, and the sources, feeds, bias and loads are those of ``hold``.
+
+The read is TOPN - TOPP where CLK_COMP crosses VDD/2 at the core's pin, in cycle 3 for the MSB and in cycle 4 for the others, and the settled value is read at the same phase two cycles later with the pattern held. The comparator is in reset at both reads, so its kick cancels, but any charge that it leaves on the plates in the two clocked half-cycles between them counts as settling error. ``error_lsb`` is the worst bit, and our row ``trial_settling`` holds it to the 0.5 LSB of the sampling row. The fault ``driver_floors_dropped`` takes the drivers of B5 ... B0 and of the dummy down to their share of the MSB's, 0.33 um to 2.125 um, and must fail that row. In the sign-off run of commit 0919de6 it gave 2.04 LSB at ss_cold and missed the row at every corner.
+
+.. list-table:: The two worst trials at each corner in the sign-off run of commit 0919de6, LSB
+   :header-rows: 1
+
+   * - Corner
+     - Worst
+     - Its trial
+     - Next worst
+   * - tt
+     - 0.00025
+     - bit 8
+     - 0.00025 (bit 9)
+   * - ss_hot
+     - 0.027
+     - bit 3
+     - 0.021 (bit 2)
+   * - ss_cold
+     - 0.0086
+     - bit 3
+     - 0.0062 (bit 2)
+   * - ff_cold
+     - 0.00025
+     - bit 8
+     - 0.00018 (bit 9)
+   * - ff_hot
+     - 0.00016
+     - bit 8
+     - 0.00010 (bit 9)
+   * - sf
+     - 0.00032
+     - bit 8
+     - 0.00025 (bit 7)
+   * - fs
+     - 0.00024
+     - bit 9
+     - 0.00022 (bit 8)
+
+Every trial settles at every corner, worst 0.027 LSB at ss_hot in bit 3's trial. The slow corners bind, and there the small groups' trials, whose drivers have the 3 um and 1.2 um floors (Capacitor DAC, Circuit), are the last to settle. At the other corners no trial is off by more than 0.0004 LSB.
+
+``tests/test_benches.py`` runs the deck on the behavioural stand-in of the core with one group's driver slowed to a known resistance. For B4 at 34.9 kOhm and 35.3 kOhm the figure is 0.4906 and 0.5105 LSB, against 0.4911 and 0.5111 LSB worked by hand from the series loop of the group and the rest of its side, so either side of the limit lands where it should. The tests also take the worse of two slowed groups in both orders, check the read instants with a comparator that draws a known charge while clocked, and make a run without a top plate, or with one bit's run failed, print no figure.
 
 RC study
 ~~~~~~~~

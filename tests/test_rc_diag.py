@@ -2,6 +2,7 @@
 deck it writes."""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -38,7 +39,8 @@ def test_mid_only_zeroes_the_feeds_and_keeps_one_step():
     deck = (ROOT / "benches" / "settle.sp").read_text()
     written = rc_diag.mid_only(deck)
     assert "set steps = ( 0 )" in written and "set names = ( mid )" in written
-    assert ".param rfeed_vinp = 0" in written and "11.47" not in written
+    drawn = re.search(r"^\.param rfeed_vinp = (\S+)$", deck, re.MULTILINE)[1]
+    assert ".param rfeed_vinp = 0" in written and f"rfeed_vinp = {drawn}" not in written
 
 
 def test_deck_without_the_step_list_fails():

@@ -98,7 +98,7 @@ Each bench is an ngspice deck under `benches/` that `signoff` runs on the extrac
 | `trial_settling` | `sar_core` | for each bit, the input at that trial's threshold and D stepped from the pattern of the bit above alone to the bit's own when CLK_COMP falls, every digital input through a buffer of the kit's sg13g2_buf_2 size; the differential top-plate voltage at CLK_COMP's next rise at the core's pin against its value two cycles later, the worst bit, in LSB | seven corners |
 | `dnl` | `cdac` | a command, `python -m rusca.bench.dnl`: the top plates' capacitor weights from the extracted netlist, each cap_cmim unit scaled by the kit's mismatch drawn from the sample's seed (`rusca.bench.weights`), then the SAR loop of the switching sequence over a ramp of 64 points an LSB (`rusca.bench.sar_loop`); the worst \|DNL\| and \|INL\| (endpoint fit) | 40 samples at tt |
 
-The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. On the extracted CDAC in `signoff run signoff/sar_core.toml` of commit 9a0b5c4, `settle` took 3.9 and `hold` 13.9 core-minutes over their seven corners, each ngspice run on one thread, with their post script; the whole run took 9.8 minutes of wall time and 42.6 CPU-minutes. `make signoff` of commit e5a27ad printed 3.9 core-minutes for `signoff/prims.toml` and 39.7 for `signoff/sar_core.toml`, and on the tree of commit afa6b78, with `settle` and `hold` on the extracted core, 4.4 and 49.0 (SAR core, Benches on the core). One sample of `dnl` takes about 0.4 s of CPU time, about 0.3 core-minutes for its 40 (Capacitor DAC, Linearity). The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), the CDAC's sampling study and hand checks (Capacitor DAC), and the core's route, RC and antenna-ratio studies with their configurations (SAR core). `tests/test_benches.py` runs the gate, load, comparator and core decks on ideal stand-ins in `tests/cases/benches/`.
+The eight benches of the primitives together took 13 s of the spec check in `signoff run signoff/prims.toml`, and the comparator's four took 231 s of wall time in `signoff run signoff/sar_core.toml` of commit f4c3a0c, most of it the 40 offset samples and the noise check's 601 decisions. On the extracted CDAC in `signoff run signoff/sar_core.toml` of commit 9a0b5c4, `settle` took 3.9 and `hold` 13.9 core-minutes over their seven corners, each ngspice run on one thread, with their post script; the whole run took 9.8 minutes of wall time and 42.6 CPU-minutes. `make signoff` of commit e5a27ad printed 3.9 core-minutes for `signoff/prims.toml` and 39.7 for `signoff/sar_core.toml`. On the tree of commit afa6b78, with `settle` and `hold` on the extracted core, it printed 4.4 and 49.0, and for commit 0919de6, with `trial_settling` and its fault, 3.7 and 117.5 (SAR core, Benches on the core). `trial_settling` runs ten transients a corner and took 42 and 45 core-minutes over its seven corners, each with the extraction that `signoff sim` does first, on the trees of commits 09e60e2 and 0d4250f (`time` on `signoff sim signoff/sar_core.toml trial_settling`). One sample of `dnl` takes about 0.4 s of CPU time, about 0.3 core-minutes for its 40 (Capacitor DAC, Linearity). The rows of the core that need benches not built yet stand in `signoff/pending`. `benches/study/` holds the sizing studies and hand calculations of the mirrors and the pair (Transistor primitives, Characterisation), of the gates and the loads (Transmission gate and load resistors), of the comparator's operating point, noise, offset and input pair (Comparator), the CDAC's sampling study and hand checks (Capacitor DAC), and the core's route, RC and antenna-ratio studies with their configurations (SAR core). `tests/test_benches.py` runs the gate, load, comparator and core decks on ideal stand-ins in `tests/cases/benches/`.
 
 ## Layout of the repository
 
