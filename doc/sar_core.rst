@@ -53,6 +53,8 @@ The LEF gives each pin its direction and use, because the SAR logic of the next 
      - Metal3
      - the comparator's SR latch outputs
 
+A conversion takes 13 cycles of 7.69 ns. SAMPLE and SAMPLE_TOP are high for cycles 1 and 2, SAMPLE_TOP falls 0.3 ns before SAMPLE, and D holds the first trial's pattern (D9 high, the rest low) from cycle 2 to the sampling instant. In cycles 3 to 12, D changes when CLK_COMP falls and CLK_COMP is high in the second half, so the DAC settles in the 3.85 ns low half and the comparator decides in the high half. In cycle 13 CLK_COMP stays low while the SAR logic latches the code. This is the timing that the core's benches drive. In the sign-off run of commit 0919de6, with D and CLK_COMP through like buffers, every trial was within 0.027 LSB of its settled value when CLK_COMP rose (Trial settling), and the comparator decided in at most 2.46 ns of its 3.85 ns, at ss_cold (Comparator, Decision time). SAR logic that changes D later in the cycle leaves the DAC less than the low half, and no bench has run such timing.
+
 Floorplan
 ---------
 
