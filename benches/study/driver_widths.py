@@ -12,14 +12,13 @@ on one thread, in FOLDER/NAME/bBIT, and the figures are printed a bit a line:
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+import run_deck
+
 FIGURE = re.compile(r"^(error_b\d_lsb) = (\S+)$", re.MULTILINE)
 WIDTH = re.compile(r"\b(w|ad|as)=([0-9.]+)(u|p)?\b")
 
@@ -89,12 +88,8 @@ def one_bit(deck, bit):
 
 def run(work, deck, cells):
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck)
     (work / "cells.spice").write_text(cells)
-    (work / ".spiceinit").write_text((KIT / "libs.tech/ngspice/.spiceinit").read_text() + "set num_threads=1\n")
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK=KIT.name, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True, env=environment)
-    (work / "run.log").write_text(result.stdout + result.stderr)
+    result = run_deck.ngspice(work, deck)
     found = FIGURE.findall(result.stdout)
     if result.returncode != 0 or len(found) != 1 or re.search(r"(?im)^\s*error\b", result.stdout):
         raise StudyError(f"the run in {work} failed")
